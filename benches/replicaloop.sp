@@ -1,0 +1,105 @@
+* replicaloop: phase margin of the lz_replica start servo, START low and START high (schematic)
+* Sign-off bench: the sign-off command supplies the models, the corner's temperature, .param vdd
+* and the cells lz_replica, lz_ramp, lz_fbnet. Each replica is loaded by lz_ramp (and lz_fbnet on
+* the ramp nodes) as in the channel. Method (Blackman): an AC current is injected into the servo
+* output node S, which every path of the loop crosses (it drives only the three followers' gates).
+* Copy A is the closed loop; in copy B the follower outputs VPRE1..3 are held at AC ground by 1 F
+* each, which zeroes every path of the loop (through VB and through C) without moving the
+* operating point; the followers' gate capacitance stays on S. Return ratio
+* T = Z_B/Z_A - 1 (Z = v(S)/i); pm_deg = 180 + phase(T) at |T| = 1. Two pairs of copies: START
+* held low (precharge paths on) and START held high (paths off, sinks on), each through 1 kOhm.
+* A missing crossover quits with status 1; no stale or zero value is printed.
+vdd vdd 0 {vdd}
+vcm vcmr 0 0.4
+vsp speed 0 dc 0
+vio io 0 0.4
+vstl stl 0 dc 0
+vsth sth 0 dc {vdd}
+* START low, copy A
+iibla ibla 0 5u
+itrla 0 itrla dc 1u
+rtrla itrla 0 10meg
+ctrla itrla 0 0.2p
+rstla stl stla 1k
+XRla vdd 0 vcmr ibla v0la p1la p2la p3la pdla lz_replica
+XAla vdd 0 stla speed itrla v0la p1la p2la p3la pdla io g1la g2la g3la vdla lz_ramp
+XFla io io g1la g2la g3la 0 lz_fbnet
+ijla 0 xrla.s dc 0 ac 1
+* START low, copy B
+iiblb iblb 0 5u
+itrlb 0 itrlb dc 1u
+rtrlb itrlb 0 10meg
+ctrlb itrlb 0 0.2p
+rstlb stl stlb 1k
+XRlb vdd 0 vcmr iblb v0lb p1lb p2lb p3lb pdlb lz_replica
+XAlb vdd 0 stlb speed itrlb v0lb p1lb p2lb p3lb pdlb io g1lb g2lb g3lb vdlb lz_ramp
+XFlb io io g1lb g2lb g3lb 0 lz_fbnet
+ijlb 0 xrlb.s dc 0 ac 1
+c1lb p1lb 0 1
+c2lb p2lb 0 1
+c3lb p3lb 0 1
+* START high, copy A
+iibha ibha 0 5u
+itrha 0 itrha dc 1u
+rtrha itrha 0 10meg
+ctrha itrha 0 0.2p
+rstha sth stha 1k
+XRha vdd 0 vcmr ibha v0ha p1ha p2ha p3ha pdha lz_replica
+XAha vdd 0 stha speed itrha v0ha p1ha p2ha p3ha pdha io g1ha g2ha g3ha vdha lz_ramp
+XFha io io g1ha g2ha g3ha 0 lz_fbnet
+ijha 0 xrha.s dc 0 ac 1
+* START high, copy B
+iibhb ibhb 0 5u
+itrhb 0 itrhb dc 1u
+rtrhb itrhb 0 10meg
+ctrhb itrhb 0 0.2p
+rsthb sth sthb 1k
+XRhb vdd 0 vcmr ibhb v0hb p1hb p2hb p3hb pdhb lz_replica
+XAhb vdd 0 sthb speed itrhb v0hb p1hb p2hb p3hb pdhb io g1hb g2hb g3hb vdhb lz_ramp
+XFhb io io g1hb g2hb g3hb 0 lz_fbnet
+ijhb 0 xrhb.s dc 0 ac 1
+c1hb p1hb 0 1
+c2hb p2hb 0 1
+c3hb p3hb 0 1
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+ac dec 40 1 1g
+let tl = v(xrlb.s)/v(xrla.s) - 1
+let th = v(xrhb.s)/v(xrha.s) - 1
+let tlm = db(tl)
+let thm = db(th)
+let tlp = 180*cph(tl)/pi
+let thp = 180*cph(th)/pi
+let ugf_l = -1
+let ugf_h = -1
+meas ac ugf_l when tlm=0 fall=1
+meas ac ugf_h when thm=0 fall=1
+if ugf_l < 0
+  echo "replicaloop: START low, no crossover found"
+  quit 1
+end
+if ugf_h < 0
+  echo "replicaloop: START high, no crossover found"
+  quit 1
+end
+let ph_l = -1000
+let ph_h = -1000
+meas ac ph_l find tlp at=$&ugf_l
+meas ac ph_h find thp at=$&ugf_h
+if ph_l < -999
+  quit 1
+end
+if ph_h < -999
+  quit 1
+end
+let pm = 180 + ph_l
+let dc = tlm[0]
+echo "START low: loop_dc_db = $&dc, ugf_hz = $&ugf_l"
+echo "pm_deg = $&pm"
+let pm = 180 + ph_h
+let dc = thm[0]
+echo "START high: loop_dc_db = $&dc, ugf_hz = $&ugf_h"
+echo "pm_deg = $&pm"
+.endc
+.end

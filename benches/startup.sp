@@ -1,0 +1,49 @@
+* LUZIA startup: settling after power-up, START held low and START held high
+*
+* Method: VDD ramps from 0 to its corner value in 10 us (t = 0 is the start of the ramp); START is
+* held low (run 1) or held high, following the supply (run 2; design review R10: with every branch
+* off only R_END closes the loop). The run lasts 300 us; the final values are the means over
+* 280 to 300 us. settle_us is the last time any of these lies outside its band: the supply current
+* (1 % of its final value), OUT (5 mV) and the five bias nodes of lz_bias's outputs (5 mV each:
+* a node's voltage is its bias current's gate drive).
+* Prints, for each run, settle_us and the final idd_ua and vout_v.
+.include $ROOT/spice/luzia_channel.spice
+.include $ROOT/benches/lib/fixture.inc
+.param rsn=1 itrim=1u spd=0
+.option method=gear reltol=1e-4
+vvdd vdd 0 pwl(0 0 10u {vdd})
+vstart sdrv 0 pwl(0 0 10u 0)
+iin tret in dc 0
+xdut vdd 0 in out start speed itrim luzia_channel
+.control
+set num_threads=1
+let vs = @vvdd[pwl][3]
+set vsup = $&vs
+foreach st 0 1
+  if $st = 1
+    alter @vstart[pwl] = [ 0 0 10u $vsup ]
+  end
+  tran 100n 300u 0 100n uic
+  meas tran ifin avg i(vvdd) from=280u to=300u
+  meas tran ofin avg v(out) from=280u to=300u
+  let tl = 0
+  let bad = abs(i(vvdd) - ifin) gt 0.01*abs(ifin)
+  let x = vecmax(bad*time)
+  let tl = tl + (x - tl)*(x gt tl)
+  let bad = abs(v(out) - ofin) gt 5e-3
+  let x = vecmax(bad*time)
+  let tl = tl + (x - tl)*(x gt tl)
+  foreach nd ib_in ib_v1 ib_v2 ib_buf ib_rep
+    meas tran nfin avg v(xdut.xl.$nd) from=280u to=300u
+    let bad = abs(v(xdut.xl.$nd) - nfin) gt 5e-3
+    let x = vecmax(bad*time)
+    let tl = tl + (x - tl)*(x gt tl)
+  end
+  let tus = tl*1e6
+  let iua = -ifin*1e6
+  echo "START high=$st: idd_ua = $&iua"
+  echo "START high=$st: vout_v = $&ofin"
+  echo "settle_us = $&tus"
+end
+.endc
+.end

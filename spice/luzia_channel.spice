@@ -1,0 +1,55 @@
+* LUZIA receive channel: the level above the xschem leaf cells (hand-written).
+*
+* luzia_loop has the buffer's output (OBUF) apart from the node that feeds the network, the
+* bootstrap caps and the load (OUT), so the loop bench can inject between them; luzia_channel,
+* the IP, ties the two. Pins of luzia_channel: VDD VSS IN OUT START SPEED ITRIM.
+*
+* Signal path: IN -> lz_input (OUT1, inverting; REF1 its replica's bias point) -> lz_vga x2 ->
+* lz_buffer -> OUT; feedback lz_fbnet from OUT to IN. lz_replica and lz_ramp make the ramp nodes
+* VG1..3 (network gates) and VD (the VGAs' degeneration gate). lz_bias sinks 5 uA from each block.
+* Net names here are the ones the benches probe (xdut.xl.NET): vg1 vg2 vg3 vd v0, ib_*.
+.subckt luzia_loop VDD VSS IN OBUF OUT START SPEED ITRIM
+xbias VDD VSS ib_in ib_v1 ib_v2 ib_buf ib_rep lz_bias
+xin VDD VSS IN out1 ref1 ib_in lz_input
+xv1 VDD VSS out1 ref1 v1p v1n vd ib_v1 lz_vga
+xv2 VDD VSS v1p v1n v2p v2n vd ib_v2 lz_vga
+xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
+xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
+xrep VDD VSS ref1 ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica
+xramp VDD VSS START SPEED ITRIM v0 vpre1 vpre2 vpre3 vpred OUT vg1 vg2 vg3 vd lz_ramp
+* Estimated wire loads (kit cap_cpara, model cparasitic) on the nets that run between blocks:
+* about 0.1 fF/um of minimum-width metal over the route lengths a channel of this size needs.
+* IN: input stage to network, ~100 um, kept short for noise
+xw_in IN VSS cparasitic C=10f
+* OUT: buffer to network, to the three bootstrap caps and to the pad side, ~300 um
+xw_out OUT VSS cparasitic C=30f
+* OUT1, REF1: input stage to VGA #1, ~100 um each
+xw_out1 out1 VSS cparasitic C=10f
+xw_ref1 ref1 VSS cparasitic C=15f
+* VGA #1 to VGA #2 and VGA #2 to the buffer, ~60 um each
+xw_v1p v1p VSS cparasitic C=6f
+xw_v1n v1n VSS cparasitic C=6f
+xw_v2p v2p VSS cparasitic C=6f
+xw_v2n v2n VSS cparasitic C=6f
+* ramp nodes: ramp block to network (VG1..3, ~80 um) and to both VGAs (VD, ~200 um)
+xw_vg1 vg1 VSS cparasitic C=8f
+xw_vg2 vg2 VSS cparasitic C=8f
+xw_vg3 vg3 VSS cparasitic C=8f
+xw_vd vd VSS cparasitic C=20f
+* replica to ramp: start levels, ~80 um each
+xw_v0 v0 VSS cparasitic C=8f
+xw_vp1 vpre1 VSS cparasitic C=8f
+xw_vp2 vpre2 VSS cparasitic C=8f
+xw_vp3 vpre3 VSS cparasitic C=8f
+xw_vpd vpred VSS cparasitic C=8f
+* bias lines from lz_bias to each block, ~150 um each
+xw_bin ib_in VSS cparasitic C=15f
+xw_bv1 ib_v1 VSS cparasitic C=15f
+xw_bv2 ib_v2 VSS cparasitic C=15f
+xw_bbf ib_buf VSS cparasitic C=15f
+xw_brp ib_rep VSS cparasitic C=15f
+.ends luzia_loop
+
+.subckt luzia_channel VDD VSS IN OUT START SPEED ITRIM
+xl VDD VSS IN OUT OUT START SPEED ITRIM luzia_loop
+.ends luzia_channel

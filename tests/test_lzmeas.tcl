@@ -1,0 +1,139 @@
+# Tests of benches/lib/lzmeas.tcl and benches/lib/tgc_post.tcl (the echo envelope's ripple).
+# Run: tclsh tests/test_lzmeas.tcl. Prints 'N passed, N failed'; exits 1 on any failure.
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root benches lib lzmeas.tcl]
+set cases [file join $here cases]
+
+# A sine of frequency f0 whose amplitude runs linearly from a0 to a1 over [0, tend], offset dc,
+# sampled n times a period.
+proc sine {f0 a0 a1 tend dc n} {
+    set times {}
+    set values {}
+    set dt [expr {1.0 / $f0 / $n}]
+    set steps [expr {int(round($tend / $dt))}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set t [expr {$i * $dt}]
+        set a [expr {$a0 + ($a1 - $a0) * $t / $tend}]
+        lappend times $t
+        lappend values [expr {$dc + $a * sin(2 * acos(-1) * $f0 * $t + 0.3)}]
+    }
+    return [list $times $values]
+}
+proc write_wave {path wave} {
+    lassign $wave times values
+    set f [open $path w]
+    foreach t $times v $values { puts $f [format " %.9e  %.9e " $t $v] }
+    close $f
+}
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+test flat-amplitude {a constant 50 mV sine on 0.4 V reads 50 mV in every period, 0 dB ripple} -body {
+    lassign [sine 3e6 0.05 0.05 10e-6 0.4 200] t v
+    set amps [lzmeas::cycle_amplitudes $t $v 3e6 1e-6 9e-6]
+    list [llength $amps] [near [tcl::mathfunc::min {*}$amps] 0.05 2e-5] \
+        [near [tcl::mathfunc::max {*}$amps] 0.05 2e-5] [near [lzmeas::ripple_db $amps] 0 0.005]
+} -result {24 1 1 1}
+
+# Amplitude 20 -> 40 mV over 30 periods: the first and last periods' mid-points stand at
+# 20.33 and 39.67 mV, so the ripple reads 5.80 dB (a peak may sit half a period off: +-0.15 dB).
+test doubling-rising {amplitude rising 2x over the window reads 5.8 dB} -body {
+    lassign [sine 3e6 0.02 0.04 10e-6 0.4 200] t v
+    set amps [lzmeas::cycle_amplitudes $t $v 3e6 0 10e-6]
+    near [lzmeas::ripple_db $amps] [expr {20 * log10(0.039667 / 0.020333)}] 0.15
+} -result 1
+
+test doubling-falling {amplitude falling 2x reads the same 5.8 dB (values in the other order)} -body {
+    lassign [sine 3e6 0.04 0.02 10e-6 0.4 200] t v
+    set amps [lzmeas::cycle_amplitudes $t $v 3e6 0 10e-6]
+    near [lzmeas::ripple_db $amps] [expr {20 * log10(0.039667 / 0.020333)}] 0.15
+} -result 1
+
+test ripple-order {ripple_db is max over min whatever the order} -body {
+    list [near [lzmeas::ripple_db {0.1 0.01}] 20 1e-9] [near [lzmeas::ripple_db {0.01 0.1}] 20 1e-9]
+} -result {1 1}
+
+test window-middle {only periods inside the window count: a step outside it is not seen} -body {
+    lassign [sine 3e6 0.05 0.05 10e-6 0.0 200] t v
+    # triple the amplitude after 9 us, outside the window [1 us, 8 us]
+    set v2 {}
+    foreach ti $t vi $v { lappend v2 [expr {$ti > 9e-6 ? 3 * $vi : $vi}] }
+    near [lzmeas::ripple_db [lzmeas::cycle_amplitudes $t $v2 3e6 1e-6 8e-6]] 0 0.005
+} -result 1
+
+test coarse-step {fewer than 8 samples a period is an error} -body {
+    lassign [sine 3e6 0.05 0.05 10e-6 0.4 5] t v
+    lzmeas::cycle_amplitudes $t $v 3e6 1e-6 9e-6
+} -returnCodes error -match glob -result {*at least 8 needed*}
+
+test short-data {a window beyond the samples is an error} -body {
+    lassign [sine 3e6 0.05 0.05 5e-6 0.4 200] t v
+    lzmeas::cycle_amplitudes $t $v 3e6 1e-6 9e-6
+} -returnCodes error -match glob -result {*do not span*}
+
+test zero-amplitude {a period of zero amplitude is an error, not an infinite ripple} -body {
+    lzmeas::ripple_db {0.05 0}
+} -returnCodes error -match glob -result {*zero or negative*}
+
+test missing-file {a missing file is an error} -body {
+    lzmeas::read_wave [file join $cases no_such_wave.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test garbled-file {a line that is not two numbers is an error} -body {
+    lzmeas::read_wave [file join $cases garbled_wave.txt]
+} -returnCodes error -match glob -result {*line 3 is not*}
+
+test backwards-file {time that does not rise is an error} -body {
+    lzmeas::read_wave [file join $cases backwards_wave.txt]
+} -returnCodes error -match glob -result {*does not rise*}
+
+test read-roundtrip {a written wave reads back sample for sample} -body {
+    set dir [makeDirectory rt]
+    set w [sine 3e6 0.05 0.05 1e-6 0.4 50]
+    write_wave [file join $dir w.txt] $w
+    lassign [lzmeas::read_wave [file join $dir w.txt]] t v
+    list [llength $t] [near [lindex $v 7] [lindex $w 1 7] 1e-9]
+} -result {151 1}
+
+# The post script end to end: window file plus two waves.
+proc post_case {dir trimmed} {
+    set f [open [file join $dir tgc_window.txt] w]
+    puts $f "5e-6 20e-6 3e6"
+    close $f
+    write_wave [file join $dir tgc_nominal.txt] [sine 3e6 0.05 0.10 26e-6 0.4 100]
+    if {$trimmed} {
+        write_wave [file join $dir tgc_trimmed.txt] [sine 3e6 0.05 0.05 26e-6 0.4 100]
+    }
+}
+test post-both {the post script prints both figures from a known case} -body {
+    set dir [makeDirectory post1]
+    post_case $dir 1
+    set out [exec tclsh [file join $root benches lib tgc_post.tcl] $dir]
+    regexp {ripple_db = ([0-9.]+)} $out -> r
+    regexp {trimmed_ripple_db = ([0-9.]+)} $out -> rt
+    # nominal: amplitude 0.05 -> 0.10 over 26 us; the middle 90 % (6 to 24 us) spans 0.0615 to 0.0962
+    list [near $r [expr {20 * log10((0.05 + 0.05 * 24e-6 / 26e-6) / (0.05 + 0.05 * 6e-6 / 26e-6))}] 0.1] \
+        [near $rt 0 0.01]
+} -result {1 1}
+
+test post-missing {a missing trimmed wave fails the post script and prints no trimmed figure} -body {
+    set dir [makeDirectory post2]
+    post_case $dir 0
+    set code [catch {exec tclsh [file join $root benches lib tgc_post.tcl] $dir} out]
+    list $code [string match "*trimmed_ripple_db =*" $out] [string match "*\nripple_db =*" "\n$out"]
+} -result {1 0 1}
+
+test post-bad-window {a window file without the frequency fails the post script} -body {
+    set dir [makeDirectory post3]
+    post_case $dir 1
+    file copy -force [file join $cases tgc_window_short.txt] [file join $dir tgc_window.txt]
+    catch {exec tclsh [file join $root benches lib tgc_post.tcl] $dir} out
+} -result 1
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,114 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lz_buffer} 0 -400 0 0 0.3 0.3 {}
+T {lz_buffer: PMOS pair with rppd degeneration, wide-swing cascoded NMOS mirror (diff to single ended), NMOS class-A output, Miller RZ + CC.} -600 -360 0 0 0.2 0.2 {}
+T {OUT = +A (INP - INN). Into 0.5k: A0 = 40, GBW 4.3 MHz, output pole ~ 120 MHz (tt).} -600 -335 0 0 0.2 0.2 {}
+T {DC (tt, 1.2 V): inputs 0.40 V, O1 ~ 0.43 V, OUT 0.40 V (set by the outer loop), 0.40 mA with IB. Numbers from benches/blocks/lz_buffer_ol.sp, schematic.} -600 -310 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -200 -110 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -200 -80 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -200 -50 0 0 {name=p6 lab=IB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=IB}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=VDD}
+T {mirror input, 1 unit 4.5u/0.5u: lz_bias sinks 5 uA from IB} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=0.5u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=IB}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=SA}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
+T {tail A, 8 units: 40 uA} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=0.5u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l10 lab=IB}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l11 lab=SB}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l12 lab=VDD}
+T {tail B, 8 units: 40 uA} 1140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M1 l=0.2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 lab=SA}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=INN}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 lab=DA}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=SA}
+T {pair (inputs 0.40 V): gm 0.58 mS; own n-well} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=M2 l=0.2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l17 lab=SB}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l18 lab=INP}
+C {devices/lab_pin.sym} 120 280 0 1 {name=l19 lab=O1}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l20 lab=SB}
+T {pair, matched to M1; OUT follows INP} 140 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=RB w=0.5u l=11.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 220 0 1 {name=l21 lab=SA}
+C {devices/lab_pin.sym} 600 280 0 1 {name=l22 lab=SB}
+T {degeneration 6k: gm_eff ~ 0.2 mS, so 5 pF of Miller cap gives 4.3 MHz; keeps the pair linear for the +-10 uA Miller current at 3 MHz} 640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 220 0 1 {name=l23 lab=XA}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l24 lab=DA}
+C {devices/lab_pin.sym} 1120 280 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l26 lab=VSS}
+T {mirror (diode side through M3C), Vgs 0.38 V at 40 uA} 1140 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M4 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 220 0 1 {name=l27 lab=XB}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l28 lab=DA}
+C {devices/lab_pin.sym} 1620 280 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l30 lab=VSS}
+T {mirror, Vds 0.13 V (wide-swing cascode)} 1640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3C l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 470 0 1 {name=l31 lab=DA}
+C {devices/lab_pin.sym} 80 500 0 0 {name=l32 lab=VCN}
+C {devices/lab_pin.sym} 120 530 0 1 {name=l33 lab=XA}
+C {devices/lab_pin.sym} 120 500 0 1 {name=l34 lab=VSS}
+T {cascode: diff-to-SE conversion at high output resistance} 140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M4C l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l35 lab=O1}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l36 lab=VCN}
+C {devices/lab_pin.sym} 620 530 0 1 {name=l37 lab=XB}
+C {devices/lab_pin.sym} 620 500 0 1 {name=l38 lab=VSS}
+T {cascode; O1 sits at the Vgs of M5 (~0.43 V)} 640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 0 0 {name=MPR l=0.5u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 470 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l40 lab=IB}
+C {devices/lab_pin.sym} 1120 530 0 1 {name=l41 lab=VCN}
+C {devices/lab_pin.sym} 1120 500 0 1 {name=l42 lab=VDD}
+T {cascode bias feed, 1 unit: 5 uA} 1140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MNC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l43 lab=VCN}
+C {devices/lab_pin.sym} 1580 500 0 0 {name=l44 lab=VCN}
+C {devices/lab_pin.sym} 1620 530 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 1620 500 0 1 {name=l46 lab=VSS}
+T {VCN = 0.57 V at 5 uA: L = 4u, W/L = 1/4} 1640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 750 0 0 {name=M5 l=0.2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 720 0 1 {name=l47 lab=OUT}
+C {devices/lab_pin.sym} 80 750 0 0 {name=l48 lab=O1}
+C {devices/lab_pin.sym} 120 780 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 120 750 0 1 {name=l50 lab=VSS}
+T {output, class A: 0.3 mA, gm 4.3 mS; pole gm/C ~ 120 MHz with ~5 pF at OUT} 140 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=M6 l=0.5u w=270u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 720 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l52 lab=IB}
+C {devices/lab_pin.sym} 620 780 0 1 {name=l53 lab=OUT}
+C {devices/lab_pin.sym} 620 750 0 1 {name=l54 lab=VDD}
+T {class-A source, 60 units: 0.3 mA = 1.5 x the 0.2 mA peak into 0.5k} 640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 750 0 0 {name=RZ w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 720 0 1 {name=l55 lab=O1}
+C {devices/lab_pin.sym} 1100 780 0 1 {name=l56 lab=CZ}
+T {nulling 1.07k > 1/gm(M5) = 0.23k: LHP zero near 38 MHz (lead)} 1140 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 720 0 1 {name=l57 lab=CZ}
+C {devices/lab_pin.sym} 1600 780 0 1 {name=l58 lab=OUT}
+T {Miller 5.0 pF (58 x 58 um): the loop dominant pole} 1640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=CWO1 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 100 970 0 1 {name=l59 lab=O1}
+C {devices/lab_pin.sym} 100 1030 0 1 {name=l60 lab=VSS}
+T {wire O1 to M5 (estimate)} 140 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CWO model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 600 970 0 1 {name=l61 lab=OUT}
+C {devices/lab_pin.sym} 600 1030 0 1 {name=l62 lab=VSS}
+T {wire OUT (estimate)} 640 1040 0 0 0.15 0.15 {}

@@ -1,0 +1,101 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lz_vga} 0 -400 0 0 0.3 0.3 {}
+T {lz_vga: PMOS pair, split tail, degeneration MD (gate VD) in parallel with R0; rppd loads, no CMFB.} -600 -360 0 0 0.2 0.2 {}
+T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD): 0.43 with MD off, rising ~ exp(-VD/36 mV), 2.6 at VD = 0.40 V (tt).} -600 -335 0 0 0.2 0.2 {}
+T {DC (tt, 1.2 V): inputs 0.40 V, SA = SB = 0.79 V, outputs 0.40 V, 115 uA with IB. Numbers from benches/blocks/lz_vga_gain.sp, schematic.} -600 -310 0 0 0.2 0.2 {}
+T {No cascode on the pair: used as VGA#2 too, its gain <= 2.6 multiplies Cgd by <= 3.6, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -200 -110 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -200 -80 0 0 {name=p5 lab=OUTP}
+C {devices/opin.sym} -200 -50 0 0 {name=p6 lab=OUTN}
+C {devices/ipin.sym} -200 -20 0 0 {name=p7 lab=VD}
+C {devices/iopin.sym} -200 10 0 0 {name=p8 lab=IB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=0.5u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=IB}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=VDD}
+T {mirror input, 2 units of 4.5u/0.5u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.46 V)} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=0.5u w=99u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=IB}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=SA}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
+T {tail A, 22 units: 55 uA; W/L = 198 keeps Vdsat ~ 0.1 V, so >= 0.2 V of headroom holds at VDD = 1.08 V} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=0.5u w=99u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l10 lab=IB}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l11 lab=SB}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l12 lab=VDD}
+T {tail B, 22 units: 55 uA (split tail: no DC in the degeneration)} 1140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 lab=SA}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=INP}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 lab=OUTN}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=SA}
+T {pair: weak inversion, Vsg ~ 0.39 V at 55 uA puts SA at 0.79 V (inputs 0.40 V); gm ~ 0.9 mS; own n-well at SA} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=M2 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 220 0 1 {name=l17 lab=SB}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l18 lab=INN}
+C {devices/lab_pin.sym} 120 280 0 1 {name=l19 lab=OUTP}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l20 lab=SB}
+T {pair, matched to M1; own n-well at SB} 140 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MD l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 0 1 {name=l21 lab=SB}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l22 lab=VGD}
+C {devices/lab_pin.sym} 620 280 0 1 {name=l23 lab=SA}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l24 lab=SC}
+T {degeneration: near weak inversion, conductance ~ exp((V(SA) - VD)/36 mV); 0 to ~400 uS as VD falls 0.65 -> 0.40 V; n-well at SC, the sources CM, so VDD does not move it} 640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=MRG l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 220 0 1 {name=l25 lab=VD}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 1120 280 0 1 {name=l27 lab=VGD}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l28 lab=VSS}
+T {pseudo-resistor 0.3 to 0.65 MOhm (VD 0.35 to 0.65 V): too large for rppd; with CB, tau ~ 0.3 us: VD lags its ramp by < 4 mV} 1140 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 250 0 0 {name=CB model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 220 0 1 {name=l29 lab=VGD}
+C {devices/lab_pin.sym} 1600 280 0 1 {name=l30 lab=SC}
+T {bootstrap 0.5 pF: MD gate follows the sources CM above ~1 MHz, so a one-sided swing at SA does not turn MD on (HD2, HD3)} 1640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 470 0 1 {name=l31 lab=SA}
+C {devices/lab_pin.sym} 100 530 0 1 {name=l32 lab=SC}
+T {R0 half, 17.8k: R0 = 35.5k alone sets the minimum gain (0.43) that puts the loop at 11 MHz at Rf = 0.5k with MD off} 140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 470 0 1 {name=l33 lab=SC}
+C {devices/lab_pin.sym} 600 530 0 1 {name=l34 lab=SB}
+T {R0 half; the midpoint SC biases the n-well of MD} 640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=27.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1100 470 0 1 {name=l35 lab=OUTN}
+C {devices/lab_pin.sym} 1100 530 0 1 {name=l36 lab=VSS}
+T {load 7.3k: 55 uA gives 0.40 V (no CMFB); R x C(next pair) keeps the pole >= 88 MHz} 1140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=27.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
+C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
+T {load 7.3k} 1640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 750 0 0 {name=CWA model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 100 720 0 1 {name=l39 lab=SA}
+C {devices/lab_pin.sym} 100 780 0 1 {name=l40 lab=VSS}
+T {wire SA: tail, pair, MD, R0 (estimate)} 140 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 600 750 0 0 {name=CWB model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 600 720 0 1 {name=l41 lab=SB}
+C {devices/lab_pin.sym} 600 780 0 1 {name=l42 lab=VSS}
+T {wire SB (estimate)} 640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 750 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 720 0 1 {name=l43 lab=OUTP}
+C {devices/lab_pin.sym} 1100 780 0 1 {name=l44 lab=VSS}
+T {wire OUTP to the next stage (estimate)} 1140 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 750 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 720 0 1 {name=l45 lab=OUTN}
+C {devices/lab_pin.sym} 1600 780 0 1 {name=l46 lab=VSS}
+T {wire OUTN to the next stage (estimate)} 1640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=CWG model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 100 970 0 1 {name=l47 lab=VGD}
+C {devices/lab_pin.sym} 100 1030 0 1 {name=l48 lab=VSS}
+T {wire VGD (estimate)} 140 1040 0 0 0.15 0.15 {}

@@ -3,7 +3,8 @@
 * Method (architecture, measurement conventions): START low for 5 us, then released; a 3 MHz echo
 * whose peak current decays 40 dB dB-linearly over the 100 us window (100 uA to 1 uA) drives the
 * Norton source. With the gain rising 40 dB along the same window the output envelope stays flat.
-* Run 1 at nominal ITRIM = 1 uA: the output is written to tgc_nominal.txt, the supply power is
+* Run 1 at nominal ITRIM = 1 uA (time step at most 5 ns, 67 points a period, so a sampled peak
+* reads at most 0.1 % low): the output is written to tgc_nominal.txt, the supply power is
 * averaged over the window, and each ramp node's lowest voltage is taken (design review R2).
 * Run 2, the ramp alone: the trim at the corner (benches/lib/trim.ctl). Run 3, the echo again
 * with the trimmed ITRIM: tgc_trimmed.txt. The post script benches/lib/tgc_post.tcl reads both files
@@ -34,7 +35,7 @@ let tmax = $tw/400
 set tmax = $&tmax
 echo "5e-6 100e-6 3e6" > tgc_window.txt
 * run 1: the echo at nominal ITRIM
-tran 2n $tend 0 2n
+tran 5n $tend 0 5n
 meas tran iavg avg i(vvdd) from=$tstart to=$tend
 let pw = -iavg*@vvdd[dc]*1e3
 let idd = -iavg*1e3
@@ -55,7 +56,7 @@ alter vecho dc = 0
 * run 3: the echo with the trimmed ITRIM
 alter vecho dc = 1
 if $trimok = 1
-  tran 2n $tend 0 2n
+  tran 5n $tend 0 5n
   wrdata tgc_trimmed.txt v(out)
 end
 .endc

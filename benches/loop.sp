@@ -9,7 +9,13 @@
 *   T = (Tv Ti - 1)/(Tv + Ti + 2); the unity-gain frequency is the first fall of |T| through 1,
 *   pm_deg = 180 + phase(T) there (continuous phase, 0 deg at low frequency for negative feedback);
 * - bw_mhz: the frequency above 3 MHz where |Zt| = |v(out)/iin| falls 3 dB below its 3 MHz value.
-* Prints itrim100_ua, then ugf_mhz, pm_deg and bw_mhz for each point.
+* Each point is taken twice: with the plan's source (1.2 kOhm, resistive at every frequency: pm_deg,
+* bw_mhz) and with a resonant element (pm_bvd_deg, bw_bvd_mhz; the project's own rows for the
+* case of issue 4, item 1): a Butterworth-Van Dyke element, series branch 1.2 kOhm, 127 uH,
+* 22.1 fF (resonant at 3 MHz with a mechanical Q of 2, a backed element) and 1 pF across it
+* (the element's own capacitance, beside the fixture's 1 pF at IN). Above resonance its series
+* branch turns reactive and IN sees the capacitances, which raises beta at the crossover.
+* Prints itrim100_ua, then ugf_mhz, pm_deg and bw_mhz (and the _bvd_ ones) for each point.
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
@@ -21,6 +27,12 @@ xdut vdd 0 in obuf out start speed itrim luzia_loop
 * loop-gain injection at the buffer output: vinj sets v(out) - v(obuf), iinj drives node out
 vinj out obuf dc 0 ac 0
 iinj 0 out dc 0 ac 0
+* the resonant element (BVD), switched in for the second pass in place of the fixture's rsrc
+rbvd in m1 1e12 noisy={rsn}
+lbvd m1 m2 127u
+cbvd m2 tret 22.1f
+rbvdc m2 tret 1e12
+cbvd0 in tret 1e-18
 * frozen-point holds: open (1e15 Ohm) during the transients, 100 MOhm when frozen
 rh1 xdut.vg1 hv1 1e15 noisy=0
 rh2 xdut.vg2 hv2 1e15 noisy=0
@@ -69,42 +81,57 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
   alter vh2 dc = $l2[$k]
   alter vh3 dc = $l3[$k]
   alter vhd dc = $ld[$k]
-  * voltage injection
-  alter @vinj[acmag] = 1
-  alter @iinj[acmag] = 0
-  alter @iin[acmag] = 0
-  ac dec 20 100e3 2e9
-  let tv = -v(obuf)/v(out)
-  set pv = $curplot
-  * current injection
-  alter @vinj[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 20 100e3 2e9
-  let iab = -i(vinj)
-  let ti = -iab/(iab + 1)
-  let tl = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
-  let tdb = db(tl)
-  let tph = 180/pi*cph(tl)
-  meas ac ugf when tdb=0 fall=1
-  meas ac phu find tph at=ugf
-  let pm = 180 + phu
-  let ugfm = ugf/1e6
-  set pmv = "$&pm"
-  set ugv = "$&ugfm"
-  * closed-loop transimpedance
-  alter @iinj[acmag] = 0
-  alter @iin[acmag] = 1
-  ac dec 40 1e6 1e9
-  let zdb = db(v(out))
-  meas ac z3 find zdb at=3e6
-  let zrel = zdb - z3
-  meas ac fbw when zrel=-3 fall=1 from=3e6
-  let bwm = fbw/1e6
-  set bwv = "$&bwm"
-  echo "point $pct %: ugf_mhz = $ugv"
-  if $trimok = 1
-    echo "pm_deg = $pmv"
-    echo "bw_mhz = $bwv"
+  foreach src 0 1
+    if $src = 1
+      alter rsrc = 1e12
+      alter rbvd = 1.2e3
+      alter cbvd0 = 1e-12
+      set sfx = _bvd
+    else
+      alter rsrc = 1.2e3
+      alter rbvd = 1e12
+      alter cbvd0 = 1e-18
+      set sfx = ""
+    end
+    unset pmv
+    unset bwv
+    * voltage injection
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
+    alter @iin[acmag] = 0
+    ac dec 20 100e3 2e9
+    let tv = -v(obuf)/v(out)
+    set pv = $curplot
+    * current injection
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 20 100e3 2e9
+    let iab = -i(vinj)
+    let ti = -iab/(iab + 1)
+    let tl = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    meas ac ugf when tdb=0 fall=1
+    meas ac phu find tph at=ugf
+    let pm = 180 + phu
+    let ugfm = ugf/1e6
+    set pmv = "$&pm"
+    set ugv = "$&ugfm"
+    * closed-loop transimpedance
+    alter @iinj[acmag] = 0
+    alter @iin[acmag] = 1
+    ac dec 40 1e6 1e9
+    let zdb = db(v(out))
+    meas ac z3 find zdb at=3e6
+    let zrel = zdb - z3
+    meas ac fbw when zrel=-3 fall=1 from=3e6
+    let bwm = fbw/1e6
+    set bwv = "$&bwm"
+    echo "point $pct % source{$sfx}: ugf_mhz = $ugv"
+    if $trimok = 1
+      echo "pm{$sfx}_deg = $pmv"
+      echo "bw{$sfx}_mhz = $bwv"
+    end
   end
 end
 .endc

@@ -77,10 +77,11 @@ set k = 0
 foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
   let kk = $k + 1
   set k = $&kk
-  alter vh1 dc = $l1[$k]
-  alter vh2 dc = $l2[$k]
-  alter vh3 dc = $l3[$k]
-  alter vhd dc = $ld[$k]
+  set t1 = $l1[$k]
+  set t2 = $l2[$k]
+  set t3 = $l3[$k]
+  set td = $ld[$k]
+.include $ROOT/benches/lib/hold.ctl
   foreach src 0 1
     if $src = 1
       alter rsrc = 1e12

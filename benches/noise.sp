@@ -48,10 +48,11 @@ set b3 = $&b3
 set bd = $&bd
 * (3) frozen end point
 .include $ROOT/benches/lib/freeze.ctl
-alter vh1 dc = $b1
-alter vh2 dc = $b2
-alter vh3 dc = $b3
-alter vhd dc = $bd
+set t1 = $b1
+set t2 = $b2
+set t3 = $b3
+set td = $bd
+.include $ROOT/benches/lib/hold.ctl
 ac lin 1 3e6 3e6
 let zk = abs(v(out))/1e3
 echo "zt_kohm = $&zk"

@@ -65,17 +65,19 @@ foreach win 100 50
   set bd = $&bd
   * (3) frozen points
 .include $ROOT/benches/lib/freeze.ctl
-  alter vh1 dc = $a1
-  alter vh2 dc = $a2
-  alter vh3 dc = $a3
-  alter vhd dc = $ad
+  set t1 = $a1
+  set t2 = $a2
+  set t3 = $a3
+  set td = $ad
+.include $ROOT/benches/lib/hold.ctl
   ac lin 1 3e6 3e6
   let z0 = abs(v(out))
   set z0 = $&z0
-  alter vh1 dc = $b1
-  alter vh2 dc = $b2
-  alter vh3 dc = $b3
-  alter vhd dc = $bd
+  set t1 = $b1
+  set t2 = $b2
+  set t3 = $b3
+  set td = $bd
+.include $ROOT/benches/lib/hold.ctl
   ac lin 1 3e6 3e6
   let z1 = abs(v(out))
   set z1 = $&z1

@@ -2,13 +2,13 @@
 * Before: freeze.ctl has run; $t1 $t2 $t3 $td are the voltages found on VG1..3 and VD at the instant
 * frozen; $xp is the ramp nodes' hierarchical prefix. Each node is held through its 100 MOhm at
 * the voltage found: the gates' leakage (about 0.4 nA on VG1 at tt) would pull a node tens of mV
-* off through 100 MOhm, so each hold source is corrected twice by the node's error at the
-* operating point, which puts every node within a few uV of its value.
+* off through 100 MOhm, so each hold source is corrected by the node's error at the
+* operating point four times.
 alter vh1 dc = $t1
 alter vh2 dc = $t2
 alter vh3 dc = $t3
 alter vhd dc = $td
-foreach pass 1 2
+foreach pass 1 2 3 4
   op
   let n1 = @vh1[dc] + $t1 - v({$xp}.vg1)
   let n2 = @vh2[dc] + $t2 - v({$xp}.vg2)

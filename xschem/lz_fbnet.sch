@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lz_fbnet: R_END 50k rppd || three back-to-back NMOS triode branches of 16, 8 and 4 matched units (W=2u L=1u); 0.5k with all on (VG ~0.91 V), 50k with all off (VG <= 0.52 V); bulk VSS; IN=OUT=0.40 V} 0 -400 0 0 0.3 0.3 {}
+T {lz_fbnet: R_END 50k rppd || three back-to-back NMOS triode branches of 17, 8 and 3 matched units (W=2u L=1u); 0.5k with all on (VG ~0.91 V), 50k with all off (VG <= 0.52 V); bulk VSS; IN=OUT=0.40 V. Unit M1_17 (drawn beside branch 3) belongs to branch 1: the last branch is kept small so its tail at the off level V0 leaves R near 42k at the window's end (doc/design_review.rst F8)} 0 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=VG1}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l3 lab=IN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l4 lab=VG1}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l5 lab=m1_1}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l6 lab=VSS}
-T {branch 1: 16 back-to-back units W=2u L=1u; unit reads ~70 uS at VG=0.9 V, VCM=0.40 V; L=1u for Vt ~0.3 V with VSB=0.4 V} 440 40 0 0 0.15 0.15 {}
+T {branch 1: 17 back-to-back units (M1_1 to M1_17) W=2u L=1u; unit reads ~70 uS at VG=0.9 V, VCM=0.40 V; L=1u for Vt ~0.3 V with VSB=0.4 V} 440 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1_1b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l8 lab=VG1}
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 420 1770 0 1 {name=l195 lab=IN}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l196 lab=VG3}
 C {devices/lab_pin.sym} 420 1830 0 1 {name=l197 lab=m3_1}
 C {devices/lab_pin.sym} 420 1800 0 1 {name=l198 lab=VSS}
-T {branch 3: 4 back-to-back units W=2u L=1u; unit reads ~70 uS at VG=0.9 V, VCM=0.40 V; L=1u for Vt ~0.3 V with VSB=0.4 V} 440 1840 0 0 0.15 0.15 {}
+T {branch 3: 3 back-to-back units W=2u L=1u; unit reads ~70 uS at VG=0.9 V, VCM=0.40 V; L=1u for Vt ~0.3 V with VSB=0.4 V} 440 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=M3_1b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1770 0 1 {name=l199 lab=OUT}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l200 lab=VG3}
@@ -288,15 +288,15 @@ C {devices/lab_pin.sym} 2420 1770 0 1 {name=l215 lab=OUT}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=l216 lab=VG3}
 C {devices/lab_pin.sym} 2420 1830 0 1 {name=l217 lab=m3_3}
 C {devices/lab_pin.sym} 2420 1800 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=M3_4a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=M1_17a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1770 0 1 {name=l219 lab=IN}
-C {devices/lab_pin.sym} 2780 1800 0 0 {name=l220 lab=VG3}
-C {devices/lab_pin.sym} 2820 1830 0 1 {name=l221 lab=m3_4}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=l220 lab=VG1}
+C {devices/lab_pin.sym} 2820 1830 0 1 {name=l221 lab=m1_17}
 C {devices/lab_pin.sym} 2820 1800 0 1 {name=l222 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M3_4b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M1_17b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l223 lab=OUT}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l224 lab=VG3}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l225 lab=m3_4}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l224 lab=VG1}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l225 lab=m1_17}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l226 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 400 2070 0 0 {name=l227 lab=IN}

@@ -52,11 +52,11 @@ C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CK model=cap_cmim w=18e-6 l=18e-6 m=
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l21 lab=K}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l22 lab=VSS}
 T {K decoupling 0.5 pF} 2040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CR1 model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CR1 model=cap_cmim w=40.1e-6 l=40.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l23 lab=VG1}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l24 lab=VSS}
-T {ramp cap branch 1 (fastest): 1 unit ~41 nA into 2 x 2.65 pF + gates, ~7.75 mV/us (gain-law fit, doc/design_review.rst D3)} 2440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CB1 model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
+T {ramp cap branch 1 (fastest): 1 unit ~41 nA into 2 x 2.41 pF + gates, ~8.5 mV/us (gain-law fit with branches of 17, 8, 3 units, doc/design_review.rst R3 and F8)} 2440 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=CB1 model=cap_cmim w=40.1e-6 l=40.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -30 0 0 {name=l25 lab=VG1}
 C {devices/lab_pin.sym} 2800 30 0 0 {name=l26 lab=OUT}
 T {bootstrap cap ~ ramp cap: the gate follows about half of OUT (HD3)} 2840 40 0 0 0.15 0.15 {}
@@ -104,11 +104,11 @@ C {devices/lab_pin.sym} 2780 300 0 0 {name=l54 lab=K}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l55 lab=VG1}
 C {devices/lab_pin.sym} 2820 300 0 1 {name=l56 lab=VSS}
 T {clamp: sources the sink current once the gate reaches ~V0 - 0.1 V} 2840 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CR2 model=cap_cmim w=35.7e-6 l=35.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CR2 model=cap_cmim w=35.4e-6 l=35.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l57 lab=VG2}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l58 lab=VSS}
-T {ramp cap branch 2: 3 units in series ~12.4 nA into 2 x 1.91 pF + gates, ~3.25 mV/us} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CB2 model=cap_cmim w=35.7e-6 l=35.7e-6 m=1 spiceprefix=X}
+T {ramp cap branch 2: 3 units in series ~12.4 nA into 2 x 1.88 pF + gates, ~3.3 mV/us} 40 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CB2 model=cap_cmim w=35.4e-6 l=35.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l59 lab=VG2}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l60 lab=OUT}
 T {bootstrap cap ~ ramp cap: the gate follows about half of OUT (HD3)} 440 640 0 0 0.15 0.15 {}

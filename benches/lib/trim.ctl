@@ -2,9 +2,8 @@
 * Before: $tstart (START edge, s), $tw (window, s), $win (a tag for the figure name), $xp (the
 * hierarchical prefix of the ramp nodes, xdut.xl or xdut); START pulses at tstart; no input;
 * the frozen-point holds open. The ramp runs alone at ITRIM = 1 uA; the last branch's gate (the
-* latest of VG1..3 to fall through it) reaches its end level at tlast. The end level is V0 - 50 mV:
-* past the off level V0 (a replica unit at its threshold current), halfway to the clamp near
-* V0 - 0.1 V, where a unit's tail conductance has fallen about 5 x below its value at V0. ITRIM is scaled so that this happens at the window's end; the
+* latest of VG1..3 to fall through it) reaches its end level, the off level V0 (a replica unit at
+* its threshold current), at tlast. ITRIM is scaled so that this happens at the window's end; the
 * 10 MOhm of the pin's source carries vpin/10 MOhm that the pin never sees, so that part is kept.
 * After: $itr (A, already applied to iitrim), $trimok (1 when within the pin's 0.7 to 1.4 uA),
 * and the figure itrim<win>_ua printed.
@@ -12,9 +11,9 @@ alter iitrim dc = 1e-6
 let tsim = $tstart + 1.6*$tw
 let tmax = $tw/400
 tran $&tmax $&tsim
-let e1 = v({$xp}.vg1) - v({$xp}.v0) + 0.05
-let e2 = v({$xp}.vg2) - v({$xp}.v0) + 0.05
-let e3 = v({$xp}.vg3) - v({$xp}.v0) + 0.05
+let e1 = v({$xp}.vg1) - v({$xp}.v0)
+let e2 = v({$xp}.vg2) - v({$xp}.v0)
+let e3 = v({$xp}.vg3) - v({$xp}.v0)
 meas tran c1 when e1=0 fall=1
 meas tran c2 when e2=0 fall=1
 meas tran c3 when e3=0 fall=1

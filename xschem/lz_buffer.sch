@@ -6,8 +6,8 @@ S {}
 E {}
 T {lz_buffer} 0 -400 0 0 0.3 0.3 {}
 T {lz_buffer: PMOS pair with rppd degeneration, wide-swing cascoded NMOS mirror (diff to single ended), NMOS class-A output, Miller RZ + CC.} -600 -360 0 0 0.2 0.2 {}
-T {OUT = +A (INP - INN). Into 0.5k: A0 = 40, GBW 4.3 MHz, output pole ~ 120 MHz (tt).} -600 -335 0 0 0.2 0.2 {}
-T {DC (tt, 1.2 V): inputs 0.40 V, O1 ~ 0.43 V, OUT 0.40 V (set by the outer loop), 0.40 mA with IB. Numbers from benches/blocks/lz_buffer_ol.sp, schematic.} -600 -310 0 0 0.2 0.2 {}
+T {OUT = +A (INP - INN). Into 0.5k: A0 = 33, unity gain 1.8 MHz, PM 95 deg (tt): lowered because lz_vga now gives ~1.6x more gain per stage; see doc/notes/lz_vga_noise_range.md.} -600 -335 0 0 0.2 0.2 {}
+T {DC (tt, 1.2 V): inputs 0.40 V, O1 ~ 0.43 V, OUT 0.40 V (set by the outer loop), 0.40 mA with IB. Numbers from benches/blocks/lz_buffer_ol.sp (run /tmp/luzia_runs/b2/blk), schematic.} -600 -310 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 80 250 0 0 {name=l18 lab=INP}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l19 lab=O1}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l20 lab=SB}
 T {pair, matched to M1; OUT follows INP} 140 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=RB w=0.5u l=11.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 250 0 0 {name=RB w=0.5u l=22u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 220 0 1 {name=l21 lab=SA}
 C {devices/lab_pin.sym} 600 280 0 1 {name=l22 lab=SB}
-T {degeneration 6k: gm_eff ~ 0.2 mS, so 5 pF of Miller cap gives 4.3 MHz; keeps the pair linear for the +-10 uA Miller current at 3 MHz} 640 290 0 0 0.15 0.15 {}
+T {degeneration 11.4k: gm_eff ~ 0.07 mS with 8 pF of Miller cap; half of the GBW cut is taken here, since the VGA gain ahead (x24 at maximum gain) keeps this stage out of the noise} 640 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 220 0 1 {name=l23 lab=XA}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l24 lab=DA}
@@ -99,11 +99,11 @@ T {class-A source, 60 units: 0.3 mA = 1.5 x the 0.2 mA peak into 0.5k} 640 790 0
 C {sg13g2_pr/rppd.sym} 1100 750 0 0 {name=RZ w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 720 0 1 {name=l55 lab=O1}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l56 lab=CZ}
-T {nulling 1.07k > 1/gm(M5) = 0.23k: LHP zero near 38 MHz (lead)} 1140 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+T {nulling 1.07k > 1/gm(M5) = 0.23k: LHP zero near 24 MHz (lead)} 1140 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CC model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 720 0 1 {name=l57 lab=CZ}
 C {devices/lab_pin.sym} 1600 780 0 1 {name=l58 lab=OUT}
-T {Miller 5.0 pF (58 x 58 um): the loop dominant pole} 1640 790 0 0 0.15 0.15 {}
+T {Miller 8.0 pF (73 x 73 um): the loop dominant pole} 1640 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=CWO1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 100 970 0 1 {name=l59 lab=O1}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l60 lab=VSS}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {lz_vga} 0 -400 0 0 0.3 0.3 {}
 T {lz_vga: PMOS pair, split tail, degeneration MD (gate VD) in parallel with R0; rppd loads, no CMFB.} -600 -360 0 0 0.2 0.2 {}
-T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD): 0.43 with MD off, rising ~ exp(-VD/36 mV), 2.6 at VD = 0.40 V (tt).} -600 -335 0 0 0.2 0.2 {}
-T {DC (tt, 1.2 V): inputs 0.40 V, SA = SB = 0.79 V, outputs 0.40 V, 115 uA with IB. Numbers from benches/blocks/lz_vga_gain.sp, schematic.} -600 -310 0 0 0.2 0.2 {}
-T {No cascode on the pair: used as VGA#2 too, its gain <= 2.6 multiplies Cgd by <= 3.6, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
+T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD): 0.73 with MD off (VD >= 0.62 V), rising ~ exp(-VD/36 mV) to 3.3 at VD = 0.435 V (tt). Range set high so that at maximum gain MD is near 2/gm and the tail noise stays common-mode.} -600 -335 0 0 0.2 0.2 {}
+T {DC (tt, 1.2 V): inputs 0.40 V, SA = SB = 0.79 V, outputs 0.39 V, 0.123 mA with IB; gain 0.73 to 3.33 over VD 0.614 to 0.435 V, f3db >= 88 MHz. Numbers from benches/blocks/lz_vga_gain.sp (run /tmp/luzia_runs/b2/blk), schematic. VD law for the channel: 0.614 V at the start, 0.435 V at the end (doc/notes/lz_vga_noise_range.md).} -600 -310 0 0 0.2 0.2 {}
+T {No cascode on the pair: used as VGA#2 too, its gain <= 4.8 multiplies Cgd by <= 5.8, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
@@ -17,68 +17,68 @@ C {devices/opin.sym} -200 -80 0 0 {name=p5 lab=OUTP}
 C {devices/opin.sym} -200 -50 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -200 -20 0 0 {name=p7 lab=VD}
 C {devices/iopin.sym} -200 10 0 0 {name=p8 lab=IB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=0.5u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=IB}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=VDD}
-T {mirror input, 2 units of 4.5u/0.5u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.46 V)} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=0.5u w=99u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, 2 units of 1u/1u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.6 V)} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=1u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=SA}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {tail A, 22 units: 55 uA; W/L = 198 keeps Vdsat ~ 0.1 V, so >= 0.2 V of headroom holds at VDD = 1.08 V} 640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=0.5u w=99u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail A, 24 units of 1u/1u: 60 uA in strong inversion (Vov ~ 0.2 V): lower gm/I, so less noise current than the old weak-inversion 99u/0.5u (flicker too, at L = 1u)} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=1u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l11 lab=SB}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l12 lab=VDD}
-T {tail B, 22 units: 55 uA (split tail: no DC in the degeneration)} 1140 40 0 0 0.15 0.15 {}
+T {tail B, 24 units: 60 uA (split tail: no DC in the degeneration)} 1140 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l13 lab=SA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 lab=INP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l15 lab=OUTN}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l16 lab=SA}
-T {pair: weak inversion, Vsg ~ 0.39 V at 55 uA puts SA at 0.79 V (inputs 0.40 V); gm ~ 0.9 mS; own n-well at SA} 1640 40 0 0 0.15 0.15 {}
+T {pair: weak inversion, Vsg ~ 0.39 V at 60 uA puts SA at 0.79 V (inputs 0.40 V); gm ~ 0.95 mS; own n-well at SA} 1640 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=M2 l=0.13u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 220 0 1 {name=l17 lab=SB}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l18 lab=INN}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l19 lab=OUTP}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l20 lab=SB}
 T {pair, matched to M1; own n-well at SB} 140 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MD l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MD l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 1 {name=l21 lab=SB}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l22 lab=VGD}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l23 lab=SA}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l24 lab=SC}
-T {degeneration: near weak inversion, conductance ~ exp((V(SA) - VD)/36 mV); 0 to ~400 uS as VD falls 0.65 -> 0.40 V; n-well at SC, the sources CM, so VDD does not move it} 640 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 250 0 0 {name=MRG l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {degeneration: near weak inversion, conductance ~ exp((V(SA) - VD)/36 mV); off at VD = 0.62 V, ~1 mS at 0.435 V (3x the old 40u: the end of the range sits where tail noise is common-mode); n-well at SC} 640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 250 0 0 {name=MRG l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 220 0 1 {name=l25 lab=VD}
-C {devices/lab_pin.sym} 1080 250 0 0 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1120 280 0 1 {name=l27 lab=VGD}
-C {devices/lab_pin.sym} 1120 250 0 1 {name=l28 lab=VSS}
-T {pseudo-resistor 0.3 to 0.65 MOhm (VD 0.35 to 0.65 V): too large for rppd; with CB, tau ~ 0.3 us: VD lags its ramp by < 4 mV} 1140 290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l28 lab=VD}
+T {PMOS pseudo-resistor, gate at VSS (Vsg = VD): too large for rppd. Replaces an NMOS with gate at VDD whose gate current (~80 pA) raised a 100 MOhm-held VD by 27 mV} 1140 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 250 0 0 {name=CB model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 220 0 1 {name=l29 lab=VGD}
 C {devices/lab_pin.sym} 1600 280 0 1 {name=l30 lab=SC}
 T {bootstrap 0.5 pF: MD gate follows the sources CM above ~1 MHz, so a one-sided swing at SA does not turn MD on (HD2, HD3)} 1640 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 470 0 1 {name=l31 lab=SA}
 C {devices/lab_pin.sym} 100 530 0 1 {name=l32 lab=SC}
-T {R0 half, 17.8k: R0 = 35.5k alone sets the minimum gain (0.43) that puts the loop at 11 MHz at Rf = 0.5k with MD off} 140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R0 half, 8.6k: R0 = 17.2k alone sets the minimum gain (0.73); the buffer Miller cap is sized for it} 140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l33 lab=SC}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l34 lab=SB}
 T {R0 half; the midpoint SC biases the n-well of MD} 640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=27.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=25.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l35 lab=OUTN}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l36 lab=VSS}
-T {load 7.3k: 55 uA gives 0.40 V (no CMFB); R x C(next pair) keeps the pole >= 88 MHz} 1140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=27.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {load 6.6k: 60 uA gives 0.39 V (no CMFB); R x C(next pair) keeps the pole high} 1140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=25.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
-T {load 7.3k} 1640 540 0 0 0.15 0.15 {}
+T {load 6.6k} 1640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 750 0 0 {name=CWA model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 100 720 0 1 {name=l39 lab=SA}
 C {devices/lab_pin.sym} 100 780 0 1 {name=l40 lab=VSS}

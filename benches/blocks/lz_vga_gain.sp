@@ -4,7 +4,9 @@
 *   xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
 *     --tcl 'set undo_type memory; set top_is_subckt 1' -o RUN -N lz_vga.spice xschem/lz_vga.sch
 *   cd RUN && ngspice -b /work/main/benches/blocks/lz_vga_gain.sp
-* Prints: idd_vga (A, from a transient), v_sa, v_outp, v_outn (V), then per VD: gain at 1 MHz and f3db (Hz).
+* Prints: idd_vga (A, from a transient), v_sa, v_outp, v_outn (V), headroom = VDD - V(SA) (V), then per VD:
+* gain at 1 MHz and f3db (Hz). The VD points span the channel's law, 0.614 V (start) to 0.435 V (end).
+* Corner check: change mos_tt to mos_ss, .param vdd to 1.08 and add .temp 0 (tail headroom >= 0.2 V).
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -31,8 +33,11 @@ meas tran v_sa avg v(x1.sa) from=1u to=2u
 meas tran v_outp avg v(o1p) from=1u to=2u
 meas tran v_outn avg v(o1n) from=1u to=2u
 meas tran v_ib avg v(ib1) from=1u to=2u
+meas tran v_vdd avg v(vdd) from=1u to=2u
+let headroom = v_vdd - v_sa
+print headroom
 echo "VD gain_1MHz f3db_Hz"
-foreach vdv 0.90 0.65 0.60 0.55 0.50 0.475 0.45 0.425 0.40
+foreach vdv 0.90 0.62 0.614 0.591 0.568 0.546 0.523 0.501 0.479 0.457 0.435
   alter VVD dc = $vdv
   ac dec 20 1e5 2e9
   let g = abs(v(o1p)-v(o1n))

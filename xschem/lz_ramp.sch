@@ -248,10 +248,10 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l154 lab=K}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l155 lab=VG3}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l156 lab=VSS}
 T {clamp: sources the sink current once the gate reaches ~V0 - 0.1 V} 1240 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=CRD model=cap_cmim w=54.4e-6 l=54.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1500 0 0 {name=CRD model=cap_cmim w=48.1e-6 l=48.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1470 0 0 {name=l157 lab=VD}
 C {devices/lab_pin.sym} 1600 1530 0 0 {name=l158 lab=VSS}
-T {ramp cap VD: 4 units in series ~7.8 nA (measured in the channel) into 4.4 pF: ~1.75 mV/us, 0.584 -> 0.41 V over the window, the VGA law's -85 mV per decade of Rf (benches/blocks/loop_study.sp)} 1640 1540 0 0 0.15 0.15 {}
+T {ramp cap VD: 4 units in series ~7.8 nA (measured in the channel) into 3.47 pF + ~0.7 pF of MD gates and wire: ~1.85 mV/us, VPRED 0.614 -> 0.435 V over the window, the VGA law's -94 mV per decade of Rf (doc/notes/lz_vga_noise_range.md)} 1640 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MPD l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l159 lab=pD}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l160 lab=START}

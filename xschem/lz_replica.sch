@@ -256,12 +256,12 @@ C {devices/lab_pin.sym} 1580 1500 0 0 {name=l168 lab=ND}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l170 lab=VSS}
 T {VPRED follower bias 1.25 uA} 1640 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MD5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MD5 l=2u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1470 0 1 {name=l171 lab=VDD}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l172 lab=E}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l173 lab=VPRED}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l174 lab=VSS}
-T {VPRED = E - VGS,n ~0.60 V: change this W (or L) to move VPRED} 2040 1540 0 0 0.15 0.15 {}
+T {VPRED = E - VGS,n ~0.61 V at tt (W 13u): the start of the VGA law, where MD is all but off (doc/notes/lz_vga_noise_range.md); change this W (or L) to move VPRED} 2040 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1470 0 0 {name=l175 lab=S}
 C {devices/lab_pin.sym} 2400 1530 0 0 {name=l176 lab=VSS}

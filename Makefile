@@ -35,6 +35,7 @@ run: netlists
 unit:
 	tclsh tests/test_lzmeas.tcl
 	tclsh tests/test_check_netlist.tcl
+	tclsh tests/test_ctl.tcl
 
 signoff: netlists
 	signoff run $(CONFIG)

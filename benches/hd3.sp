@@ -2,9 +2,9 @@
 *
 * Method: START held low, so every ramp node sits at its precharge level (the ramp's start, minimum
 * gain) with the bootstrap caps working. |Zt| at 3 MHz from an AC run sets the Norton current for
-* 100 mV of output amplitude; a transient settles 5 us and records 10 periods (5 to 8.333 us) on a
-* uniform grid (400 points a period); the harmonics come from a discrete Fourier sum over exactly
-* those 10 periods. The current is scaled once more from the first transient's fundamental so the
+* 100 mV of output amplitude; a transient settles 4 us and records 10 periods (4 to 7.333 us) on a
+* uniform grid (200 points a period); the harmonics come from a discrete Fourier sum over exactly
+* those 10 periods (benches/lib/dft.ctl). The current is scaled once more from the first transient's fundamental so the
 * output is 200 mVpp within a few tenths of a percent.
 * Prints zt_kohm, vout_mvpp, hd2_dbc and hd3_dbc.
 .include $ROOT/spice/luzia_channel.spice
@@ -25,32 +25,19 @@ let ztk = zt/1e3
 echo "zt_kohm = $&ztk"
 let ia = 0.1/zt
 set ia = $&ia
+set npp = 200
 foreach pass 1 2
   alter @iin[sin] = [ 0 $ia $f0 0 ]
   let per = 1/$f0
-  let dt = per/400
-  let t0 = 5e-6
+  let dt = per/$npp
+  let t0 = 4e-6
   let t1 = t0 + 10*per
   tran $&dt $&t1 $&t0 $&dt
-  linearize v(out)
-  let n = length(time)
-  let vo = v(out)[0,3999]
-  let tt = time[0,3999]
-  let w = 2*pi*$f0
-  let c1 = 2*mean(vo*cos(w*tt))
-  let s1 = 2*mean(vo*sin(w*tt))
-  let c2 = 2*mean(vo*cos(2*w*tt))
-  let s2 = 2*mean(vo*sin(2*w*tt))
-  let c3 = 2*mean(vo*cos(3*w*tt))
-  let s3 = 2*mean(vo*sin(3*w*tt))
-  let a1 = sqrt(c1*c1 + s1*s1)
-  let a2 = sqrt(c2*c2 + s2*s2)
-  let a3 = sqrt(c3*c3 + s3*s3)
+.include $ROOT/benches/lib/dft.ctl
   let ianew = $ia*0.1/a1
   set ia = $&ianew
 end
-let npts = n
-echo "samples in the Fourier window: $&npts (4001 expected)"
+echo "samples in the Fourier window: $&npts"
 let vpp = 2*a1*1e3
 let hd2 = 20*log10(a2/a1)
 let hd3 = 20*log10(a3/a1)

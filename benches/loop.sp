@@ -4,10 +4,8 @@
 * (benches/lib/trim.ctl; a trim outside the pin's 0.7 to 1.4 uA prints no figure), the trimmed
 * 100 us transient runs once, and the ramp is frozen at 0, 12.5, ..., 100 % of the window
 * (ITRIM = 0, START high, ramp nodes held through 100 MOhm). At each point:
-* - loop gain by Middlebrook's double injection at the buffer output (luzia_loop's OBUF -> OUT):
-*   Tv = -v(obuf)/v(out) with the voltage source, Ti = -i_ab/(i_ab + i_z) with the current source,
-*   T = (Tv Ti - 1)/(Tv + Ti + 2); the unity-gain frequency is the first fall of |T| through 1,
-*   pm_deg = 180 + phase(T) there (continuous phase, 0 deg at low frequency for negative feedback);
+* - loop gain by Middlebrook's double injection at the buffer output (luzia_loop's OBUF -> OUT,
+*   benches/lib/loopgain.ctl): pm_deg at the first fall of |T| through 1;
 * - bw_mhz: the frequency above 3 MHz where |Zt| = |v(out)/iin| falls 3 dB below its 3 MHz value.
 * Each point is taken twice: with the plan's source (1.2 kOhm, resistive at every frequency: pm_deg,
 * bw_mhz) and with a resonant element (pm_bvd_deg, bw_bvd_mhz; the project's own rows for the
@@ -96,30 +94,8 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
     end
     unset pmv
     unset bwv
-    * voltage injection
-    alter @vinj[acmag] = 1
-    alter @iinj[acmag] = 0
-    alter @iin[acmag] = 0
-    ac dec 20 100e3 2e9
-    let tv = -v(obuf)/v(out)
-    set pv = $curplot
-    * current injection
-    alter @vinj[acmag] = 0
-    alter @iinj[acmag] = 1
-    ac dec 20 100e3 2e9
-    let iab = -i(vinj)
-    let ti = -iab/(iab + 1)
-    let tl = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
-    let tdb = db(tl)
-    let tph = 180/pi*cph(tl)
-    meas ac ugf when tdb=0 fall=1
-    meas ac phu find tph at=ugf
-    let pm = 180 + phu
-    let ugfm = ugf/1e6
-    set pmv = "$&pm"
-    set ugv = "$&ugfm"
+.include $ROOT/benches/lib/loopgain.ctl
     * closed-loop transimpedance
-    alter @iinj[acmag] = 0
     alter @iin[acmag] = 1
     ac dec 40 1e6 1e9
     let zdb = db(v(out))

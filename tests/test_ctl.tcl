@@ -1,0 +1,90 @@
+# Tests of the benches' ngspice control snippets (benches/lib/*.ctl) on circuits whose answer is
+# known: each case deck in tests/cases/ has its snippet inlined here as signoff inlines it, its
+# .param line set by the test, and runs in ngspice. Run: tclsh tests/test_ctl.tcl.
+# Prints 'N passed, N failed'; exits 1 on any failure.
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# Write CASE with its .param line replaced by PARAMS and every '.include $ROOT/X' line replaced by
+# the file X (as signoff does), run ngspice in a fresh folder and return what it printed.
+proc run_case {case params} {
+    set f [open [file join $::here cases $case] r]; set lines [split [read $f] \n]; close $f
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\.param } $line] && $params ne ""} {
+            lappend out ".param $params"
+        } elseif {[regexp {^\.include \$ROOT/(\S+)$} $line -> rel]} {
+            set g [open [file join $::root $rel] r]; lappend out [string trimright [read $g]]; close $g
+        } else {
+            lappend out $line
+        }
+    }
+    set dir [makeDirectory run_[clock clicks]]
+    set deck [file join $dir case.sp]
+    set g [open $deck w]; puts $g [join $out \n]; close $g
+    set code [catch {exec sh -c "cd '$dir' && ngspice -b case.sp 2>&1"} log]
+    return $log
+}
+proc fig {log name} {
+    if {![regexp -line "^$name = (\\S+)\$" $log -> v] || ![string is double -strict $v]} {
+        error "no figure $name in:\n$log"
+    }
+    return $v
+}
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+proc db {x} { expr {20.0 * log10($x)} }
+
+# ---- dft.ctl: harmonics of a known signal ----
+foreach {name a2 a3} {hd2-larger 0.005 0.001  hd3-larger 0.001 0.005  hd3-doubled 0.005 0.002} {
+    test dft-$name "harmonics read back: a2 = $a2, a3 = $a3 on a1 = 0.1" -body {
+        set log [run_case dft_case.sp "a1=0.1 a2=$a2 a3=$a3 p2=0.4 p3=1.1 dc=0.4"]
+        list [near [fig $log a1] 0.1 1e-4] \
+            [near [db [expr {[fig $log a2] / [fig $log a1]}]] [db [expr {$a2 / 0.1}]] 0.05] \
+            [near [db [expr {[fig $log a3] / [fig $log a1]}]] [db [expr {$a3 / 0.1}]] 0.05] \
+            [fig $log npts]
+    } -result {1 1 1 2000}
+}
+
+# ---- loopgain.ctl: margin of a loop known in closed form ----
+proc expected_pm {a0 c1 c2 ro rl rf1 rf2} {
+    set k [expr {double($rf2) / ($rf1 + $rf2)}]
+    set yl [expr {1.0 / $rl + 1.0 / ($rf1 + $rf2)}]
+    set t0 [expr {$a0 * $k / (1.0 + $ro * $yl)}]
+    set f1 [expr {1.0 / (2 * acos(-1) * 1e3 * $c1)}]
+    set f2 [expr {1.0 / (2 * acos(-1) * 1e3 * $c2)}]
+    set lo 1e3; set hi 1e10
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($lo * $hi)}]
+        set m [expr {$t0 / sqrt((1 + ($f / $f1) ** 2) * (1 + ($f / $f2) ** 2))}]
+        if {$m > 1} { set lo $f } else { set hi $f }
+    }
+    set ph [expr {-(atan($f / $f1) + atan($f / $f2)) * 180 / acos(-1)}]
+    list [expr {180 + $ph}] [expr {$f / 1e6}]
+}
+foreach {name ro} {loaded 100 stiff 0.1} {
+    test loopgain-$name "margin and crossover of a two-pole loop, driver output resistance $ro Ohm" -body {
+        lassign [expected_pm 1000 1.59e-9 10.6e-12 $ro 1000 9000 1000] pm fu
+        set log [run_case loopgain_case.sp "a0=1000 c1=1.59n c2=10.6p ro=$ro rl=1k rf1=9k rf2=1k"]
+        list [near [fig $log pm_deg] $pm 0.3] [near [fig $log ugf_mhz] $fu [expr {0.01 * $fu}]]
+    } -result {1 1}
+}
+test loopgain-loading-matters {the loaded case's margin differs from the stiff one by more than the tolerance} -body {
+    set a [lindex [expected_pm 1000 1.59e-9 10.6e-12 100 1000 9000 1000] 0]
+    set b [lindex [expected_pm 1000 1.59e-9 10.6e-12 0.1 1000 9000 1000] 0]
+    expr {abs($a - $b) > 1.0}
+} -result 1
+
+# ---- hold.ctl: leaking nodes held at the voltages found ----
+test hold-leak {four nodes leaking up to 0.4 nA sit within 0.1 mV of their targets} -body {
+    set log [run_case hold_case.sp "leak=0.4n"]
+    regexp -line {^held = (\S+) (\S+) (\S+) (\S+)$} $log -> d1 d2 d3 dd
+    list [near $d1 0.9 1e-4] [near $d2 0.7 1e-4] [near $d3 0.61 1e-4] [near $dd 0.43 1e-4]
+} -result {1 1 1 1}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

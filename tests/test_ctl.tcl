@@ -83,6 +83,21 @@ test hold-leak {four nodes leaking up to 0.4 nA sit within 0.1 mV of their targe
     list [near $d1 0.9 1e-4] [near $d2 0.7 1e-4] [near $d3 0.61 1e-4] [near $dd 0.43 1e-4]
 } -result {1 1 1 1}
 
+# ---- trim.ctl: the last of three ramps lands on V0 at the window's end ----
+# Ramps of 4 pF from 0.906 V to V0 = 0.61 V; a sink k x I(pin) takes (0.296 x 4 pF)/(k I) to get
+# there. k = 0.012 at ~0.999 uA in the pin reaches V0 in 98.8 us, k = 0.010 in 118.5 us.
+foreach {name k1 k2 k3} {third-last 0.04 0.012 0.010  second-last 0.04 0.010 0.012  first-last 0.010 0.04 0.012} {
+    test trim-$name "after the trim the latest gate reaches V0 at 100 us (k = $k1 $k2 $k3)" -body {
+        set log [run_case trim_case.sp "k1=$k1 k2=$k2 k3=$k3"]
+        list [fig $log trimok] [near [fig $log tend_us] 100 0.5] \
+            [near [fig $log itrim100_ua] [expr {0.29600 * 4e-12 / (0.010 * 100e-6) * 1e6 + 0.02}] 0.02]
+    } -result {1 1 1}
+}
+test trim-out-of-range {a ramp that needs more than 1.4 uA is refused} -body {
+    set log [run_case trim_case.sp "k1=0.04 k2=0.012 k3=0.005"]
+    fig $log trimok
+} -result 0
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

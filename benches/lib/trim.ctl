@@ -5,7 +5,8 @@
 * latest of VG1..3 to fall through it) reaches its end level, the off level V0 (a replica unit at
 * its threshold current), at tlast. ITRIM is scaled so that this happens at the window's end; the
 * 10 MOhm of the pin's source carries vpin/10 MOhm that the pin never sees, so that part is kept.
-* After: $itr (A, already applied to iitrim), $trimok (1 when within the pin's 0.7 to 1.4 uA),
+* After: $itr (A, already applied to iitrim), $trimok (1 when every gate reached V0 and the trim
+* lies within the pin's 0.7 to 1.4 uA),
 * and the figure itrim<win>_ua printed.
 alter iitrim dc = 1e-6
 let tsim = $tstart + 1.6*$tw
@@ -14,6 +15,10 @@ tran $&tmax $&tsim
 let e1 = v({$xp}.vg1) - v({$xp}.v0)
 let e2 = v({$xp}.vg2) - v({$xp}.v0)
 let e3 = v({$xp}.vg3) - v({$xp}.v0)
+* a crossing that is not found must not be passed over: each starts at -1 and stays there
+let c1 = -1
+let c2 = -1
+let c3 = -1
 meas tran c1 when e1=0 fall=1
 meas tran c2 when e2=0 fall=1
 meas tran c3 when e3=0 fall=1
@@ -26,11 +31,12 @@ let itrv = ieff*(tlast - $tstart)/$tw + vpin/10e6
 set itr = $&itrv
 let itr_ua = itrv*1e6
 echo "itrim{$win}_ua = $&itr_ua"
-let inrange = (itrv gt 0.7e-6) and (itrv lt 1.4e-6)
+let found = (c1 gt 0) and (c2 gt 0) and (c3 gt 0)
+let inrange = (itrv gt 0.7e-6) and (itrv lt 1.4e-6) and found
 if inrange
   set trimok = 1
 else
   set trimok = 0
-  echo "trim {$win}: ITRIM = $&itr_ua uA falls outside the pin's 0.7 to 1.4 uA: no figure of this window is printed"
+  echo "trim {$win}: a gate never reached V0 within 1.6 windows, or ITRIM = $&itr_ua uA falls outside the pin's 0.7 to 1.4 uA: no figure of this window is printed"
 end
 alter iitrim dc = $itr

@@ -6,6 +6,10 @@ package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+# runs go to a fresh temporary folder, removed at the end
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] luzia_test_ctl_[pid]]
+file mkdir $tmp
+configure -tmpdir $tmp
 
 # Write CASE with its .param line replaced by PARAMS and every '.include $ROOT/X' line replaced by
 # the file X (as signoff does), run ngspice in a fresh folder and return what it printed.
@@ -101,5 +105,6 @@ test trim-out-of-range {a ramp that needs more than 1.4 uA is refused} -body {
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
+file delete -force $tmp
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -227,18 +227,18 @@ C {devices/lab_pin.sym} 2820 1230 0 1 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l148 lab=S}
 C {devices/lab_pin.sym} 2820 1170 0 1 {name=l149 lab=VPRE3}
 C {devices/lab_pin.sym} 2820 1200 0 1 {name=l150 lab=VPRE3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MD0 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l151 lab=E}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MD0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l151 lab=SAR}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l152 lab=IB}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l153 lab=VDD}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l154 lab=VDD}
-T {1.25 uA} 40 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MD1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 uA: 1.25 uA for the follower MD1, 1.25 uA for the MD replica MD5} 40 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MD1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1530 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l156 lab=VCMR}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l157 lab=E}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=E}
-T {E = VCM + |VGS,p| ~0.85 V, a copy of the VGA degeneration source} 440 1540 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l157 lab=SAR}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=SAR}
+T {SAR = VCMR + VSG of the VGA pair: W/L 2.5u/0.13u at 1.25 uA is the pair unit (120u/0.13u at 60 uA) at the same current density, well at its source like the pair: a copy of the VGAs' source node SA} 440 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MD2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l159 lab=ND}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l160 lab=IB}
@@ -250,18 +250,18 @@ C {devices/lab_pin.sym} 1220 1470 0 1 {name=l163 lab=ND}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l164 lab=ND}
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MD4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1470 0 1 {name=l167 lab=VPRED}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MD4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=l167 lab=D}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l168 lab=ND}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l170 lab=VSS}
-T {VPRED follower bias 1.25 uA} 1640 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MD5 l=2u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1470 0 1 {name=l171 lab=VDD}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l172 lab=E}
-C {devices/lab_pin.sym} 2020 1530 0 1 {name=l173 lab=VPRED}
-C {devices/lab_pin.sym} 2020 1500 0 1 {name=l174 lab=VSS}
-T {VPRED = E - VGS,n ~0.61 V at tt (W 13u): the start of the VGA law, where MD is all but off (doc/notes/lz_vga_noise_range.md); change this W (or L) to move VPRED} 2040 1540 0 0 0.15 0.15 {}
+T {2.5 uA out of D: 1.25 uA through MD5, 1.25 uA from MD6 through RS} 1640 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MD5 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l171 lab=SAR}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l172 lab=D}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=l173 lab=D}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l174 lab=SAR}
+T {MD5: a replica of the VGA degeneration device MD (L = 0.5u, well at its source), diode-connected at 1.25 uA: D = SA - VSG,MD(1.25 uA) follows MD's threshold over process and temperature (doc/notes/lz_replica_vpred_tracking.md)} 2040 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1470 0 0 {name=l175 lab=S}
 C {devices/lab_pin.sym} 2400 1530 0 0 {name=l176 lab=VSS}
@@ -274,3 +274,13 @@ C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW3 model=cparasitic C=5f spicepref
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l179 lab=C}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l180 lab=VSS}
 T {wire load} 40 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1800 0 0 {name=MD6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l901 lab=VDD}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l902 lab=IB}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l903 lab=VPRED}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l904 lab=VDD}
+T {MD6: 1.25 uA into VPRED, through RS to D} 2440 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RS w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 1770 0 0 {name=l905 lab=VPRED}
+C {devices/lab_pin.sym} 2800 1830 0 0 {name=l906 lab=D}
+T {RS ~0.21 MOhm: VPRED = D + 1.25 uA x RS, ~0.26 V at tt, so MD starts ~0.16 V of gate drive below the replica's (VPRED 0.63 V at tt); the constant-gm current makes the step PTAT, against MD's n UT; VPRED is a 0.2 MOhm node, which only the VD precharge path loads} 2840 1840 0 0 0.15 0.15 {}

@@ -22,7 +22,8 @@ netlists: $(NETLISTS)
 # (tools/check_netlist.tcl).
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	@echo "xschem: $< -> $@"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/netlist -N $*.spice $< > build/netlist/$*.xschem.log 2>&1 \
 	    || { cat build/netlist/$*.xschem.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }

@@ -194,3 +194,88 @@ C {sg13g2_pr/cap_cpara.sym} 900 1860 0 0 {name=CW4 model=cparasitic C=10f spicep
 C {devices/lab_pin.sym} 900 1830 0 1 {name=l111 lab=IB}
 C {devices/lab_pin.sym} 900 1890 0 1 {name=l112 lab=VSS}
 T {CW4: IB / PGB to the replica, MB1, RPG (~10 fF)} 990 1820 0 0 0.15 0.15 {}
+T {Start-up accelerator: for ~35 us after power-up (POR, tt) four transmission gates short the MOS resistors RPG, RFN, RFP, RF, so PG, VBNC, VBPC and REF1} 0 2000 0 0 0.2 0.2 {}
+T {follow their low-impedance sources while the bias loop settles (PG alone took ~35 us per e-fold through RPG x CC); then T high, TB low: all eight devices off, the MOS resistors alone as before.} 0 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 2100 0 0 {name=CT model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 2070 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 200 2130 0 1 {name=l202 lab=POR}
+T {CT: 6 pF from VDD: POR follows the VDD ramp up, so the gates below are on while the stage starts} 290 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MT l=140u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2070 0 1 {name=l203 lab=POR}
+C {devices/lab_pin.sym} 880 2100 0 0 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 920 2130 0 1 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 920 2100 0 1 {name=l206 lab=VSS}
+T {MT: pull-down, NMOS 0.15u x 140u, ~0.1 uA (6 pF x ~0.5 V in ~25 us): T rises ~35 us after VDD starts (tt; 41 ss 0 C, 55 ss 85 C, 38 ff 85 C; timer alone, run t/por.sp), after the stage has settled (<= 17 us) and after IN has charged the 1 nF of the transducer with START high (<= 34 us, ss 0 C). In DC, POR = 0: the gates are off, and a DC solver (gmin pulls POR to 0 too) never passes through the on state. Shorter L leaks less gate current into POR (it held POR at ~0.46 V at ff 85 C with L = 300u)} 990 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=MI1P l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2070 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l208 lab=POR}
+C {devices/lab_pin.sym} 1620 2130 0 1 {name=l209 lab=T}
+C {devices/lab_pin.sym} 1620 2100 0 1 {name=l210 lab=VDD}
+T {MI1P/MI1N: POR -> T (low during start-up); weak (0.15u x 2u): < 1 uA while POR crosses slowly} 1690 2060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 2100 0 0 {name=MI1N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2070 0 1 {name=l211 lab=T}
+C {devices/lab_pin.sym} 2280 2100 0 0 {name=l212 lab=POR}
+C {devices/lab_pin.sym} 2320 2130 0 1 {name=l213 lab=VSS}
+C {devices/lab_pin.sym} 2320 2100 0 1 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2320 0 0 {name=MI2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2290 0 1 {name=l215 lab=VDD}
+C {devices/lab_pin.sym} 880 2320 0 0 {name=l216 lab=T}
+C {devices/lab_pin.sym} 920 2350 0 1 {name=l217 lab=TB}
+C {devices/lab_pin.sym} 920 2320 0 1 {name=l218 lab=VDD}
+T {MI2P/MI2N: T -> TB (high during start-up)} 990 2280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2320 0 0 {name=MI2N l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2290 0 1 {name=l219 lab=TB}
+C {devices/lab_pin.sym} 1580 2320 0 0 {name=l220 lab=T}
+C {devices/lab_pin.sym} 1620 2350 0 1 {name=l221 lab=VSS}
+C {devices/lab_pin.sym} 1620 2320 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2300 2320 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 2300 2290 0 1 {name=l223 lab=T}
+C {devices/lab_pin.sym} 2300 2350 0 1 {name=l224 lab=VSS}
+T {CW5, CW6: T and TB run to the four gates (~10 fF each, estimate)} 2390 2280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 200 2540 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 200 2510 0 1 {name=l225 lab=TB}
+C {devices/lab_pin.sym} 200 2570 0 1 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2540 0 0 {name=SGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2510 0 1 {name=l227 lab=IB}
+C {devices/lab_pin.sym} 880 2540 0 0 {name=l228 lab=T}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=l229 lab=PG}
+C {devices/lab_pin.sym} 920 2540 0 1 {name=l230 lab=VDD}
+T {SGP/SGN: PG to IB (across RPG). On: PG follows IB, CC charges while the bias loop settles. Off (T = VDD, TB = 0): |Vgs| >= 0.3 V below threshold, no DC path; en and the bias-loop PM unchanged (run a2/v6)} 990 2500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2540 0 0 {name=SGN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2510 0 1 {name=l231 lab=PG}
+C {devices/lab_pin.sym} 1580 2540 0 0 {name=l232 lab=TB}
+C {devices/lab_pin.sym} 1620 2570 0 1 {name=l233 lab=IB}
+C {devices/lab_pin.sym} 1620 2540 0 1 {name=l234 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2540 0 0 {name=SNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2510 0 1 {name=l235 lab=VBNG}
+C {devices/lab_pin.sym} 2280 2540 0 0 {name=l236 lab=T}
+C {devices/lab_pin.sym} 2320 2570 0 1 {name=l237 lab=VBNC}
+C {devices/lab_pin.sym} 2320 2540 0 1 {name=l238 lab=VDD}
+T {SNP/SNN: VBNC to VBNG (across RFN)} 2390 2500 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2760 0 0 {name=SNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 2730 0 1 {name=l239 lab=VBNC}
+C {devices/lab_pin.sym} 180 2760 0 0 {name=l240 lab=TB}
+C {devices/lab_pin.sym} 220 2790 0 1 {name=l241 lab=VBNG}
+C {devices/lab_pin.sym} 220 2760 0 1 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2760 0 0 {name=SPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2730 0 1 {name=l243 lab=VBPG}
+C {devices/lab_pin.sym} 880 2760 0 0 {name=l244 lab=T}
+C {devices/lab_pin.sym} 920 2790 0 1 {name=l245 lab=VBPC}
+C {devices/lab_pin.sym} 920 2760 0 1 {name=l246 lab=VDD}
+T {SPP/SPN: VBPC to VBPG (across RFP)} 990 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2760 0 0 {name=SPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2730 0 1 {name=l247 lab=VBPC}
+C {devices/lab_pin.sym} 1580 2760 0 0 {name=l248 lab=TB}
+C {devices/lab_pin.sym} 1620 2790 0 1 {name=l249 lab=VBPG}
+C {devices/lab_pin.sym} 1620 2760 0 1 {name=l250 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2760 0 0 {name=SRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 2730 0 1 {name=l251 lab=REP}
+C {devices/lab_pin.sym} 2280 2760 0 0 {name=l252 lab=T}
+C {devices/lab_pin.sym} 2320 2790 0 1 {name=l253 lab=REF1}
+C {devices/lab_pin.sym} 2320 2760 0 1 {name=l254 lab=VDD}
+T {SRP/SRN: REF1 to REP (across RF)} 2390 2720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2980 0 0 {name=SRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 2950 0 1 {name=l255 lab=REF1}
+C {devices/lab_pin.sym} 180 2980 0 0 {name=l256 lab=TB}
+C {devices/lab_pin.sym} 220 3010 0 1 {name=l257 lab=REP}
+C {devices/lab_pin.sym} 220 2980 0 1 {name=l258 lab=VSS}

@@ -1,0 +1,72 @@
+lz_input: start-up with the real lz_bias, VDD ramping 0 -> vdd in 10 us; which node settles last (schematic)
+* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlists lz_input.spice
+* and lz_bias.spice written there by xschem (xschem/lz_input.sch, xschem/lz_bias.sch); then:
+* ngspice -b lz_input_startup.sp
+* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd (ss: 1.08 V, 0 and 85 C, res/cap wcs; ff: 1.32 V,
+* 85 C, res/cap bcs).
+* Criteria as in the channel's start-up row, against the means over 180..200 us: the supply current
+* within 1 %, IN (the channel's OUT = IN at DC) and IB within 5 mV; settle_us is the last time any lies
+* outside its band. The internal nodes (PG, VBNC, VBPC, REF1, OUT1) are listed with the same 5 mV band
+* to show which is slowest. t_release_us: when the accelerator opens (T crosses vdd/2).
+* Bench-only: IN's DC from a servo (gain 1000, through 1 MOhm, so that it settles within the run) that
+* sets OUT1 = REF1 as the channel's outer loop does; the transducer at IN (1.2 kOhm to VSS through
+* 1 nF, 1 pF); 0.3 pF at OUT1 (VGA#1's input); the other four lz_bias sinks into 0.8 V.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include lz_input.spice
+.include lz_bias.spice
+.temp 27
+.param vdd=1.2
+.option method=gear reltol=1e-4
+vss vss 0 0
+vdd vdd 0 pwl(0 0 10u {vdd})
+xb vdd vss ib o2 o3 o4 o5 lz_bias
+vo2 o2 vss 0.8
+vo3 o3 vss 0.8
+vo4 o4 vss 0.8
+vo5 o5 vss 0.8
+x1 vdd vss in out1 ref1 ib lz_input
+esv sv vss out1 ref1 1000
+rsv sv in 1meg
+cin in vss 1p
+rt in t 1.2k
+ct t vss 1n
+cl out1 vss 0.3p
+.control
+set num_threads=1
+save i(vdd) v(in) v(out1) v(ref1) v(ib) v(x1.pg) v(x1.vbnc) v(x1.vbpc) v(x1.t) vdd
+tran 100n 200u uic
+let ivdd = -1e3*i(vdd)
+meas tran ipk_mA max ivdd from=0 to=100u
+meas tran ifin_mA avg ivdd from=180u to=200u
+let bad = abs(ivdd - ifin_mA) gt 0.01*ifin_mA
+let ts = vecmax(bad*time)
+let tl = ts
+let ts_us = 1e6*ts
+echo "supply current: final_mA = $&ifin_mA  peak_mA = $&ipk_mA  last_out_us = $&ts_us"
+* IN and IB are watched; the internal nodes are listed to show which is slowest
+foreach nd in ib x1.pg x1.vbnc x1.vbpc ref1 out1
+  meas tran nfin avg v($nd) from=180u to=200u
+  let bad = abs(v($nd) - nfin) gt 5e-3
+  let ts = vecmax(bad*time)
+  let ts_us = 1e6*ts
+  echo "$nd: final_V = $&nfin  last_out_us = $&ts_us"
+end
+meas tran infin avg v(in) from=180u to=200u
+let bad = abs(v(in) - infin) gt 5e-3
+let ts = vecmax(bad*time)
+let tl = tl + (ts - tl)*(ts gt tl)
+meas tran ibfin avg v(ib) from=180u to=200u
+let bad = abs(v(ib) - ibfin) gt 5e-3
+let ts = vecmax(bad*time)
+let tl = tl + (ts - tl)*(ts gt tl)
+meas tran vfin find v(vdd) at=200u
+let hv = vfin/2
+meas tran trel when v(x1.t)=hv rise=1
+let trel_us = 1e6*trel
+echo "t_release_us = $&trel_us"
+let settle_us = 1e6*tl
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -12,3 +12,6 @@ and CC raised to ~8 pF, which divides the RPG noise current; RPG now gives ~0.3 
 needs ~240 us after power-up to bring the stage current within 2 % (the stage draws up to ~2.9 mA
 for the first ~50 us while PG is low): benches/blocks/lz_input_dc.sp, tt, schematic.
 A subthreshold pseudo-resistor would be quieter but spreads ~100 x over corners (run `t/rpg2.sp`).
+
+Later: the start-up time of PG is now handled by a start-up accelerator across RPG
+(lz_input_startup_settle.md); RPG itself is unchanged.

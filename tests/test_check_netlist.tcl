@@ -2,6 +2,7 @@
 # Run: tclsh tests/test_check_netlist.tcl. Prints 'N passed, N failed'; exits 1 on any failure.
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set lint [file join [file dirname $here] tools check_netlist.tcl]
 proc lint {args} {
@@ -22,8 +23,4 @@ test ideal {an element that is not a kit device fails} -body {
 test missing {a missing netlist fails} -body {
     lindex [lint [file join $here cases no_such.spice]] 0
 } -result 1
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish_tests

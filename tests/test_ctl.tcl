@@ -4,6 +4,7 @@
 # Prints 'N passed, N failed'; exits 1 on any failure.
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 # runs go to a fresh temporary folder, removed at the end
@@ -102,9 +103,4 @@ test trim-out-of-range {a ramp that needs more than 1.4 uA is refused} -body {
     fig $log trimok
 } -result 0
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-file delete -force $tmp
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish_tests {file delete -force $tmp}

@@ -2,6 +2,7 @@
 # Run: tclsh tests/test_lzmeas.tcl. Prints 'N passed, N failed'; exits 1 on any failure.
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches lib lzmeas.tcl]
@@ -132,8 +133,4 @@ test post-bad-window {a window file without the frequency fails the post script}
     catch {exec tclsh [file join $root benches lib tgc_post.tcl] $dir} out
 } -result 1
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish_tests

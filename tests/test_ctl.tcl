@@ -83,7 +83,7 @@ test loopgain-loading-matters {the loaded case's margin differs from the stiff o
 
 # ---- hold.ctl: leaking nodes held at the voltages found ----
 test hold-leak {four nodes leaking up to 0.4 nA sit within 0.1 mV of their targets} -body {
-    set log [run_case hold_case.sp "leak=0.4n"]
+    set log [run_case hold_case.sp "leak=0.4n rpull=1e15"]
     regexp -line {^held = (\S+) (\S+) (\S+) (\S+)$} $log -> d1 d2 d3 dd
     list [near $d1 0.9 1e-4] [near $d2 0.7 1e-4] [near $d3 0.61 1e-4] [near $dd 0.43 1e-4]
 } -result {1 1 1 1}
@@ -102,5 +102,10 @@ test trim-out-of-range {a ramp that needs more than 1.4 uA is refused} -body {
     set log [run_case trim_case.sp "k1=0.04 k2=0.012 k3=0.005"]
     fig $log trimok
 } -result 0
+
+test hold-unholdable {a node clamped through 1 MOhm to 0.3 V stops the run with no held figure} -body {
+    set log [run_case hold_case.sp "leak=0.4n rpull=1meg"]
+    list [regexp -line {^held = } $log] [string match "*cannot be held*" $log]
+} -result {0 1}
 
 finish_tests {file delete -force $tmp}

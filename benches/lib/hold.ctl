@@ -30,3 +30,10 @@ let emax = emax + (e3 - emax)*(e3 gt emax)
 let emax = emax + (ed - emax)*(ed gt emax)
 let emax_uv = emax*1e6
 echo "hold: largest ramp-node error $&emax_uv uV"
+* A node more than 0.1 V from its voltage is not at the ramp's state (at ss_cold the clamps and the
+* collapsed bias points hold the gates elsewhere): the run stops here with no figure, rather than
+* measure a state the ramp never had.
+if emax gt 0.1
+  echo "hold: a ramp node sits $&emax_uv uV from the voltage found: this frozen point cannot be held; no figure is printed"
+  quit 1
+end

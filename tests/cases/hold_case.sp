@@ -1,7 +1,8 @@
-* test input for benches/lib/hold.ctl: four ramp nodes, each leaking a known current
+* test input for benches/lib/hold.ctl: four ramp nodes, each leaking a known current; VG1 can also
+* be pulled to 0.3 V through rpull (a clamp that the 100 MOhm hold cannot overcome)
 * (.param below are overwritten by the test)
-.param leak=0.4n
-.subckt ramps vg1 vg2 vg3 vd
+.param leak=0.4n rpull=1e15
+.subckt ramps
 c1 vg1 0 2p
 c2 vg2 0 2p
 c3 vg3 0 2p
@@ -10,8 +11,10 @@ il1 vg1 0 {leak}
 il2 vg2 0 {leak/2}
 il3 vg3 0 {leak/4}
 ild 0 vd {leak}
+rp1 vg1 pv {rpull}
+vpv pv 0 0.3
 .ends
-xc vg1 vg2 vg3 vd ramps
+xc ramps
 rh1 xc.vg1 hv1 1e15
 rh2 xc.vg2 hv2 1e15
 rh3 xc.vg3 hv3 1e15

@@ -1,18 +1,18 @@
 LUZIA design review
 ===================
 
-The plan (``../shared/architecture.md`` in the project's working set, not part of this
-repository) was reviewed before design by reviewers who had the specification and the plan only.
-Their ten findings, R1 to R10, were fixed in the plan before any circuit was drawn. A second
-reading of the plan (issue 4, cases 1 to 4) came in while the first cut was built. The table below
-keeps, for each finding and for each fault met while building (F1 onward), the failing case, its
-severity, the fix or the reason for none, and the row or run that covers it with its result here.
+The plan (the project's working set, ``shared/architecture.md``; not part of this repository)
+was reviewed before design by reviewers who had the specification and the plan only. Their ten
+findings, R1 to R10, were fixed in the plan before any circuit was drawn. A second reading of the
+plan (issue 4, cases I1 to I4) came in while the first cut was built. The tables below keep, for
+each finding and for each fault met while building (F1 onward), the failing case, its severity,
+the fix or the reason for none, and the row or run that covers it with its result here.
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads), at the
-typical corner (tt, 1.2 V, 27 C), from the named bench run with ``signoff sim signoff/luzia.toml
-BENCH --corner tt`` unless another run is named. Corners and mismatch have not been closed yet:
-``signoff/pending`` lists what is open. Block-bench figures (``benches/blocks/``) come from plain
-ngspice runs of those decks at tt.
+Every figure below comes from the schematic (xschem leaf cells with estimated wire loads) in the
+whole sign-off run of this first cut (``make test``, the run the README's table quotes) unless
+another run is named. Corner names are those of ``signoff/luzia.limits.toml``: tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C). ``signoff/pending`` lists
+what is open.
 
 Findings of the review of the plan
 ----------------------------------
@@ -32,26 +32,27 @@ Findings of the review of the plan
      - blocks hd3
      - Each gate node bootstrapped from OUT by a MIM cap equal to its ramp cap (the gate follows
        0.497 of OUT); precharge through a PMOS switch and about 210 kOhm of rppd.
-     - Block bench ``lz_fbnet_hd3.sp`` (network alone, OUT driven 100 mV at 3 MHz, IN held):
-       HD3 -79 dBc, HD2 -35 dBc with the bootstrap; -56.6 dBc and -17.5 dBc without it, so the
-       bootstrap's loss shows as HD2 more than HD3. The channel's row ``hd3`` is missed for
-       another cause (F1).
+     - Block bench ``benches/blocks/lz_fbnet_hd3.sp`` (network alone, OUT driven 100 mV at
+       3 MHz, IN held; plain ngspice at tt): HD3 -79 dBc, HD2 -35 dBc with the bootstrap,
+       -56.6 dBc and -17.5 dBc without it, so its loss shows as HD2 more than HD3. The
+       channel's row ``hd3`` is missed for another cause (F1).
    * - R2
      - Ramp sink headroom: one ramp falling 0.75 V stalls the sinks at 72 to 87 % of the window.
      - blocks span, function
      - One cap_cmim node and one cascoded sink per branch and for VD, ratioed from one ITRIM
-       mirror. The plan's "every node >= 0.5 V" is replaced by the condition it stands for: each
-       sink's cascode keeps >= 0.15 V across it at the node's lowest point (F5).
-     - ``tgc`` prints each ramp node's lowest voltage: VG1 0.457 V, VG2 0.567 V, VG3 0.586 V,
-       VD 0.448 V (run of the first cut); the sinks stay saturated (cascode gate on V0 = 0.61 V).
+       mirror. The plan's "every node >= 0.5 V" is replaced by the condition it stood for: each
+       sink keeps its cascode saturated at the node's lowest point (F5).
+     - ``tgc`` prints each ramp node's lowest voltage: at tt VG1 0.456 V, VG2 0.561 V,
+       VG3 0.583 V, VD 0.439 V; at ff_hot 0.351, 0.424, 0.444, 0.404 V.
    * - R3
      - Gain law: a common start with halving slopes is +-3.2 dB off dB-linear.
      - blocks gain error, function
-     - Per-branch slopes, branch 1 fastest (16 units, 7.75 mV/us), branch 2 (8 units,
-       3.25 mV/us), branch 3 slowest and last off (4 units, 2.96 mV/us); R_END 50 kOhm rppd.
-       The start levels came out equal (ck = 1, F7). The weak-inversion tails bend each segment.
-     - Row ``function_typical``: 1.57 dB envelope ripple at nominal trim (limit 3);
-       ``function`` 1.86 dB trimmed (limit 4). The model's gain-error rows are not built
+     - Per-branch slopes, branch 1 fastest (17 units, 8.5 mV/us at ITRIM = 1 uA), branch 2
+       (8 units, 3.3 mV/us), branch 3 slowest and last off (3 units, 2.96 mV/us); R_END 50 kOhm
+       rppd; the weak-inversion tails bend each segment. The start levels came out equal
+       (ck = 1, F7).
+     - Rows ``function_typical`` and ``function``: see the README's table (tt 1.47 dB at nominal
+       trim in ``signoff sim tgc --corner tt``). The model's gain-error rows are not built
        (pending).
    * - R4
      - Temperature: a start level held by the replica alone leaves branch 3 conducting at
@@ -59,26 +60,29 @@ Findings of the review of the plan
      - blocks span
      - Start servo against an rppd reference 100 x below R_END (the span is a ratio); trim at
        the corner.
-     - Rows ``span_100``, ``span_50`` at every corner: see ``signoff/pending``.
+     - Row ``span_100``: 38.07 dB tt, 38.15 dB ss_hot; 35.18 dB at ff_hot (F8) and nothing at
+       ss_cold (F10).
    * - R5
      - VGA tracking: a linear triode law on VD cannot hold the loop gain; PM about -24 deg.
      - blocks phase margin
-     - PMOS degeneration near weak inversion, exponential in VD; VD falls linearly, -85 mV per
-       decade of Rf (``benches/blocks/loop_study.sp``).
-     - Rows ``phase_margin`` and ``bandwidth`` (nine points): 82.6 to 89.6 deg, 7.4 to
-       13.1 MHz at tt.
+     - PMOS degeneration near weak inversion, exponential in VD; VD falls linearly (about
+       -94 mV per decade of Rf) from a start level that follows the degeneration device's
+       threshold (F9).
+     - Rows ``phase_margin`` and ``bandwidth`` (nine points): 87.8 to 99.8 deg and 8.9 to
+       11.2 MHz at tt; 87.3 to 94.0 deg at ss_hot; 68.7 to 96.2 deg at ff_hot; not measured at
+       ss_cold (F10).
    * - R6
      - Pole budget: four non-dominant poles at 3 x UGF leave 16 deg.
      - blocks phase margin
-     - Crossover 10 to 13 MHz, Miller-split compensation in the buffer (5 pF, 1.07 kOhm), no
-       shunt cap at OUT1 (its pole is 305 MHz with 0.3 pF of load).
+     - Crossover 9 to 14 MHz at tt, Miller compensation in the buffer (8 pF with a 1.07 kOhm
+       zero resistor), no shunt cap at OUT1 (its pole is 305 MHz with 0.3 pF of load).
      - Same rows as R5.
    * - R7
      - Noise: the REF1 replica and a dominant pole at OUT1 would give 4.5 pA/rtHz.
      - blocks noise
      - REF1 through an NMOS pseudo-resistor of about 2.5 MOhm and 5 pF; A_in = 14 at 3 MHz,
-       broadband; cascoded input devices.
-     - Row ``noise``: missed, 2.87 pA/rtHz at tt; the cause is the VGA chain (F2).
+       broadband; cascoded input devices. The VGA chain's own noise needed a redesign (F2).
+     - Row ``noise``: 1.67 pA/rtHz at tt, 1.71 at ss_hot; missed at ff_hot (2.28) and ss_cold.
    * - R8
      - Source return to a fixed level pulls DC through Rf.
      - blocks noise, span, PM
@@ -89,13 +93,14 @@ Findings of the review of the plan
      - Replica servo load changes about 40 x at the START edge.
      - blocks replica loop PM
      - Precharge from PMOS source followers, never from the servo node.
-     - Row ``replica_loop_pm``: 75.1 deg (START low), 75.2 deg (START high).
+     - Row ``replica_loop_pm``: 73.9 to 81.6 deg over the four corners, START low and high.
+       Planted fault ``replica_miller_to_vss`` (the servo's Miller cap on VSS) is caught by it.
    * - R10
      - Power-up with START high: no DC path from OUT to IN.
      - blocks startup
      - R_END always in the network.
-     - Row ``startup`` (START low and high): OUT settles at VCM in both; the row is missed for
-       another cause (F3).
+     - Row ``startup`` (START low / high): 11.9 / 24.2 us at tt, 16.3 / 41.3 us at ss_cold,
+       13.7 / 31.6 us at ss_hot, 37.8 / 37.8 us at ff_hot.
 
 Cases of the second reading (issue 4)
 -------------------------------------
@@ -113,25 +118,26 @@ Cases of the second reading (issue 4)
      - The loop is shown stable only with a source that stays 1.2 kOhm far above resonance; a
        real element's series branch turns reactive at the crossover and raises beta.
      - blocks phase margin
-     - The loop bench takes every frozen point a second time with a Butterworth-Van Dyke
-       element (1.2 kOhm, 127 uH, 22.1 fF in series, 1 pF across: 3 MHz, Q = 2).
-     - Project rows ``phase_margin_bvd``, ``bandwidth_bvd``.
+     - The loop bench takes every frozen point a second time with a Butterworth-Van Dyke element
+       (1.2 kOhm, 127 uH, 22.1 fF in series, 1 pF across: 3 MHz, Q = 2). No compensation for it
+       yet: the case holds (doc/notes/loop_resonant_source.md).
+     - Project rows ``phase_margin_bvd`` (missed: 20.5 deg at tt) and ``bandwidth_bvd``.
    * - I2
      - rppd spread moves every Zt by the same factor; ITRIM, which scales time only, cannot
        correct it, and the early trough eats the gain-error budget.
      - blocks gain error
-     - Not built: gain error is a model row. The rule goes into the model's description: gain
-       error is taken against the absolute line and the ramp law is held to about +-0.5 dB so
-       the spread fits.
+     - Not built: gain error is a model row. The rule goes into the model's description
+       (``signoff/pending``, row ``model``): gain error is taken against the absolute line.
      - Listed in ``signoff/pending`` with the model's rows.
    * - I3
      - Loop and noise benches on an untrimmed ramp never see the last 11 dB at a corner that
        needs ITRIM = 1.4 uA.
      - blocks phase margin, noise
      - The loop and noise benches trim at the corner before freezing, as span and tgc do
-       (``benches/lib/trim.ctl``), and print no figure when the trim falls outside 0.7 to
-       1.4 uA.
-     - Rows ``phase_margin``, ``bandwidth``, ``noise``; trim 0.976 uA at tt.
+       (``benches/lib/trim.ctl``), and print no figure when a gate never reaches V0 or the trim
+       falls outside 0.7 to 1.4 uA.
+     - Rows ``phase_margin``, ``bandwidth``, ``noise``; trims 0.97 uA (tt), 1.29 uA (ss_hot),
+       0.99 uA (ff_hot). ``tests/test_ctl.tcl`` tests the trim on ramps of known slope.
    * - I4
      - Loop gain is exponential in VD; a 10 mV offset on VD costs 10 to 20 deg of margin, and no
        mismatch run covers the loop.
@@ -152,50 +158,76 @@ Faults met while building
      - fix, or reason for none
      - covered by, result here
    * - F1
-     - HD3 at minimum gain on transistors: the crossover near 11 MHz leaves a loop gain of only
-       about 3.7 at 3 MHz, so IN carries about 38 mVpp for 200 mVpp at OUT; the weak-inversion
+     - HD3 at minimum gain: the crossover near 14 MHz leaves a loop gain of about 4.3 at 3 MHz
+       at the ramp's start, so IN carries about 38 mVpp for 200 mVpp at OUT; the weak-inversion
        input pair (HD3 ~ (v/nUt)^2/24) and OUT1's 0.75 Vpp on a diode load distort.
      - blocks hd3
-     - Open. A higher loop gain at 3 MHz at the ramp's start (a higher crossover there, or a
-       second integrator below the crossover) is the lever.
-     - Row ``hd3``: -25.0 dBc, HD2 -13.9 dBc at tt (first cut). Pending.
+     - Open. More loop gain at 3 MHz at the start (a lower VD start: -43.4 dBc at tt in a
+       scratch run) is the lever, once the start's crossover no longer spreads 3 x over the
+       corners (doc/notes/channel_hd3_min_gain.md).
+     - Row ``hd3``: -30.7 dBc at tt, -35.1 at ss_hot, -27.5 at ff_hot, -21.2 at ss_cold.
    * - F2
      - Noise at maximum gain: with a split tail each tail source's noise reaches the VGA output
-       differentially unless the degeneration is near a short; VGA #1 referred through A_in = 14
-       dominates (about 6.8e-8 of 1.03e-7 V/rtHz at OUT).
+       differentially unless the degeneration is near a short; VGA #1 gave 7.2e-8 of the
+       1.03e-7 V/rtHz at OUT (2.87 pA/rtHz at tt, signoff sim noise).
      - blocks noise
-     - Being redesigned (VGA chain); see ``doc/notes/``.
-     - Row ``noise``: 2.87 pA/rtHz at tt. Pending.
+     - VGA gain range moved up 1.6 x (MD 120u/0.5u, R0 2 x 8.6k), tails in strong inversion,
+       buffer Miller 8 pF (doc/notes/lz_vga_noise_range.md).
+     - Row ``noise``: 1.67 pA/rtHz at tt.
    * - F3
-     - Start-up: the input PMOS gate's MOhm x pF network and the bias loop settle in about
-       210 us.
+     - Start-up: the input PMOS gate's MOhm x pF network and the filters settled in about 210 us.
      - blocks startup
-     - Being redesigned (lz_input start-up path).
-     - Row ``startup``: 211 us at tt (both START states). Pending.
+     - Power-on transmission gates short the four MOS resistors for the first ~35 us
+       (doc/notes/lz_input_startup_settle.md).
+     - Row ``startup``: met at every corner (R10).
    * - F4
      - The plan's trim ("VG3 reaches its end level") did not fit the ramp as first built:
-       branch 2 was the slowest, and branches 2 and 3 stalled at 0.56 V on their clamps, above
-       any end level at V0 - 50 mV, so the trim's measure found nothing.
+       branch 2 was the slowest, and branches 2 and 3 stalled at 0.56 V on their clamps.
      - blocks span, noise, loop
-     - The trim takes the latest of VG1..3 to reach the off level V0; branch 3 made the slowest
-       (caps 2 x 2.11 pF); the clamp bias lowered (MK3 W 1.5 -> 8 um) so the clamps sit at
-       0.46 to 0.50 V, below V0.
-     - ``benches/lib/trim.ctl`` in span, noise, loop, tgc.
+     - The trim takes the latest of VG1..3 to reach the off level V0; branch 3 made the slowest;
+       the clamp bias lowered (MK3 W 1.5 -> 8 um): clamps at 0.46 to 0.50 V, below V0.
+     - ``benches/lib/trim.ctl`` in span, noise, loop and tgc; tests in ``tests/test_ctl.tcl``.
    * - F5
-     - VD must fall from 0.584 V to about 0.42 V (the VGA law), below the plan's 0.5 V node
-       floor.
+     - VD must fall to about 0.43 V (the VGA law), below the plan's 0.5 V node floor.
      - blocks loop
-     - The floor stood for sink saturation; VD's sink keeps about 0.15 V on its cascode there.
-       VD cap 4.4 pF for 1.75 mV/us.
-     - ``tgc`` prints vmin_vd_v; row ``bandwidth``.
+     - The floor stood for sink saturation; VD's sink keeps its cascode saturated there.
+     - ``tgc`` prints vmin_vd_v (0.439 V at tt).
    * - F6
-     - VGA outputs at 0.35 V (plan) put the two VGAs at different source levels, so one VD
-       could not serve both.
+     - VGA outputs at 0.35 V (plan) put the two VGAs at different source levels, so one VD could
+       not serve both.
      - low
      - VGA outputs at 0.40 V.
      - ``benches/blocks/lz_vga_gain.sp``.
    * - F7
      - V0 at about 0.7 V left the clamped branches with about 20 uS, as much as R_END.
      - blocks span
-     - V0 from a replica unit at a lower current: 0.61 V; the start levels equal (ck = 1).
+     - V0 from a replica unit at a lower current: 0.61 V at tt; the start levels equal (ck = 1).
      - ``benches/blocks/lz_replica_dc.sp``.
+   * - F8
+     - Span margin: where the last gate reaches V0 its weak-inversion tail still conducts, so R
+       at the window's end is about 42 kOhm at tt and 25 kOhm at ff_hot (85 C widens the tail).
+     - blocks span
+     - Partly: branches of 17, 8, 3 units and faster middle branch (doc/notes/lz_ramp_window_end.md).
+       A later end level widened the span but broke the law's middle (4.26 dB trimmed ripple).
+     - Rows ``span_100``/``span_50``: met at tt and ss_hot, missed at ff_hot; ``span_mismatch``
+       missed.
+   * - F9
+     - The VD start level (NMOS-referred) did not follow the PMOS degeneration device's
+       threshold: at 85 C each VGA started about 3 x hotter; crossover 40 to 130 MHz.
+     - blocks loop
+     - VPRED from a replica of the VGA's source node and a diode-connected copy of MD, plus a
+       PTAT step (doc/notes/lz_replica_vpred_tracking.md).
+     - Rows ``phase_margin``, ``bandwidth`` at ss_hot and ff_hot (R5).
+   * - F10
+     - ss_cold (1.08 V, 0 C): VCM = 0.46 V leaves VGA #1's tails 0.15 V and the replica's start
+       levels (1.01 V) at the supply; operating points fall back to a transient and the channel
+       does not work there.
+     - blocks every row at ss_cold
+     - Open (doc/notes/channel_ss_cold_headroom.md).
+     - Every row at ss_cold is in ``signoff/pending``.
+   * - F11
+     - Frozen points held through 100 MOhm sat up to 40 mV off: the gates leak about 0.4 nA.
+     - blocks span, loop, noise
+     - ``benches/lib/hold.ctl`` corrects each hold source by the node's error
+       (doc/notes/bench_hold_leakage.md); tested in ``tests/test_ctl.tcl``.
+     - The benches print the largest hold error (a few mV or less at tt).

@@ -28,7 +28,51 @@ fault met since; `doc/notes/` a note for each design failure.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem leaf cells with estimated wire loads, the
+channel SPICE above them) in the whole sign-off run of this first cut, `make test` on a clean clone
+(`signoff run signoff/luzia.toml`), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), and 10 mismatch samples at tt where a
+row asks for them. "Worst" is the worst value over the corners or samples the row is judged at;
+"met" means met at every one of them. Nothing is signed off yet: see `signoff/pending`.
+
+| row | limit | worst | where | other corners | status |
+|---|---|---|---|---|---|
+| noise | <= 2.0 pA/rtHz | 2.28 | ff_hot | tt 1.67, ss_hot 1.71; ss_cold no figure | pending |
+| noise_stretch (stretch) | <= 1.2 pA/rtHz | 1.67 | tt | | unmet, gates nothing |
+| span_100 | >= 38 dB | 35.18 | ff_hot | tt 38.07, ss_hot 38.15; ss_cold no figure | pending |
+| span_50 | >= 38 dB | 36.08 | ff_hot | tt 38.10, ss_hot 38.16; ss_cold no figure | pending |
+| span_mismatch | >= 38 dB | 36.02 | tt, 10 samples | 36.02 to 39.78 | pending |
+| phase_margin | >= 50 deg | 68.7 | ff_hot | tt 87.8, ss_hot 87.3 (lowest of nine points); ss_cold no figure | pending |
+| bandwidth | >= 5 MHz | 8.85 | tt | ss_hot 15.5, ff_hot 16.3; ss_cold no figure | pending |
+| hd3 | <= -40 dBc | -21.2 | ss_cold | tt -30.7, ss_hot -35.1, ff_hot -27.5 | pending |
+| hd3_mismatch | <= -40 dBc | -23.96 | tt, 10 samples | -31.9 at best | pending |
+| power | <= 2.5 mW | 1.60 | tt | (ff_hot 2.43, not judged) | met |
+| gain_error_100, _50, _mismatch | within 1.5 dB | model not built | | | pending |
+| gain_error stretch rows | within 0.75 dB | model not built | | | gates nothing |
+| model_match | <= 0.5 dB | model not built | | | pending |
+| function_typical | <= 3.0 dB | 1.54 | tt | | met |
+| function | <= 4.0 dB | 4.64 | ss_cold | tt 1.87, ss_hot 2.10, ff_hot 3.52 | pending |
+| bias_loop_pm | >= 50 deg | 86.4 | ff_hot | tt 86.8, ss_cold 87.1, ss_hot 87.1 | met |
+| replica_loop_pm | >= 50 deg | 73.9 | ss_cold | tt 75.1, ss_hot 80.1, ff_hot 78.5 (START low and high) | met |
+| startup | <= 100 us | 41.3 | ss_cold | tt 24.2, ss_hot 31.6, ff_hot 37.8 (START high; low is faster) | met |
+
+The project's own rows (issue 4): a resonant transducer in the loop bench and mismatch samples on the
+loop.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| phase_margin_bvd | >= 50 deg | 20.5 | tt | pending |
+| bandwidth_bvd | >= 5 MHz | 18.2 | tt | pending (no figure at ss_cold) |
+| phase_margin_mismatch | >= 50 deg | 78.6 | tt, 10 samples | met |
+| bandwidth_mismatch | >= 5 MHz | 6.26 | tt, 10 samples | met |
+
+The ss_cold corner does not work yet: at 1.08 V and 0 C the input stage's VCM of 0.46 V leaves the
+first VGA and the replica's start levels no headroom (`doc/notes/channel_ss_cold_headroom.md`);
+the benches that freeze the ramp stop there with no figure, because its frozen points cannot be
+held. At ff_hot the frozen points are held to within 57 mV only (the gates' leakage against the
+clamps), so the ff_hot figures of the loop, noise and span benches carry that error.
+The planted fault (`tests/faults/replica_miller_to_vss.patch`: the replica servo's Miller cap on
+VSS) is caught by `replica_loop_pm`.
 
 ## Use
 
@@ -48,7 +92,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `signoff/pending`, the list of what is not met or not built yet, which CI prints: LUZIA is not
 signed off while that list holds a row.
 
-CI_TIMING
+One whole CI run (`.ci/run` on a clean clone, 8 cores, nothing else running) took CI_SECONDS s:
+the four corners of each bench and the ten mismatch samples run side by side, and the echo
+transient (three 100 us channel transients at each corner) sets most of it.
 
 ## Layout of the repository
 

@@ -121,7 +121,8 @@ Cases of the second reading (issue 4)
      - The loop bench takes every frozen point a second time with a Butterworth-Van Dyke element
        (1.2 kOhm, 127 uH, 22.1 fF in series, 1 pF across: 3 MHz, Q = 2). No compensation for it
        yet: the case holds (doc/notes/loop_resonant_source.md).
-     - Project rows ``phase_margin_bvd`` (missed: 20.5 deg at tt) and ``bandwidth_bvd``.
+     - Project rows ``phase_margin_bvd`` (missed: 20.5 deg at tt, 15.6 at ff_hot) and
+       ``bandwidth_bvd`` (met where measured).
    * - I2
      - rppd spread moves every Zt by the same factor; ITRIM, which scales time only, cannot
        correct it, and the early trough eats the gain-error budget.

@@ -61,7 +61,7 @@ loop.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| phase_margin_bvd | >= 50 deg | 20.5 | tt | pending |
+| phase_margin_bvd | >= 50 deg | 15.6 | ff_hot | pending (tt 20.5, ss_hot 20.3) |
 | bandwidth_bvd | >= 5 MHz | 18.2 | tt | pending (no figure at ss_cold) |
 | phase_margin_mismatch | >= 50 deg | 78.6 | tt, 10 samples | met |
 | bandwidth_mismatch | >= 5 MHz | 6.26 | tt, 10 samples | met |
@@ -92,9 +92,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `signoff/pending`, the list of what is not met or not built yet, which CI prints: LUZIA is not
 signed off while that list holds a row.
 
-One whole CI run (`.ci/run` on a clean clone, 8 cores, nothing else running) took CI_SECONDS s:
-the four corners of each bench and the ten mismatch samples run side by side, and the echo
-transient (three 100 us channel transients at each corner) sets most of it.
+One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running)
+took 1833 s for `make test` (about 31 minutes), of which the sign-off run was 1822 s: the four
+corners of each bench and the mismatch samples run side by side; the loop bench's ten mismatch
+samples and the echo transients (three 100 us channel transients at each corner) finish last.
+On a 2-core machine expect two to three times as long.
 
 ## Layout of the repository
 

@@ -51,9 +51,9 @@ Findings of the review of the plan
        (8 units, 3.3 mV/us), branch 3 slowest and last off (3 units, 2.96 mV/us); R_END 50 kOhm
        rppd; the weak-inversion tails bend each segment. The start levels came out equal
        (ck = 1, F7).
-     - Rows ``function_typical`` and ``function``: see the README's table (tt 1.47 dB at nominal
-       trim in ``signoff sim tgc --corner tt``). The model's gain-error rows are not built
-       (pending).
+     - Row ``function_typical``: 1.54 dB at tt (nominal trim). Row ``function`` (trimmed):
+       1.87 dB tt, 2.10 ss_hot, 3.52 ff_hot; missed at ss_cold (4.64, F10). The model's
+       gain-error rows are not built (pending).
    * - R4
      - Temperature: a start level held by the replica alone leaves branch 3 conducting at
        ss_hot: span <= 32.3 dB.
@@ -206,9 +206,12 @@ Faults met while building
      - ``benches/blocks/lz_replica_dc.sp``.
    * - F8
      - Span margin: where the last gate reaches V0 its weak-inversion tail still conducts, so R
-       at the window's end is about 42 kOhm at tt and 25 kOhm at ff_hot (85 C widens the tail).
+       at the window's end is about 42 kOhm at tt (law model); |Zt| there reads 37.4 kOhm at tt
+       and 24.5 kOhm at ff_hot.
      - blocks span
-     - Partly: branches of 17, 8, 3 units and faster middle branch (doc/notes/lz_ramp_window_end.md).
+     - Partly: branches of 17, 8, 3 units and a faster middle branch
+       (doc/notes/lz_ramp_window_end.md). The ff_hot figure also carries a hold error of up to
+       57 mV; the two causes are not separated yet.
        A later end level widened the span but broke the law's middle (4.26 dB trimmed ripple).
      - Rows ``span_100``/``span_50``: met at tt and ss_hot, missed at ff_hot; ``span_mismatch``
        missed.
@@ -218,7 +221,8 @@ Faults met while building
      - blocks loop
      - VPRED from a replica of the VGA's source node and a diode-connected copy of MD, plus a
        PTAT step (doc/notes/lz_replica_vpred_tracking.md).
-     - Rows ``phase_margin``, ``bandwidth`` at ss_hot and ff_hot (R5).
+     - Rows ``phase_margin``, ``bandwidth`` at ss_hot and ff_hot (R5). Noise at ff_hot rose
+       from 1.99 to 2.28 pA/rtHz with this change (cause not separated yet; pending).
    * - F10
      - ss_cold (1.08 V, 0 C): VCM = 0.46 V leaves VGA #1's tails 0.15 V and the replica's start
        levels (1.01 V) at the supply; operating points fall back to a transient and the channel
@@ -232,3 +236,11 @@ Faults met while building
      - ``benches/lib/hold.ctl`` corrects each hold source by the node's error
        (doc/notes/bench_hold_leakage.md); tested in ``tests/test_ctl.tcl``.
      - The benches print the largest hold error (a few mV or less at tt).
+   * - F12
+     - The trim snippet passed over a gate that never reached its end level (its crossing
+       measure failed and the latest of the others was used), so a ramp too slow for the pin's
+       range could still report a trim within 0.7 to 1.4 uA.
+     - blocks span, loop, noise, tgc
+     - Each crossing starts at -1 and the trim is refused unless all three were found
+       (doc/notes/bench_trim_missing_crossing.md).
+     - ``tests/test_ctl.tcl`` case trim-out-of-range (failed before the fix, passes now).

@@ -19,3 +19,6 @@ at tt (crossover 14 MHz), 87.3 deg at ss 85 C (42 MHz), 96.5 deg at ff 85 C (21 
 Open: at ss 0 C and 1.08 V the copy SA' has no headroom (VCM 0.46 V puts SA near 0.93 V), D
 collapses and VPRED reads 0.33 V: the same headroom fault as the VGAs' own tails (see
 channel_ss_cold_headroom.md).
+Open: noise at ff_hot rose from 1.99 pA/rtHz (CI run of the first cut, VPRED from the NMOS
+follower) to 2.28 pA/rtHz (CI runs after this change); VD's end level at ff_hot moved with VPRED,
+but the cause has not been separated yet. The row noise stays pending.

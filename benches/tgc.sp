@@ -25,6 +25,7 @@ xdut vdd 0 in out start speed itrim luzia_channel
 set num_threads=1
 set xp = xdut.xl
 set win = 100
+* the window here must equal the .param tstart, tw above (the echo source uses those)
 set tstart = 5e-6
 set tw = 100e-6
 let tend = $tstart + $tw
@@ -33,7 +34,7 @@ let tsim = $tstart + 1.6*$tw
 set tsim = $&tsim
 let tmax = $tw/400
 set tmax = $&tmax
-echo "5e-6 100e-6 3e6" > tgc_window.txt
+echo "$tstart $tw 3e6" > tgc_window.txt
 * run 1: the echo at nominal ITRIM
 tran 5n $tend 0 5n
 meas tran iavg avg i(vvdd) from=$tstart to=$tend

@@ -93,7 +93,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 signed off while that list holds a row.
 
 One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running)
-took 1833 s for `make test` (about 31 minutes), of which the sign-off run was 1822 s: the four
+took 1904 s for `make test` (about 32 minutes), of which the sign-off run was 1891 s: the four
 corners of each bench and the mismatch samples run side by side; the loop bench's ten mismatch
 samples and the echo transients (three 100 us channel transients at each corner) finish last.
 On a 2-core machine expect two to three times as long.

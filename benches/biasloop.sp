@@ -1,20 +1,9 @@
-biasloop: phase margin of lz_input's bias loop, fed by the real lz_bias (schematic)
-* Sign-off form: the command supplies the models, the corner's .temp, .param vdd and the cells'
-* subcircuits (lz_bias, lz_input). To run it alone, put the three .lib lines, .param vdd=1.2, .temp 27
-* and .include of lz_bias.spice and lz_input.spice above this body.
-*
-* The loop closes on lz_input's IB node (also the PMOS bias node PGB): MPM returns the replica current
-* sensed by MNS (through the diode node SD) against the lz_bias sink. It has no break point at a pin,
-* so the loop gain comes from Blackman's impedance formula at IB: Z_closed = Z_open / (1 + T), where
-* Z_open is the IB impedance with MPM's control node xin*.sd held at AC ground (a 1 F cap to VDD:
-* the DC point is untouched), which zeroes the loop's only return path into IB (T_sc = 0 since the
-* return enters IB as a current). Copy A is the loop as built; copy B is the same circuit with sd
-* at AC ground; a 1 A AC current into IB of each gives Z directly. T = Z_B/Z_A - 1.
-* Bench-only parts: the DC servo (bsv*, rsv*) that sets IN so that OUT1 = REF1, the 0.8 V sources
-* on the other sinks, and the transducer at IN (1.2 kOhm to VSS through 1 nF, 1 pF at IN).
+* LUZIA biasloop: phase margin of the input stage's bias loop, fed by lz_bias
 vdd vdd 0 {vdd}
 vss vss 0 0
-* ---- copy A: loop closed
+
+* LOOP CLOSED
+* The loop has no break point at a pin: T = Z_B/Z_A - 1 from the impedance at IB of the two copies
 xbiasa vdd vss iba o2a o3a o4a o5a lz_bias
 v2a o2a vss 0.8
 v3a o3a vss 0.8
@@ -29,7 +18,9 @@ cina ina vss 1p
 rta ina ta 1.2k
 cta ta vss 1n
 cla out1a vss 0.3p
-* ---- copy B: MPM's control node at AC ground
+
+* LOOP OPEN
+* 1 F from MPM's control node to VDD zeroes the only return path into IB without moving the DC point
 xbiasb vdd vss ibb o2b o3b o4b o5b lz_bias
 v2b o2b vss 0.8
 v3b o3b vss 0.8

@@ -1,19 +1,4 @@
-* LUZIA loop: main-loop phase margin and closed-loop bandwidth at nine frozen ramp points
-*
-* Method (architecture, measurement conventions): the ramp is trimmed at the corner
-* (benches/lib/trim.ctl; a trim outside the pin's 0.7 to 1.4 uA prints no figure), the trimmed
-* 100 us transient runs once, and the ramp is frozen at 0, 12.5, ..., 100 % of the window
-* (ITRIM = 0, START high, ramp nodes held through 100 MOhm). At each point:
-* - loop gain by Middlebrook's double injection at the buffer output (luzia_loop's OBUF -> OUT,
-*   benches/lib/loopgain.ctl): pm_deg at the first fall of |T| through 1;
-* - bw_mhz: the frequency above 3 MHz where |Zt| = |v(out)/iin| falls 3 dB below its 3 MHz value.
-* Each point is taken twice: with the plan's source (1.2 kOhm, resistive at every frequency: pm_deg,
-* bw_mhz) and with a resonant element (pm_bvd_deg, bw_bvd_mhz; the project's own rows for the
-* case of issue 4, item 1): a Butterworth-Van Dyke element, series branch 1.2 kOhm, 127 uH,
-* 22.1 fF (resonant at 3 MHz with a mechanical Q of 2, a backed element) and 1 pF across it
-* (the element's own capacitance, beside the fixture's 1 pF at IN). Above resonance its series
-* branch turns reactive and IN sees the capacitances, which raises beta at the crossover.
-* Prints itrim100_ua, then ugf_mhz, pm_deg and bw_mhz (and the _bvd_ ones) for each point.
+* LUZIA loop: main-loop phase margin, crossover and closed-loop bandwidth at nine frozen ramp points
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
@@ -22,16 +7,21 @@ vvdd vdd 0 {vdd}
 vstart sdrv 0 pulse(0 {vdd} {tstart} 2n 2n 1 2)
 iin tret in dc 0 ac 0
 xdut vdd 0 in obuf out start speed itrim luzia_loop
-* loop-gain injection at the buffer output: vinj sets v(out) - v(obuf), iinj drives node out
+
+* LOOP BREAK AT THE BUFFER OUTPUT
 vinj out obuf dc 0 ac 0
 iinj 0 out dc 0 ac 0
-* the resonant element (BVD), switched in for the second pass in place of the fixture's rsrc
+
+* RESONANT ELEMENT
+* Butterworth-Van Dyke: 1.2 kOhm, 127 uH, 22.1 pF in series, C0 = 22 pF across; switched in for
+* the second pass in place of the fixture's rsrc (off: 1 TOhm and 1 aF)
 rbvd in m1 1e12 noisy={rsn}
 lbvd m1 m2 127u
-cbvd m2 tret 22.1f
+cbvd m2 tret 22.1p
 rbvdc m2 tret 1e12
 cbvd0 in tret 1e-18
-* frozen-point holds: open (1e15 Ohm) during the transients, 100 MOhm when frozen
+
+* RAMP HOLDS
 rh1 xdut.vg1 hv1 1e15 noisy=0
 rh2 xdut.vg2 hv2 1e15 noisy=0
 rh3 xdut.vg3 hv3 1e15 noisy=0
@@ -40,6 +30,7 @@ vh1 hv1 0 0
 vh2 hv2 0 0
 vh3 hv3 0 0
 vhd hvd 0 0
+
 .control
 set num_threads=1
 set xp = xdut
@@ -48,9 +39,15 @@ set tw = 100e-6
 set win = 100
 let vs = @vvdd[dc]
 set vsup = $&vs
-* (1) trim at the corner
+let fres = 1/(2*pi*sqrt(127e-6*22.1e-12))
+let qm = 2*pi*fres*127e-6/1.2e3
+let k2 = 22.1/(22.1 + 22)
+echo "element: series resonance $&fres Hz, Q $&qm, k2 $&k2"
+
+* TRIM AT THE CORNER
 .include $ROOT/benches/lib/trim.ctl
-* (2) the trimmed ramp to the window's end
+
+* TRIMMED RAMP
 let tend = $tstart + $tw
 let tstop = tend + 1e-6
 tran $&tmax $&tstop
@@ -69,7 +66,8 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
   set l3 = ( $l3 $&h3 )
   set ld = ( $ld $&hd )
 end
-* (3) the frozen points
+
+* FROZEN POINTS
 .include $ROOT/benches/lib/freeze.ctl
 set k = 0
 foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
@@ -80,11 +78,16 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
   set t3 = $l3[$k]
   set td = $ld[$k]
 .include $ROOT/benches/lib/hold.ctl
+  if $pct = 0
+    set at = _start
+  else
+    set at = ""
+  end
   foreach src 0 1
     if $src = 1
       alter rsrc = 1e12
       alter rbvd = 1.2e3
-      alter cbvd0 = 1e-12
+      alter cbvd0 = 22e-12
       set sfx = _bvd
     else
       alter rsrc = 1.2e3
@@ -92,22 +95,29 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
       alter cbvd0 = 1e-18
       set sfx = ""
     end
-    unset pmv
-    unset bwv
 .include $ROOT/benches/lib/loopgain.ctl
-    * closed-loop transimpedance
     alter @iin[acmag] = 1
     ac dec 40 1e6 1e9
     let zdb = db(v(out))
     meas ac z3 find zdb at=3e6
     let zrel = zdb - z3
+    let fbw = -1
     meas ac fbw when zrel=-3 fall=1 from=3e6
     let bwm = fbw/1e6
-    set bwv = "$&bwm"
-    echo "point $pct % source{$sfx}: ugf_mhz = $ugv"
-    if $trimok = 1
-      echo "pm{$sfx}_deg = $pmv"
-      echo "bw{$sfx}_mhz = $bwv"
+    alter @iin[acmag] = 0
+    if ($trimok = 1) and ($holdok = 1)
+      if $lgok = 1
+        echo "point $pct %"
+        echo "ugf{$at}{$sfx}_mhz = $ugv"
+        echo "pm{$sfx}_deg = $pmv"
+      else
+        echo "point $pct % source{$sfx}: the loop gain never falls through 1: no margin"
+      end
+      if fbw gt 0
+        echo "bw{$sfx}_mhz = $&bwm"
+      else
+        echo "point $pct % source{$sfx}: no -3 dB point below 1 GHz"
+      end
     end
   end
 end

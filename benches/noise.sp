@@ -1,11 +1,4 @@
 * LUZIA noise: input-referred current noise at 3 MHz, maximum gain
-*
-* Method (architecture, measurement conventions): the ramp is trimmed at the corner
-* (benches/lib/trim.ctl; a trim outside the pin's 0.7 to 1.4 uA prints no figure), runs to the end
-* of the 100 us window and is frozen there (ITRIM = 0, START high, ramp nodes held through
-* noiseless 100 MOhm). .noise refers v(out) to the Norton source iin;
-* the transducer's 1.2 kOhm is noiseless (rsn = 0), so the source's own thermal noise is excluded.
-* Prints itrim100_ua, zt_kohm (|Zt| at 3 MHz) and in_pa (pA/rtHz at 3 MHz).
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=0 itrim=1u spd=0 tstart=5u
@@ -14,7 +7,8 @@ vvdd vdd 0 {vdd}
 vstart sdrv 0 pulse(0 {vdd} {tstart} 2n 2n 1 2)
 iin tret in dc 0 ac 1
 xdut vdd 0 in out start speed itrim luzia_channel
-* frozen-point holds: open (1e15 Ohm) during the transients, 100 MOhm when frozen; noiseless
+
+* RAMP HOLDS, NOISELESS
 rh1 xdut.xl.vg1 hv1 1e15 noisy=0
 rh2 xdut.xl.vg2 hv2 1e15 noisy=0
 rh3 xdut.xl.vg3 hv3 1e15 noisy=0
@@ -23,6 +17,7 @@ vh1 hv1 0 0
 vh2 hv2 0 0
 vh3 hv3 0 0
 vhd hvd 0 0
+
 .control
 set num_threads=1
 set xp = xdut.xl
@@ -31,9 +26,11 @@ set tw = 100e-6
 set win = 100
 let vs = @vvdd[dc]
 set vsup = $&vs
-* (1) trim at the corner
+
+* TRIM AT THE CORNER
 .include $ROOT/benches/lib/trim.ctl
-* (2) the trimmed ramp to the window's end
+
+* TRIMMED RAMP TO THE WINDOW'S END
 let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
@@ -42,26 +39,26 @@ meas tran b1 find v(xdut.xl.vg1) at=$tend
 meas tran b2 find v(xdut.xl.vg2) at=$tend
 meas tran b3 find v(xdut.xl.vg3) at=$tend
 meas tran bd find v(xdut.xl.vd) at=$tend
-set b1 = $&b1
-set b2 = $&b2
-set b3 = $&b3
-set bd = $&bd
-* (3) frozen end point
+set t1 = $&b1
+set t2 = $&b2
+set t3 = $&b3
+set td = $&bd
+
+* FROZEN END
 .include $ROOT/benches/lib/freeze.ctl
-set t1 = $b1
-set t2 = $b2
-set t3 = $b3
-set td = $bd
 .include $ROOT/benches/lib/hold.ctl
 ac lin 1 3e6 3e6
 let zk = abs(v(out))/1e3
 echo "zt_kohm = $&zk"
-noise v(out) iin lin 3 2.9e6 3.1e6
+* one point per summary, so the spectrum plot holds each device's share
+noise v(out) iin lin 3 2.9e6 3.1e6 1
 setplot previous
 let inpa = inoise_spectrum[1]*1e12
 let fmid = frequency[1]
 echo "noise taken at $&fmid Hz"
-if $trimok = 1
+set filetype=ascii
+write noise_contrib.raw
+if ($trimok = 1) and ($holdok = 1)
   echo "in_pa = $&inpa"
 end
 .endc

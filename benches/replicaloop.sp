@@ -1,21 +1,13 @@
-* replicaloop: phase margin of the lz_replica start servo, START low and START high (schematic)
-* Sign-off bench: the sign-off command supplies the models, the corner's temperature, .param vdd
-* and the cells lz_replica, lz_ramp, lz_fbnet. Each replica is loaded by lz_ramp (and lz_fbnet on
-* the ramp nodes) as in the channel. Method (Blackman): an AC current is injected into the servo
-* output node S, which every path of the loop crosses (it drives only the three followers' gates).
-* Copy A is the closed loop; in copy B the follower outputs VPRE1..3 are held at AC ground by 1 F
-* each, which zeroes every path of the loop (through VB and through C) without moving the
-* operating point; the followers' gate capacitance stays on S. Return ratio
-* T = Z_B/Z_A - 1 (Z = v(S)/i); pm_deg = 180 + phase(T) at |T| = 1. Two pairs of copies: START
-* held low (precharge paths on) and START held high (paths off, sinks on), each through 1 kOhm.
-* A missing crossover quits with status 1; no stale or zero value is printed.
+* LUZIA replicaloop: phase margin of the start servo in lz_replica, START low and START high
 vdd vdd 0 {vdd}
 vcm vcmr 0 0.4
 vsp speed 0 dc 0
 vio io 0 0.4
 vstl stl 0 dc 0
 vsth sth 0 dc {vdd}
-* START low, copy A
+
+* START LOW, LOOP CLOSED
+* An AC current into the servo node S, which every path of the loop crosses: T = Z_B/Z_A - 1
 iibla ibla 0 5u
 itrla 0 itrla dc 1u
 rtrla itrla 0 10meg
@@ -25,7 +17,9 @@ XRla vdd 0 vcmr ibla v0la p1la p2la p3la pdla lz_replica
 XAla vdd 0 stla speed itrla v0la p1la p2la p3la pdla io g1la g2la g3la vdla lz_ramp
 XFla io io g1la g2la g3la 0 lz_fbnet
 ijla 0 xrla.s dc 0 ac 1
-* START low, copy B
+
+* START LOW, LOOP OPEN
+* 1 F on each follower output zeroes every return path without moving the operating point
 iiblb iblb 0 5u
 itrlb 0 itrlb dc 1u
 rtrlb itrlb 0 10meg
@@ -38,7 +32,8 @@ ijlb 0 xrlb.s dc 0 ac 1
 c1lb p1lb 0 1
 c2lb p2lb 0 1
 c3lb p3lb 0 1
-* START high, copy A
+
+* START HIGH, LOOP CLOSED
 iibha ibha 0 5u
 itrha 0 itrha dc 1u
 rtrha itrha 0 10meg
@@ -48,7 +43,8 @@ XRha vdd 0 vcmr ibha v0ha p1ha p2ha p3ha pdha lz_replica
 XAha vdd 0 stha speed itrha v0ha p1ha p2ha p3ha pdha io g1ha g2ha g3ha vdha lz_ramp
 XFha io io g1ha g2ha g3ha 0 lz_fbnet
 ijha 0 xrha.s dc 0 ac 1
-* START high, copy B
+
+* START HIGH, LOOP OPEN
 iibhb ibhb 0 5u
 itrhb 0 itrhb dc 1u
 rtrhb itrhb 0 10meg

@@ -1,12 +1,4 @@
-* LUZIA span: transimpedance at 3 MHz from ramp start to window end, 100 us and 50 us, trimmed at the corner
-*
-* Method (architecture, measurement conventions). For each speed: (1) the trim at the corner
-* (benches/lib/trim.ctl: the ramp alone at ITRIM = 1 uA, scaled so that the last branch's gate
-* reaches its end level at the window's end, within the pin's 0.7 to 1.4 uA); (2) the trimmed
-* transient runs to the window's end;
-* (3) the ramp is frozen at 0 % and at 100 % of the window (ITRIM = 0, START high, each ramp node held
-* through 100 MOhm at the voltage found) and |Zt| = |v(out)/iin| is taken at 3 MHz.
-* Prints itrim100_ua, span100_db, itrim50_ua, span50_db, and zt0_kohm, zt100_kohm for each speed.
+* LUZIA span: transimpedance at 3 MHz from ramp start to window end, 100 us and 50 us
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
@@ -15,7 +7,8 @@ vvdd vdd 0 {vdd}
 vstart sdrv 0 pulse(0 {vdd} {tstart} 2n 2n 1 2)
 iin tret in dc 0 ac 1
 xdut vdd 0 in out start speed itrim luzia_channel
-* frozen-point holds: open (1e15 Ohm) during the transients, 100 MOhm when frozen
+
+* RAMP HOLDS
 rh1 xdut.xl.vg1 hv1 1e15 noisy=0
 rh2 xdut.xl.vg2 hv2 1e15 noisy=0
 rh3 xdut.xl.vg3 hv3 1e15 noisy=0
@@ -24,6 +17,12 @@ vh1 hv1 0 0
 vh2 hv2 0 0
 vh3 hv3 0 0
 vhd hvd 0 0
+
+* R_END ALONE
+* a copy of lz_fbnet's R_END (same w and l), 10 mV across it, for the branches' share at the end
+xrend rea 0 0 rppd w=1e-6 l=194.6e-6 m=1 b=0
+vrend rea 0 10m
+
 .control
 set num_threads=1
 set xp = xdut.xl
@@ -36,13 +35,16 @@ foreach win 100 50
     alter vspeed dc = $vsup
   end
   alter @vstart[pulse] = [ 0 $vsup $tstart 2n 2n 1 2 ]
+  alter iitrim dc = 1e-6
   alter rh1 = 1e15
   alter rh2 = 1e15
   alter rh3 = 1e15
   alter rhd = 1e15
-  * (1) trim at the corner
+
+* TRIM AT THE CORNER
 .include $ROOT/benches/lib/trim.ctl
-  * (2) the trimmed ramp, to the window's end
+
+* TRIMMED RAMP TO THE WINDOW'S END
   let tend = $tstart + $tw
   set tend = $&tend
   let tstop = $tend + 1e-6
@@ -63,16 +65,20 @@ foreach win 100 50
   set b2 = $&b2
   set b3 = $&b3
   set bd = $&bd
-  * (3) frozen points
+
+* FROZEN START
 .include $ROOT/benches/lib/freeze.ctl
   set t1 = $a1
   set t2 = $a2
   set t3 = $a3
   set td = $ad
 .include $ROOT/benches/lib/hold.ctl
+  set hold0 = $holdok
   ac lin 1 3e6 3e6
   let z0 = abs(v(out))
   set z0 = $&z0
+
+* FROZEN END
   set t1 = $b1
   set t2 = $b2
   set t3 = $b3
@@ -81,12 +87,30 @@ foreach win 100 50
   ac lin 1 3e6 3e6
   let z1 = abs(v(out))
   set z1 = $&z1
+
+* BRANCHES' SHARE AT THE END
+* 0.2 uA of DC into IN flows through the network alone (the source passes no DC)
+  op
+  let d0 = v(out) - v(in)
+  set d0 = $&d0
+  let rend = 10e-3/abs(i(vrend))
+  set rend = $&rend
+  alter iin dc = 0.2e-6
+  op
+  let rnet = ($d0 - (v(out) - v(in)))/0.2e-6
+  alter iin dc = 0
+  let share = 100*($rend/rnet - 1)
+  let rnk = rnet/1e3
+  let rek = $rend/1e3
+  echo "end: network $&rnk kOhm at DC, R_END alone $&rek kOhm"
+
   let span = 20*log10($z1/$z0)
   let z0k = $z0/1e3
   let z1k = $z1/1e3
-  echo "zt0_{$win}_kohm = $&z0k"
-  echo "zt100_{$win}_kohm = $&z1k"
-  if $trimok = 1
+  if ($trimok = 1) and ($hold0 = 1) and ($holdok = 1)
+    echo "zt0_{$win}_kohm = $&z0k"
+    echo "zt100_{$win}_kohm = $&z1k"
+    echo "gend{$win}_pct = $&share"
     echo "span{$win}_db = $&span"
   end
 end

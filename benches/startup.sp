@@ -1,12 +1,4 @@
 * LUZIA startup: settling after power-up, START held low and START held high
-*
-* Method: VDD ramps from 0 to its corner value in 10 us (t = 0 is the start of the ramp); START is
-* held low (run 1) or held high, following the supply (run 2; design review R10: with every branch
-* off only R_END closes the loop). The run lasts 300 us; the final values are the means over
-* 280 to 300 us. settle_us is the last time any of these lies outside its band: the supply current
-* (1 % of its final value), OUT (5 mV) and the five bias nodes of lz_bias's outputs (5 mV each:
-* a node's voltage is its bias current's gate drive).
-* Prints, for each run, settle_us and the final idd_ua and vout_v.
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0

@@ -81,12 +81,24 @@ test loopgain-loading-matters {the loaded case's margin differs from the stiff o
     expr {abs($a - $b) > 1.0}
 } -result 1
 
+test loopgain-never-crosses {a loop whose gain stays below 1 prints no margin} -body {
+    set log [run_case loopgain_case.sp "a0=5 c1=1.59n c2=10.6p ro=0.1 rl=1k rf1=9k rf2=1k"]
+    list [fig $log lgok] [regexp -line {^pm_deg = } $log] [regexp -line {^ugf_mhz = } $log]
+} -result {0 0 0}
+
 # ---- hold.ctl: leaking nodes held at the voltages found ----
 test hold-leak {four nodes leaking up to 0.4 nA sit within 0.1 mV of their targets} -body {
     set log [run_case hold_case.sp "leak=0.4n rpull=1e15"]
     regexp -line {^held = (\S+) (\S+) (\S+) (\S+)$} $log -> d1 d2 d3 dd
     list [near $d1 0.9 1e-4] [near $d2 0.7 1e-4] [near $d3 0.61 1e-4] [near $dd 0.43 1e-4]
 } -result {1 1 1 1}
+
+# VG1 pulled to 0.3 V through 60 MOhm: each correction through the 100 MOhm hold removes 3/8 of
+# the error, so after six the node still sits about 0.6 V x (5/8)^7 = 22 mV off
+test hold-just-off {a node left about 22 mV off after the corrections is refused} -body {
+    set log [run_case hold_case.sp "leak=0.4n rpull=60meg"]
+    list [regexp -line {^held = } $log] [expr {[fig $log hold_mv] > 5}]
+} -result {0 1}
 
 # ---- trim.ctl: the last of three ramps lands on V0 at the window's end ----
 # Ramps of 4 pF from 0.906 V to V0 = 0.61 V; a sink k x I(pin) takes (0.296 x 4 pF)/(k I) to get
@@ -103,7 +115,7 @@ test trim-out-of-range {a ramp that needs more than 1.4 uA is refused} -body {
     fig $log trimok
 } -result 0
 
-test hold-unholdable {a node clamped through 1 MOhm to 0.3 V stops the run with no held figure} -body {
+test hold-unholdable {a node clamped through 1 MOhm to 0.3 V gives no held figure} -body {
     set log [run_case hold_case.sp "leak=0.4n rpull=1meg"]
     list [regexp -line {^held = } $log] [string match "*cannot be held*" $log]
 } -result {0 1}

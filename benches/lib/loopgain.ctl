@@ -6,7 +6,8 @@
 * which is the loop gain with the driver's output impedance and the load both in place. The
 * unity-gain frequency is the first fall of |T| through 1; the margin is 180 deg plus the phase of
 * T there (continuous phase, 0 deg at low frequency for negative feedback).
-* After: $pmv (deg), $ugv (MHz); ac analyses dec 20 from 100 kHz to 2 GHz.
+* After: $lgok (1 when |T| starts above 1 and falls through it), then $pmv (deg) and $ugv (MHz);
+* ac analyses dec 20 from 100 kHz to 2 GHz.
 alter @iin[acmag] = 0
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
@@ -21,10 +22,18 @@ let ti = -iab/(iab + 1)
 let tl = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
+* a loop that never falls through 1 has no margin: ugf starts at -1 and a failed measure keeps it
+let ugf = -1
 meas ac ugf when tdb=0 fall=1
-meas ac phu find tph at=ugf
-let pm = 180 + phu
-let ugfm = ugf/1e6
-set pmv = "$&pm"
-set ugv = "$&ugfm"
+unset pmv
+unset ugv
+set lgok = 0
+if (ugf gt 0) and (tdb[0] gt 0)
+  meas ac phu find tph at=ugf
+  let pm = 180 + phu
+  let ugfm = ugf/1e6
+  set pmv = "$&pm"
+  set ugv = "$&ugfm"
+  set lgok = 1
+end
 alter @iinj[acmag] = 0

@@ -39,6 +39,8 @@ let d1 = v(xc.vg1)
 let d2 = v(xc.vg2)
 let d3 = v(xc.vg3)
 let dd = v(xc.vd)
-echo "held = $&d1 $&d2 $&d3 $&dd"
+if $holdok = 1
+  echo "held = $&d1 $&d2 $&d3 $&dd"
+end
 .endc
 .end

@@ -18,7 +18,10 @@ rf2 x 0 {rf2}
 iin 0 x dc 0 ac 0
 .control
 .include $ROOT/benches/lib/loopgain.ctl
-echo "pm_deg = $pmv"
-echo "ugf_mhz = $ugv"
+if $lgok = 1
+  echo "pm_deg = $pmv"
+  echo "ugf_mhz = $ugv"
+end
+echo "lgok = $lgok"
 .endc
 .end

@@ -163,7 +163,7 @@ test post-bad-window {a window file without the frequency fails the post script}
 } -result 1
 
 # ---- noise contributors ----
-# tests/cases/noise_two_resistors.raw: ngspice's noise1 plot (ptspersum 1) of a 1 V source through
+# tests/cases/noise_two_resistors.txt: ngspice's noise1 plot (ptspersum 1) of a 1 V source through
 # r1 = 1 kOhm into r2 = 2 kOhm to ground, output at their junction, 27 C, 1 MHz. Referred to the
 # source, r1 gives sqrt(4 k T 1k) = 4.070 nV/rtHz and r2 half of sqrt(4 k T 2k), 2.878 nV/rtHz:
 # shares 2/3 and 1/3 of the power.
@@ -186,7 +186,7 @@ proc raw_case {path pairs} {
     close $f
 }
 test noise-known {two resistors: r1 4.070 nV (2/3 of the power), then r2 2.878 nV} -body {
-    set rows [lzmeas::noise_contributors [lzmeas::read_raw_ascii [file join $cases noise_two_resistors.raw]]]
+    set rows [lzmeas::noise_contributors [lzmeas::read_raw_ascii [file join $cases noise_two_resistors.txt]]]
     lassign [lindex $rows 0] n1 d1 s1
     lassign [lindex $rows 1] n2 d2 s2
     list [llength $rows] $n1 [near $d1 4.070e-9 0.005e-9] [near $s1 0.6667 0.001] \
@@ -204,7 +204,7 @@ test noise-order {the largest comes first whether it is listed first or last} -b
 
 test noise-garbled {a value that is not a number is an error} -body {
     set dir [makeDirectory nzg]
-    set f [open [file join $cases noise_two_resistors.raw] r]; set text [read $f]; close $f
+    set f [open [file join $cases noise_two_resistors.txt] r]; set text [read $f]; close $f
     set g [open [file join $dir noise_contrib.raw] w]
     puts -nonewline $g [string map {1.919262944820224e-09 1.9192629x4820224e-09} $text]
     close $g
@@ -213,7 +213,7 @@ test noise-garbled {a value that is not a number is an error} -body {
 
 test noise-short {a file cut short is an error} -body {
     set dir [makeDirectory nzs]
-    set f [open [file join $cases noise_two_resistors.raw] r]; set text [read $f]; close $f
+    set f [open [file join $cases noise_two_resistors.txt] r]; set text [read $f]; close $f
     set g [open [file join $dir noise_contrib.raw] w]
     puts -nonewline $g [string range $text 0 end-30]
     close $g
@@ -222,7 +222,7 @@ test noise-short {a file cut short is an error} -body {
 
 test noise-post {the post script prints the contributors, and fails on a missing file} -body {
     set dir [makeDirectory nzp]
-    file copy [file join $cases noise_two_resistors.raw] [file join $dir noise_contrib.raw]
+    file copy [file join $cases noise_two_resistors.txt] [file join $dir noise_contrib.raw]
     set out [exec tclsh [file join $root benches lib noise_post.tcl] $dir]
     set code [catch {exec tclsh [file join $root benches lib noise_post.tcl] [makeDirectory nzq]}]
     list [regexp {noise contributor 1: r1 407[01]\.\d+ pA/rtHz \(66\.7 %} $out] [regexp {contributor 2: r2} $out] $code

@@ -11,8 +11,8 @@
 .subckt luzia_loop VDD VSS IN OBUF OUT START SPEED ITRIM
 xbias VDD VSS ib_in ib_v1 ib_v2 ib_buf ib_rep lz_bias
 xin VDD VSS IN out1 ref1 ib_in lz_input
-xv1 VDD VSS out1 ref1 v1p v1n vd ib_v1 lz_vga
-xv2 VDD VSS v1p v1n v2p v2n vd ib_v2 lz_vga
+xv1 VDD VSS out1 ref1 v1p v1n vd vpred ib_v1 lz_vga
+xv2 VDD VSS v1p v1n v2p v2n vd vpred ib_v2 lz_vga
 xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
 xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
 xrep VDD VSS ref1 ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {lz_buffer} 0 -400 0 0 0.3 0.3 {}
-T {lz_buffer: PMOS pair with rppd degeneration, wide-swing cascoded NMOS mirror (diff to single ended), NMOS class-A output, Miller RZ + CC.} -600 -360 0 0 0.2 0.2 {}
-T {OUT = +A (INP - INN). Into 0.5k: A0 = 33, unity gain 1.8 MHz, PM 95 deg (tt): lowered because lz_vga now gives ~1.6x more gain per stage; see doc/notes/lz_vga_noise_range.md.} -600 -335 0 0 0.2 0.2 {}
-T {DC (tt, 1.2 V): inputs 0.40 V, O1 ~ 0.43 V, OUT 0.40 V (set by the outer loop), 0.40 mA with IB. Numbers from benches/blocks/lz_buffer_ol.sp (run /tmp/luzia_runs/b2/blk), schematic.} -600 -310 0 0 0.2 0.2 {}
+T {lz_buffer: PMOS pair with rppd degeneration, wide-swing cascoded NMOS mirror (diff to single ended), push-pull output, Miller RZ + CC.} -600 -360 0 0 0.2 0.2 {}
+T {OUT = +A (INP - INN). The Miller cap sets the loop's dominant pole: |A| ~ 1.0 at 3 MHz into the network at the ramp's start.} -600 -335 0 0 0.2 0.2 {}
+T {DC (tt, 1.2 V): inputs 0.40 V, O1 ~ 0.43 V, OUT 0.40 V (set by the outer loop), 0.40 mA with IB.} -600 -310 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
@@ -89,21 +89,31 @@ C {devices/lab_pin.sym} 120 720 0 1 {name=l47 lab=OUT}
 C {devices/lab_pin.sym} 80 750 0 0 {name=l48 lab=O1}
 C {devices/lab_pin.sym} 120 780 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 120 750 0 1 {name=l50 lab=VSS}
-T {output, class A: 0.3 mA, gm 4.3 mS; pole gm/C ~ 120 MHz with ~5 pF at OUT} 140 790 0 0 0.15 0.15 {}
+T {output NMOS: 0.3 mA, gm 4.3 mS} 140 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 750 0 0 {name=M6 l=0.5u w=270u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 720 0 1 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 580 750 0 0 {name=l52 lab=IB}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l52 lab=G6}
 C {devices/lab_pin.sym} 620 780 0 1 {name=l53 lab=OUT}
 C {devices/lab_pin.sym} 620 750 0 1 {name=l54 lab=VDD}
-T {class-A source, 60 units: 0.3 mA = 1.5 x the 0.2 mA peak into 0.5k} 640 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 750 0 0 {name=RZ w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {output PMOS, 60 units: 0.3 mA; its gate follows O1 through CG, so both halves drive the 0.2 mA peak into 0.5k (class A alone swung M5 from 0.1 to 0.5 mA: HD3 -38 dBc)} 640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1100 750 0 0 {name=RZ w=0.5u l=1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 720 0 1 {name=l55 lab=O1}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l56 lab=CZ}
-T {nulling 1.07k > 1/gm(M5) = 0.23k: LHP zero near 24 MHz (lead)} 1140 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CC model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+T {nulling ~0.6k, about 1/gm of the push-pull pair plus a small lead: a larger one flattens the loop gain above 12 MHz and lifts the start crossover} 1140 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 750 0 0 {name=CC model=cap_cmim w=66u l=66u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 720 0 1 {name=l57 lab=CZ}
 C {devices/lab_pin.sym} 1600 780 0 1 {name=l58 lab=OUT}
-T {Miller 8.0 pF (73 x 73 um): the loop dominant pole} 1640 790 0 0 0.15 0.15 {}
+T {Miller 6.5 pF (66 x 66 um): the loop dominant pole} 1640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1250 0 0 {name=CG model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1220 0 1 {name=l63 lab=O1}
+C {devices/lab_pin.sym} 100 1280 0 1 {name=l64 lab=G6}
+T {1.9 pF couples O1 to the PMOS gate: about 0.6 of O1's swing against M6's gate capacitance} 140 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=RG6 l=15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1220 0 1 {name=l65 lab=IB}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 620 1280 0 1 {name=l67 lab=G6}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l68 lab=VDD}
+T {PMOS in triode, ~2.7 MOhm: M6's gate DC from IB, corner ~20 kHz with CG} 640 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=CWO1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 100 970 0 1 {name=l59 lab=O1}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l60 lab=VSS}

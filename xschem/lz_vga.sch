@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {lz_vga} 0 -400 0 0 0.3 0.3 {}
-T {lz_vga: PMOS pair, split tail, degeneration MD (gate VD) in parallel with R0; rppd loads, no CMFB.} -600 -360 0 0 0.2 0.2 {}
-T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD): 0.73 with MD off (VD >= 0.62 V), rising ~ exp(-VD/36 mV) to 3.3 at VD = 0.435 V (tt). Range set high so that at maximum gain MD is near 2/gm and the tail noise stays common-mode.} -600 -335 0 0 0.2 0.2 {}
-T {DC (tt, 1.2 V): inputs 0.40 V, SA = SB = 0.79 V, outputs 0.39 V, 0.123 mA with IB; gain 0.73 to 3.33 over VD 0.614 to 0.435 V, f3db >= 88 MHz. Numbers from benches/blocks/lz_vga_gain.sp (run /tmp/luzia_runs/b2/blk), schematic. VD law for the channel: 0.614 V at the start, 0.435 V at the end (doc/notes/lz_vga_noise_range.md).} -600 -310 0 0 0.2 0.2 {}
-T {No cascode on the pair: used as VGA#2 too, its gain <= 4.8 multiplies Cgd by <= 5.8, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
+T {lz_vga: PMOS pair, split tail, degeneration MD in parallel with R0; rppd loads, no CMFB. MD's conductance is set by a current, ICTL.} -600 -360 0 0 0.2 0.2 {}
+T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD). MDR, a 1/6 copy of MD from the source midpoint SC, carries ICTL, so MD conducts ~6 ICTL / UT whatever the thresholds and the pair's common mode.} -600 -335 0 0 0.2 0.2 {}
+T {ICTL = IT / (1 + 40 exp(-(VPRED - VD) / n UT)) from the XA/XB pair: ~IT/41 at the ramp's start (VD = VPRED), rising e-fold per ~40 mV of VD's fall. Gain 1.44 at the start to 3.3 at VPRED - VD = 0.2 V (tt).} -600 -310 0 0 0.2 0.2 {}
+T {No cascode on the pair: used as VGA#2 too, its gain <= 4 multiplies Cgd by <= 5, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
@@ -16,7 +16,8 @@ C {devices/ipin.sym} -200 -110 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -200 -80 0 0 {name=p5 lab=OUTP}
 C {devices/opin.sym} -200 -50 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -200 -20 0 0 {name=p7 lab=VD}
-C {devices/iopin.sym} -200 10 0 0 {name=p8 lab=IB}
+C {devices/ipin.sym} -200 10 0 0 {name=p9 lab=VPRED}
+C {devices/iopin.sym} -200 40 0 0 {name=p8 lab=IB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
@@ -52,22 +53,22 @@ C {devices/lab_pin.sym} 620 220 0 1 {name=l21 lab=SB}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l22 lab=VGD}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l23 lab=SA}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l24 lab=SC}
-T {degeneration: near weak inversion, conductance ~ exp((V(SA) - VD)/36 mV); off at VD = 0.62 V, ~1 mS at 0.435 V (3x the old 40u: the end of the range sits where tail noise is common-mode); n-well at SC} 640 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 250 0 0 {name=MRG l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 220 0 1 {name=l25 lab=VD}
-C {devices/lab_pin.sym} 1080 250 0 0 {name=l26 lab=VSS}
+T {degeneration, 12 fingers of 10u: weak inversion, ~0.45 mS at the end of the window, where the tail noise then stays common-mode; n-well at SC} 640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 250 0 0 {name=MDR l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 220 0 1 {name=l25 lab=SC}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=l26 lab=VGD}
 C {devices/lab_pin.sym} 1120 280 0 1 {name=l27 lab=VGD}
-C {devices/lab_pin.sym} 1120 250 0 1 {name=l28 lab=VD}
-T {PMOS pseudo-resistor, gate at VSS (Vsg = VD): too large for rppd. Replaces an NMOS with gate at VDD whose gate current (~80 pA) raised a 100 MOhm-held VD by 27 mV} 1140 290 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l28 lab=SC}
+T {MD's copy, 2 fingers of 10u: its VSG at ICTL is MD's gate drive} 1140 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 250 0 0 {name=CB model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 220 0 1 {name=l29 lab=VGD}
 C {devices/lab_pin.sym} 1600 280 0 1 {name=l30 lab=SC}
-T {bootstrap 0.5 pF: MD gate follows the sources CM above ~1 MHz, so a one-sided swing at SA does not turn MD on (HD2, HD3)} 1640 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {bootstrap 0.5 pF: MD gate follows the sources CM where MDR's resistance is high (start of the ramp), so a one-sided swing at SA does not turn MD on (HD2, HD3)} 1640 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 470 0 1 {name=l31 lab=SA}
 C {devices/lab_pin.sym} 100 530 0 1 {name=l32 lab=SC}
-T {R0 half, 8.6k: R0 = 17.2k alone sets the minimum gain (0.73); the buffer Miller cap is sized for it} 140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R0 half, 3.8k: R0 = 7.6k sets the start gain (~1.4), so OUT1 stays within 0.1 Vpp at 200 mVpp out} 140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l33 lab=SC}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l34 lab=SB}
 T {R0 half; the midpoint SC biases the n-well of MD} 640 540 0 0 0.15 0.15 {}
@@ -79,6 +80,36 @@ C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=25.4u model=rppd body=VSS s
 C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
 T {load 6.6k} 1640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 1220 0 1 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 80 1250 0 0 {name=l50 lab=IB}
+C {devices/lab_pin.sym} 120 1280 0 1 {name=l51 lab=NB}
+C {devices/lab_pin.sym} 120 1250 0 1 {name=l52 lab=VDD}
+T {5 uA copy of IB} 140 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=MN5 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1220 0 1 {name=l53 lab=NB}
+C {devices/lab_pin.sym} 580 1250 0 0 {name=l54 lab=NB}
+C {devices/lab_pin.sym} 620 1280 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l56 lab=VSS}
+T {NMOS diode} 640 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1250 0 0 {name=MT l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1220 0 1 {name=l57 lab=S}
+C {devices/lab_pin.sym} 1080 1250 0 0 {name=l58 lab=NB}
+C {devices/lab_pin.sym} 1120 1280 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 1120 1250 0 1 {name=l60 lab=VSS}
+T {converter tail IT = 5 uA, wide: saturated with its drain ~0.15 V at the end of the ramp} 1140 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=XA l=1u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1220 0 1 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1580 1250 0 0 {name=l62 lab=VD}
+C {devices/lab_pin.sym} 1620 1280 0 1 {name=l63 lab=S}
+C {devices/lab_pin.sym} 1620 1250 0 1 {name=l64 lab=VSS}
+T {40 fingers of 1u/1u, gate on the ramp VD: takes ~IT while VD sits near VPRED} 1640 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1500 0 0 {name=XB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 1470 0 1 {name=l65 lab=VGD}
+C {devices/lab_pin.sym} 80 1500 0 0 {name=l66 lab=VPRED}
+C {devices/lab_pin.sym} 120 1530 0 1 {name=l67 lab=S}
+C {devices/lab_pin.sym} 120 1500 0 1 {name=l68 lab=VSS}
+T {one finger of XA, gate on the ramp's start level: sinks ICTL from MDR; fingers of one size so that the ratio holds over corners} 140 1540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 750 0 0 {name=CWA model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 100 720 0 1 {name=l39 lab=SA}
 C {devices/lab_pin.sym} 100 780 0 1 {name=l40 lab=VSS}

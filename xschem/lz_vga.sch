@@ -18,19 +18,19 @@ C {devices/opin.sym} -200 -50 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -200 -20 0 0 {name=p7 lab=VD}
 C {devices/ipin.sym} -200 10 0 0 {name=p9 lab=VPRED}
 C {devices/iopin.sym} -200 40 0 0 {name=p8 lab=IB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=IB}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=VDD}
-T {mirror input, 2 units of 1u/1u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.6 V)} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=1u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, 2 units of 1.5u/1u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.6 V)} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=1u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=SA}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {tail A, 24 units of 1u/1u: 60 uA in strong inversion (Vov ~ 0.2 V): lower gm/I, so less noise current than the old weak-inversion 99u/0.5u (flicker too, at L = 1u)} 640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=1u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail A, 24 units of 1.5u/1u: 60 uA in strong inversion (low gm/I, so little noise current), with VDS - VDSAT >= 60 mV at 1.08 V, 0 C and inputs at 0.34 V} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=1u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l11 lab=SB}
@@ -80,7 +80,7 @@ C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=25.4u model=rppd body=VSS s
 C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
 T {load 6.6k} 1640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1220 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 80 1250 0 0 {name=l50 lab=IB}
 C {devices/lab_pin.sym} 120 1280 0 1 {name=l51 lab=NB}

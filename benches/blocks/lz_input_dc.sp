@@ -18,7 +18,7 @@ lz_input: stage current against supply, and start-up / idle current from a trans
 vss vss 0 0
 * ---- x1: supply sweep at the operating point
 vdd1 vdd1 0 {vdd}
-x1 vdd1 vss in1 out11 ref11 ib1 lz_input
+x1 vdd1 vss in1 out11 ref11 vcmr1 ib1 vss lz_input
 iib1 ib1 vss 5u
 esv1 sv1 vss out11 ref11 1000
 rsv1 sv1 in1 1g
@@ -33,14 +33,14 @@ vo2 o2 vss 0.8
 vo3 o3 vss 0.8
 vo4 o4 vss 0.8
 vo5 o5 vss 0.8
-x2 vdd2 vss in2 out12 ref12 ib2 lz_input
+x2 vdd2 vss in2 out12 ref12 vcmr2 ib2 vss lz_input
 esv2 sv2 vss out12 ref12 1000
 rsv2 sv2 in2 1meg
 cin2 in2 vss 1p
 rt2 in2 t2 1.2k
 ct2 t2 vss 1n
 cl2 out12 vss 0.3p
-.nodeset v(in1)=0.4 v(out11)=0.4 v(ref11)=0.4
+.nodeset v(in1)=0.35 v(out11)=0.4 v(ref11)=0.4 v(vcmr1)=0.35 v(x1.rep)=0.4 v(ib1)=0.7 v(x1.pg)=0.7
 .control
 set num_threads=1
 foreach v 1.08 1.2 1.32
@@ -50,9 +50,9 @@ foreach v 1.08 1.2 1.32
   let istage_mA = 1000*@n.x1.xmp.nsg13_lv_pmos[ids]
   let itotal_mA = -1000*i(vdd1)
   let vcm = v(in1)
-  let ref1_minus_vcm_mV = 1000*(v(ref11)-v(in1))
+  let vref1 = v(ref11)
   let vib = v(ib1)
-  echo "vdd = $v: istage_mA = $&istage_mA itotal_mA = $&itotal_mA vcm = $&vcm ref1_minus_vcm_mV = $&ref1_minus_vcm_mV vib = $&vib"
+  echo "vdd = $v: istage_mA = $&istage_mA itotal_mA = $&itotal_mA vcm = $&vcm vref1 = $&vref1 vib = $&vib"
 end
 alterparam vdd=1.2
 reset

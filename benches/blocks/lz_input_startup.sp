@@ -6,11 +6,11 @@ lz_input: start-up with the real lz_bias, VDD ramping 0 -> vdd in 10 us; which n
 * 85 C, res/cap bcs).
 * Criteria as in the channel's start-up row, against the means over 180..200 us: the supply current
 * within 1 %, IN (the channel's OUT = IN at DC) and IB within 5 mV; settle_us is the last time any lies
-* outside its band. The internal nodes (PG, VBNC, VBPC, REF1, OUT1) are listed with the same 5 mV band
+* outside its band. The internal nodes (PG, VBNC, VBPC, GL, REF1, VCMR, OUT1) are listed with the same 5 mV band
 * to show which is slowest. t_release_us: when the accelerator opens (T crosses vdd/2).
 * Bench-only: IN's DC from a servo (gain 1000, through 1 MOhm, so that it settles within the run) that
 * sets OUT1 = REF1 as the channel's outer loop does; the transducer at IN (1.2 kOhm to VSS through
-* 1 nF, 1 pF); 0.3 pF at OUT1 (VGA#1's input); the other four lz_bias sinks into 0.8 V.
+* 1 nF, 1 pF); 0.3 pF at OUT1 (VGA#1's input); the other four lz_bias sinks into 0.8 V; GS at VSS.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -26,7 +26,7 @@ vo2 o2 vss 0.8
 vo3 o3 vss 0.8
 vo4 o4 vss 0.8
 vo5 o5 vss 0.8
-x1 vdd vss in out1 ref1 ib lz_input
+x1 vdd vss in out1 ref1 vcmr ib vss lz_input
 esv sv vss out1 ref1 1000
 rsv sv in 1meg
 cin in vss 1p
@@ -35,7 +35,7 @@ ct t vss 1n
 cl out1 vss 0.3p
 .control
 set num_threads=1
-save i(vdd) v(in) v(out1) v(ref1) v(ib) v(x1.pg) v(x1.vbnc) v(x1.vbpc) v(x1.t) vdd
+save i(vdd) v(in) v(out1) v(ref1) v(vcmr) v(ib) v(x1.pg) v(x1.vbnc) v(x1.vbpc) v(x1.gl) v(x1.t) vdd
 tran 100n 200u uic
 let ivdd = -1e3*i(vdd)
 meas tran ipk_mA max ivdd from=0 to=100u
@@ -46,7 +46,7 @@ let tl = ts
 let ts_us = 1e6*ts
 echo "supply current: final_mA = $&ifin_mA  peak_mA = $&ipk_mA  last_out_us = $&ts_us"
 * IN and IB are watched; the internal nodes are listed to show which is slowest
-foreach nd in ib x1.pg x1.vbnc x1.vbpc ref1 out1
+foreach nd in ib x1.pg x1.vbnc x1.vbpc x1.gl ref1 vcmr out1
   meas tran nfin avg v($nd) from=180u to=200u
   let bad = abs(v($nd) - nfin) gt 5e-3
   let ts = vecmax(bad*time)

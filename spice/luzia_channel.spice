@@ -10,12 +10,13 @@
 * Net names here are the ones the benches probe (xdut.xl.NET): vg1 vg2 vg3 vd v0, ib_*.
 .subckt luzia_loop VDD VSS IN OBUF OUT START SPEED ITRIM
 xbias VDD VSS ib_in ib_v1 ib_v2 ib_buf ib_rep lz_bias
-xin VDD VSS IN out1 ref1 ib_in lz_input
+* GS (lz_input's start-gain gate) on vg1 until the ramp has a node of its own
+xin VDD VSS IN out1 ref1 vcmr ib_in vg1 lz_input
 xv1 VDD VSS out1 ref1 v1p v1n vd ib_v1 lz_vga
 xv2 VDD VSS v1p v1n v2p v2n vd ib_v2 lz_vga
 xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
 xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
-xrep VDD VSS ref1 ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica
+xrep VDD VSS vcmr ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica
 xramp VDD VSS START SPEED ITRIM v0 vpre1 vpre2 vpre3 vpred OUT vg1 vg2 vg3 vd lz_ramp
 * Estimated wire loads (kit cap_cpara, model cparasitic) on the nets that run between blocks:
 * about 0.1 fF/um of minimum-width metal over the route lengths a channel of this size needs.

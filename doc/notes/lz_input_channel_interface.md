@@ -9,7 +9,7 @@ VCMR - IN < 0.05 mV, VGA#1's SA 0.775 / 0.816 / 0.838 / 0.758 V.
 Found: with lz_replica's only reference input on VCMR (this channel's wiring), the VGA-source copy
 (MD1, SAR = VCMR + Vsg) sits REF1 - VCM below VGA#1's real source, so the VD law starts low and the
 VGA gain rises: signoff sim loop, tt, schematic: crossover 29 to 39 MHz from 37.5 to 75 % of the
-window, PM 51.1 deg at 62.5 % (first cut 9 to 11 MHz, 88 deg). With both of lz_replica's uses on
+window, PM 51.1 deg at 62.5 % (first cut 9 to 14 MHz, PM 87.8 deg at worst). With both of lz_replica's uses on
 REF1 (scratch run.sp, `loopref/`, with the earlier XG bleed) the network's replica sits 60 mV above
 VCM instead: 24 to 34 MHz, PM 60 deg. With the network's servo on VCMR and MD1's gate on REF1 (scratch copy of
 lz_replica with one more port, `loopsar2/`): 8.8 to 11.0 MHz from 37.5 to 100 %, PM 82 to 90 deg.

@@ -9,7 +9,7 @@ v2a o2a vss 0.8
 v3a o3a vss 0.8
 v4a o4a vss 0.8
 v5a o5a vss 0.8
-xina vdd vss ina out1a ref1a iba lz_input
+xina vdd vss ina out1a ref1a vcmra iba vss lz_input
 iinja vss iba dc 0 ac 1
 * servo output bounded to the rails so that Newton cannot wander to a non-physical IN
 bsva sva vss v = max(0, min({vdd}, 0.4 + 1000*(v(out1a)-v(ref1a))))
@@ -26,7 +26,7 @@ v2b o2b vss 0.8
 v3b o3b vss 0.8
 v4b o4b vss 0.8
 v5b o5b vss 0.8
-xinb vdd vss inb out1b ref1b ibb lz_input
+xinb vdd vss inb out1b ref1b vcmrb ibb vss lz_input
 iinjb vss ibb dc 0 ac 1
 bsvb svb vss v = max(0, min({vdd}, 0.4 + 1000*(v(out1b)-v(ref1b))))
 rsvb svb inb 1g

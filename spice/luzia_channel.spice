@@ -1,24 +1,18 @@
-* LUZIA receive channel: the level above the xschem leaf cells (hand-written).
-*
-* luzia_loop has the buffer's output (OBUF) apart from the node that feeds the network, the
-* bootstrap caps and the load (OUT), so the loop bench can inject between them; luzia_channel,
-* the IP, ties the two. Pins of luzia_channel: VDD VSS IN OUT START SPEED ITRIM.
-*
-* Signal path: IN -> lz_input (OUT1, inverting; REF1 its replica's bias point) -> lz_vga x2 ->
-* lz_buffer -> OUT; feedback lz_fbnet from OUT to IN. lz_replica and lz_ramp make the ramp nodes
-* VG1..3 (network gates) and VD (the VGAs' degeneration gate). lz_bias sinks 5 uA from each block.
-* Net names here are the ones the benches probe (xdut.xl.NET): vg1 vg2 vg3 vd v0, ib_*.
+* LUZIA receive channel above the leaf cells
+* luzia_loop keeps the buffer's output OBUF apart from OUT (network, bootstrap caps, load) so the
+* loop bench can inject between them; luzia_channel, the IP, ties the two.
 .subckt luzia_loop VDD VSS IN OBUF OUT START SPEED ITRIM
+* BLOCKS
 xbias VDD VSS ib_in ib_v1 ib_v2 ib_buf ib_rep lz_bias
-xin VDD VSS IN out1 ref1 ib_in lz_input
+xin VDD VSS IN out1 ref1 vcmr ib_in vg1 lz_input
 xv1 VDD VSS out1 ref1 v1p v1n vd vpred ib_v1 lz_vga
 xv2 VDD VSS v1p v1n v2p v2n vd vpred ib_v2 lz_vga
 xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
 xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
-xrep VDD VSS ref1 ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica
+xrep VDD VSS vcmr ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica
 xramp VDD VSS START SPEED ITRIM v0 vpre1 vpre2 vpre3 vpred OUT vg1 vg2 vg3 vd lz_ramp
-* Estimated wire loads (kit cap_cpara, model cparasitic) on the nets that run between blocks:
-* about 0.1 fF/um of minimum-width metal over the route lengths a channel of this size needs.
+* WIRE LOADS
+* kit cap_cpara, about 0.1 fF/um of minimum-width metal over the routes a channel this size needs
 * IN: input stage to network, ~100 um, kept short for noise
 xw_in IN VSS cparasitic C=10f
 * OUT: buffer to network, to the three bootstrap caps and to the pad side, ~300 um

@@ -7,7 +7,7 @@ E {}
 T {lz_vga} 0 -400 0 0 0.3 0.3 {}
 T {lz_vga: PMOS pair, split tail, degeneration MD in parallel with R0; rppd loads, no CMFB. MD's conductance is set by a current, ICTL.} -600 -360 0 0 0.2 0.2 {}
 T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD). MDR, a 1/6 copy of MD from the source midpoint SC, carries ICTL, so MD conducts ~6 ICTL / UT whatever the thresholds and the pair's common mode.} -600 -335 0 0 0.2 0.2 {}
-T {ICTL = IT / (1 + 40 exp(-(VPRED - VD) / n UT)) from the XA/XB pair: ~IT/41 at the ramp's start (VD = VPRED), rising e-fold per ~40 mV of VD's fall. Gain 1.44 at the start to 3.3 at VPRED - VD = 0.2 V (tt).} -600 -310 0 0 0.2 0.2 {}
+T {ICTL = IT / (1 + 80 exp(-(VPRED - VD) / n UT)) from the XA/XB pair: ~IT/81 at the ramp's start (VD = VPRED), rising e-fold per ~40 mV of VD's fall to IT = 2.5 uA, where the gain levels off near 3; the input stage's start gain then takes over late in the window.} -600 -310 0 0 0.2 0.2 {}
 T {No cascode on the pair: used as VGA#2 too, its gain <= 4 multiplies Cgd by <= 5, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
@@ -80,12 +80,12 @@ C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=25.4u model=rppd body=VSS s
 C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
 T {load 6.6k} 1640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1220 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 80 1250 0 0 {name=l50 lab=IB}
 C {devices/lab_pin.sym} 120 1280 0 1 {name=l51 lab=NB}
 C {devices/lab_pin.sym} 120 1250 0 1 {name=l52 lab=VDD}
-T {5 uA copy of IB} 140 1290 0 0 0.15 0.15 {}
+T {2.5 uA copy of IB} 140 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=MN5 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l53 lab=NB}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l54 lab=NB}
@@ -97,13 +97,13 @@ C {devices/lab_pin.sym} 1120 1220 0 1 {name=l57 lab=S}
 C {devices/lab_pin.sym} 1080 1250 0 0 {name=l58 lab=NB}
 C {devices/lab_pin.sym} 1120 1280 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1120 1250 0 1 {name=l60 lab=VSS}
-T {converter tail IT = 5 uA, wide: saturated with its drain ~0.15 V at the end of the ramp} 1140 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=XA l=1u w=40u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {converter tail IT = 2.5 uA, wide: saturated with its drain ~0.15 V at the end of the ramp} 1140 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=XA l=1u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1220 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1580 1250 0 0 {name=l62 lab=VD}
 C {devices/lab_pin.sym} 1620 1280 0 1 {name=l63 lab=S}
 C {devices/lab_pin.sym} 1620 1250 0 1 {name=l64 lab=VSS}
-T {40 fingers of 1u/1u, gate on the ramp VD: takes ~IT while VD sits near VPRED} 1640 1290 0 0 0.15 0.15 {}
+T {80 fingers of 1u/1u, gate on the ramp VD: takes ~IT while VD sits near VPRED; gate leakage ~40 pA at 85 C, 0.5 % of the VD sink} 1640 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1500 0 0 {name=XB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1470 0 1 {name=l65 lab=VGD}
 C {devices/lab_pin.sym} 80 1500 0 0 {name=l66 lab=VPRED}

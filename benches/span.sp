@@ -18,6 +18,9 @@ vh2 hv2 0 0
 vh3 hv3 0 0
 vhd hvd 0 0
 
+* DC INTO IN FOR THE END SHARE
+ishare 0 in dc 0
+
 * R_END ALONE
 * a copy of lz_fbnet's R_END (same w and l), 10 mV across it, for the branches' share at the end
 xrend rea 0 0 rppd w=1e-6 l=194.6e-6 m=1 b=0
@@ -95,10 +98,10 @@ foreach win 100 50
   set d0 = $&d0
   let rend = 10e-3/abs(i(vrend))
   set rend = $&rend
-  alter iin dc = 0.2e-6
+  alter ishare dc = 0.2e-6
   op
-  let rnet = ($d0 - (v(out) - v(in)))/0.2e-6
-  alter iin dc = 0
+  let rnet = abs($d0 - (v(out) - v(in)))/0.2e-6
+  alter ishare dc = 0
   let share = 100*($rend/rnet - 1)
   let rnk = rnet/1e3
   let rek = $rend/1e3

@@ -9,6 +9,8 @@
 * lies within the pin's 0.7 to 1.4 uA),
 * and the figure itrim<win>_ua printed.
 alter iitrim dc = 1e-6
+* scalars in the const plot, so that they are seen from the plots of later analyses
+setplot const
 let tsim = $tstart + 1.6*$tw
 let tmax = $tw/400
 tran $&tmax $&tsim

@@ -7,7 +7,7 @@ E {}
 T {lz_vga} 0 -400 0 0 0.3 0.3 {}
 T {lz_vga: PMOS pair, split tail, degeneration MD in parallel with R0; rppd loads, no CMFB. MD's conductance is set by a current, ICTL.} -600 -360 0 0 0.2 0.2 {}
 T {OUTP - OUTN = +A (INP - INN). A = 2 RL / (2/gm + R0 || R_MD). MDR, a 1/6 copy of MD from the source midpoint SC, carries ICTL, so MD conducts ~6 ICTL / UT whatever the thresholds and the pair's common mode.} -600 -335 0 0 0.2 0.2 {}
-T {ICTL = IT / (1 + 80 exp(-(VPRED - VD) / n UT)) from the XA/XB pair: ~IT/81 at the ramp's start (VD = VPRED), rising e-fold per ~40 mV of VD's fall to IT = 2.5 uA, where the gain levels off near 3; the input stage's start gain then takes over late in the window.} -600 -310 0 0 0.2 0.2 {}
+T {ICTL = IT / (1 + 80 exp(-(VPRED - VD) / n UT)) from the XA/XB pair: ~IT/81 at the ramp's start (VD = VPRED), rising e-fold per ~40 mV of VD's fall to IT = 5 uA, where the gain levels off near 3; the input stage's start gain then takes over late in the window.} -600 -310 0 0 0.2 0.2 {}
 T {No cascode on the pair: used as VGA#2 too, its gain <= 4 multiplies Cgd by <= 5, and a cascode would take the tail headroom.} -600 -285 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
@@ -18,19 +18,19 @@ C {devices/opin.sym} -200 -50 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -200 -20 0 0 {name=p7 lab=VD}
 C {devices/ipin.sym} -200 10 0 0 {name=p9 lab=VPRED}
 C {devices/iopin.sym} -200 40 0 0 {name=p8 lab=IB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l3 lab=IB}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=VDD}
-T {mirror input, 2 units of 1.5u/1u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.6 V)} 140 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=1u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror input, 2 units of 3u/1u: lz_bias sinks 5 uA from IB (IB ~ VDD - 0.6 V)} 140 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MTA l=1u w=72u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l7 lab=SA}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {tail A, 24 units of 1.5u/1u: 60 uA in strong inversion (low gm/I, so little noise current), with VDS - VDSAT >= 60 mV at 1.08 V, 0 C and inputs at 0.34 V} 640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=1u w=36u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail A, 24 units of 3u/1u: 60 uA near strong inversion (low gm/I, so little noise current), with VDS - VDSAT >= 60 mV at 1.08 V, 85 C and inputs at 0.42 V} 640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MTB l=1u w=72u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l11 lab=SB}
@@ -64,28 +64,28 @@ C {sg13g2_pr/cap_cmim.sym} 1600 250 0 0 {name=CB model=cap_cmim w=18.3u l=18.3u 
 C {devices/lab_pin.sym} 1600 220 0 1 {name=l29 lab=VGD}
 C {devices/lab_pin.sym} 1600 280 0 1 {name=l30 lab=SC}
 T {bootstrap 0.5 pF: MD gate follows the sources CM where MDR's resistance is high (start of the ramp), so a one-sided swing at SA does not turn MD on (HD2, HD3)} 1640 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=4.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 470 0 1 {name=l31 lab=SA}
 C {devices/lab_pin.sym} 100 530 0 1 {name=l32 lab=SC}
-T {R0 half, 3.8k: R0 = 7.6k sets the start gain (~1.4), so OUT1 stays within 0.1 Vpp at 200 mVpp out} 140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R0 half, 2.6k: R0 = 5.2k sets the start gain (~1.5), so OUT1 stays near 0.1 Vpp at 200 mVpp out} 140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=4.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l33 lab=SC}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l34 lab=SB}
 T {R0 half; the midpoint SC biases the n-well of MD} 640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=25.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=20.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l35 lab=OUTN}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l36 lab=VSS}
-T {load 6.6k: 60 uA gives 0.39 V (no CMFB); R x C(next pair) keeps the pole high} 1140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=25.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {load 5.3k: 60 uA gives 0.32 V (no CMFB), low enough for the next pair's and the buffer's tails at 1.08 V, 85 C} 1140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=20.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
-T {load 6.6k} 1640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load 5.3k} 1640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1220 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 80 1250 0 0 {name=l50 lab=IB}
 C {devices/lab_pin.sym} 120 1280 0 1 {name=l51 lab=NB}
 C {devices/lab_pin.sym} 120 1250 0 1 {name=l52 lab=VDD}
-T {2.5 uA copy of IB} 140 1290 0 0 0.15 0.15 {}
+T {5 uA copy of IB} 140 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1250 0 0 {name=MN5 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l53 lab=NB}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l54 lab=NB}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1120 1220 0 1 {name=l57 lab=S}
 C {devices/lab_pin.sym} 1080 1250 0 0 {name=l58 lab=NB}
 C {devices/lab_pin.sym} 1120 1280 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1120 1250 0 1 {name=l60 lab=VSS}
-T {converter tail IT = 2.5 uA, wide: saturated with its drain ~0.15 V at the end of the ramp} 1140 1290 0 0 0.15 0.15 {}
+T {converter tail IT = 5 uA, wide: saturated with its drain ~0.15 V at the end of the ramp} 1140 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=XA l=1u w=80u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1220 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1580 1250 0 0 {name=l62 lab=VD}

@@ -14,6 +14,8 @@ iinj 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+* a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
+optran 1 1 1 1u 200u 0
 set f0 = 3e6
 set npp = 200
 

@@ -20,6 +20,8 @@ vhd hvd 0 0
 
 .control
 set num_threads=1
+* a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
+optran 1 1 1 1u 200u 0
 set xp = xdut.xl
 set tstart = 5e-6
 set tw = 100e-6

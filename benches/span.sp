@@ -28,6 +28,8 @@ vrend rea 0 10m
 
 .control
 set num_threads=1
+* a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
+optran 1 1 1 1u 200u 0
 set xp = xdut.xl
 set tstart = 5e-6
 let vs = @vvdd[dc]

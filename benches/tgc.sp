@@ -12,6 +12,8 @@ vecho eg 0 dc 1
 xdut vdd 0 in out start speed itrim luzia_channel
 .control
 set num_threads=1
+* a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
+optran 1 1 1 1u 200u 0
 set xp = xdut.xl
 set win = 100
 * the window and echo here must equal the .param tstart, tw, iecho above

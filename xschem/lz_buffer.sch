@@ -108,12 +108,12 @@ C {sg13g2_pr/cap_cmim.sym} 100 1250 0 0 {name=CG model=cap_cmim w=36u l=36u m=1 
 C {devices/lab_pin.sym} 100 1220 0 1 {name=l63 lab=O1}
 C {devices/lab_pin.sym} 100 1280 0 1 {name=l64 lab=G6}
 T {1.9 pF couples O1 to the PMOS gate: about 0.6 of O1's swing against M6's gate capacitance} 140 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=RG6 l=15u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=RG6 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1220 0 1 {name=l65 lab=IB}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l66 lab=VSS}
 C {devices/lab_pin.sym} 620 1280 0 1 {name=l67 lab=G6}
 C {devices/lab_pin.sym} 620 1250 0 1 {name=l68 lab=VDD}
-T {PMOS in triode, ~2.7 MOhm: M6's gate DC from IB, corner ~20 kHz with CG} 640 1290 0 0 0.15 0.15 {}
+T {PMOS in triode, ~0.9 MOhm: M6's gate DC from IB, corner ~60 kHz with CG. At 15u (~45 us at ss_cold) O1's step at power-up, coupled through CG, held M6's current off by more than 1 % for 115 us} 640 1290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=MNB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=l69 lab=VNB}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=l70 lab=VNB}

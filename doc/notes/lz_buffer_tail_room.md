@@ -7,7 +7,8 @@ Found in: benches/headroom.sp (scratch copy, schematic, main at 4162ddf): MTA, M
 (VDS 0.143 V, vdss 0.174 V) with the inputs at lz_vga's output level, 0.447 V.
 
 Cause: 40 uA through a 20u/0.2u pair needed Vsg 0.49 V at ss_hot; with the tails' vdss fixed by
-the unit MB shares with M6, inputs above 0.35 V left less than 60 mV (58 mV at 0.35 V, 11 mV at 0.40 V; benches/blocks/lz_buffer_headroom.sp on the old buffer, ss_hot).
+the unit MB shares with M6, inputs above 0.35 V left less than 60 mV (58 mV at 0.35 V, 11 mV at
+0.40 V; benches/blocks/lz_buffer_headroom.sp on the old buffer, ss_hot).
 
 Fix (xschem/lz_buffer.sch): 6 tail units (30 uA) and a 36u/0.2u pair, Vsg 0.45 V at ss_hot; RB
 from 22u to 21u (10.9 kOhm) keeps gm_eff. The buffer's supply current is 0.38 mA at tt, 0.40 mA
@@ -36,6 +37,7 @@ their low output resistance shunted RB and raised gm_eff (benches/blocks/lz_buff
 the old buffer's gain at 3 MHz rises from 0.674 to 0.782 between 0.35 and 0.447 V in). With the
 inputs at 0.40 V the two buffers differ by -3.3 % (ss_hot), +0.7 % (tt), -1.5 % (ss_cold), +2.0 %
 (ff_hot) in that bench.
+
 Main-loop phase margin over the nine frozen points (scratch copy of benches/loop.sp, schematic):
 lowest 68.2 -> 67.5 deg at tt, 65.8 -> 68.9 deg at ss_hot; crossover at the start 15.66 -> 15.66 MHz
 (tt), 17.67 -> 15.89 MHz (ss_hot, the same tails' effect).

@@ -13,8 +13,9 @@ G6 through CG 27 mV above its final level (was ~5 mV); M6 (gm 4.4 mS) holds the 
 off until G6 has decayed to ~2 mV.
 
 Fix (xschem/lz_buffer.sch): RG6 0.15u/5u, ~0.9 MOhm, the high-pass corner at ~60 kHz (tt), still
-far below the 3 MHz band. startup (signoff sim, schematic): tt 23.7 and 35.4 us, ss_cold 46.6 and
-74.2 us, ss_hot 29.4 and 54.9 us, ff_hot 21.6 and 37.9 us (the two START states; on main 54.4 and
-39.3, 32.2 and 118.8, 66.4 and 55.9, 43.5 and 43.2 us, START low first, scratch copy). Start loop
+far below the 3 MHz band. benches/startup.sp (signoff sim, schematic), the two START states: tt 23.7 to 35.4 us, ss_cold
+46.6 to 74.2 us, ss_hot 29.4 to 54.9 us, ff_hot 21.6 to 37.9 us. On main (scratch copy, START low
+then high): tt 54.4 and 39.3, ss_cold 32.2 and 118.8, ss_hot 66.4 and 55.9, ff_hot 43.5 and
+43.2 us. Start loop
 gain and HD3 unchanged: tt 5.90, HD3 -46.27 dBc; ss_hot 6.08, -51.71 dBc (scratch copy of
 benches/hd3.sp).

@@ -29,7 +29,7 @@ set devs = ( $devs xin.xmp.nsg13_lv_pmos xin.xmpc.nsg13_lv_pmos xin.xmpr.nsg13_l
 set devs = ( $devs xin.xmprf.nsg13_lv_pmos xin.xmprfc.nsg13_lv_pmos xin.xmpl.nsg13_lv_pmos xin.xmplc.nsg13_lv_pmos xin.xmpb2.nsg13_lv_pmos )
 set devs = ( $devs xv1.xmta.nsg13_lv_pmos xv1.xmtb.nsg13_lv_pmos xv1.xm1.nsg13_lv_pmos xv1.xm2.nsg13_lv_pmos xv1.xmp5.nsg13_lv_pmos xv1.xmt.nsg13_lv_nmos xv1.xxa.nsg13_lv_nmos )
 set devs = ( $devs xv2.xmta.nsg13_lv_pmos xv2.xmtb.nsg13_lv_pmos xv2.xm1.nsg13_lv_pmos xv2.xm2.nsg13_lv_pmos xv2.xmp5.nsg13_lv_pmos xv2.xmt.nsg13_lv_nmos xv2.xxa.nsg13_lv_nmos )
-set devs = ( $devs xbuf.xmta.nsg13_lv_pmos xbuf.xmtb.nsg13_lv_pmos xbuf.xm1.nsg13_lv_pmos xbuf.xm2.nsg13_lv_pmos xbuf.xm3c.nsg13_lv_nmos xbuf.xm4c.nsg13_lv_nmos xbuf.xm5.nsg13_lv_nmos xbuf.xm6.nsg13_lv_pmos xbuf.xmpr.nsg13_lv_pmos )
+set devs = ( $devs xbuf.xmta.nsg13_lv_pmos xbuf.xmtb.nsg13_lv_pmos xbuf.xm1.nsg13_lv_pmos xbuf.xm2.nsg13_lv_pmos xbuf.xm3.nsg13_lv_nmos xbuf.xm4.nsg13_lv_nmos xbuf.xm3c.nsg13_lv_nmos xbuf.xm4c.nsg13_lv_nmos xbuf.xm5.nsg13_lv_nmos xbuf.xm6.nsg13_lv_pmos xbuf.xmpr.nsg13_lv_pmos )
 
 * RAMP'S START (START low)
 tran 20n 4.9u

@@ -64,22 +64,22 @@ C {sg13g2_pr/cap_cmim.sym} 1600 250 0 0 {name=CB model=cap_cmim w=18.3u l=18.3u 
 C {devices/lab_pin.sym} 1600 220 0 1 {name=l29 lab=VGD}
 C {devices/lab_pin.sym} 1600 280 0 1 {name=l30 lab=SC}
 T {bootstrap 0.5 pF: MD gate follows the sources CM where MDR's resistance is high (start of the ramp), so a one-sided swing at SA does not turn MD on (HD2, HD3)} 1640 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=4.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 500 0 0 {name=R0A w=0.5u l=5.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 470 0 1 {name=l31 lab=SA}
 C {devices/lab_pin.sym} 100 530 0 1 {name=l32 lab=SC}
-T {R0 half, 2.6k: R0 = 5.2k sets the start gain (~1.5), so OUT1 stays near 0.1 Vpp at 200 mVpp out} 140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=4.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R0 half, 2.75k: R0 = 5.5k sets the start gain (~1.5), so OUT1 stays near 0.1 Vpp at 200 mVpp out} 140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=R0B w=0.5u l=5.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l33 lab=SC}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l34 lab=SB}
 T {R0 half; the midpoint SC biases the n-well of MD} 640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=20.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 500 0 0 {name=RLA w=1u l=21.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l35 lab=OUTN}
 C {devices/lab_pin.sym} 1100 530 0 1 {name=l36 lab=VSS}
-T {load 5.3k: 60 uA gives 0.32 V (no CMFB), low enough for the next pair's and the buffer's tails at 1.08 V, 85 C} 1140 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=20.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {load 5.6k: 60 uA gives 0.34 V (no CMFB), low enough for the next pair's and the buffer's tails at 1.08 V, 85 C and high enough for the buffer's pair at ff} 1140 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 500 0 0 {name=RLB w=1u l=21.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 470 0 1 {name=l37 lab=OUTP}
 C {devices/lab_pin.sym} 1600 530 0 1 {name=l38 lab=VSS}
-T {load 5.3k} 1640 540 0 0 0.15 0.15 {}
+T {load 5.6k} 1640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MP5 l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 1220 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 80 1250 0 0 {name=l50 lab=IB}

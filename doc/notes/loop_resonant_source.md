@@ -1,18 +1,26 @@
-# Main loop with a resonant element: phase margin 20 deg against 50 (open)
+# Main loop with a resonant element: phase margin far below 50 deg (open)
 
-Found in: signoff sim loop at tt (schematic), second pass of each frozen point with a
-Butterworth-Van Dyke element in place of the plan's 1.2 kOhm (issue 4, case 1): series branch
-1.2 kOhm, 127 uH, 22.1 fF (3 MHz, Q = 2), 1 pF across. With the low-noise VGA chain the margin reads
-86.7 deg at the ramp's start, falling to 51.8 deg at 37.5 % and 20.1 deg near the end; the
-crossover rises from 10 to 25 MHz (resistive source) to 18 to 25 MHz. The resistive source reads
-86.9 to 100 deg in the same run.
+Found in: the loop bench's resonant-element pass (now benches/loopbvd.sp), schematic, tt.
+The first cut's element had 22.1 fF where 22.1 pF is meant: its series branch resonated at
+95 MHz and the pass measured a bare capacitance. With the element as meant (1.2 kOhm, 127 uH,
+22.1 pF in series: 3.00 MHz, Q = 2; C0 = 22 pF across, k2 = 0.50) the first cut read 54.2 deg at
+the ramp's start falling to 12.2 deg (signoff sim loop at tt, first cut).
 
-Cause: above resonance the element's series branch turns inductive and open, so IN sees only the
-capacitances (about 4 pF with the input devices and the wiring). beta = Zs/(Zs + Rf) then carries
-up to -90 deg of its own at the crossover and its magnitude rises; at high Rf the loop loses the
-margin the resistive source shows.
+Cause: above resonance the series branch is inductive and nearly open, so IN sees C0 plus the
+input capacitance, about 25 pF. beta = Zs/(Zs + Rf) then has a pole at 1/(2 pi Rf 25 pF), which
+falls from 13 MHz at the start to 130 kHz at the end of the window: the loop turns two-pole below
+its crossover.
 
-Fix: not done. A fixed feedback capacitor across the network helps only near the end (its zero
-1/(2 pi Rf Cf) moves 100 x along the ramp); a damping branch at IN (R in series with C to VSS)
-keeps Zs resistive above ~10 MHz but adds 0.6 to 0.8 pA/rtHz at 3 MHz against a 0.4 pA margin at
-ss 85 C. The rows phase_margin_bvd (missed) and bandwidth_bvd (met) stay in the configuration.
+Attempt 1 (a fixed feedback capacitor, Rf Cf = 25 ns at the end): 0.5 pF across the network
+(bench element between IN and OUT) in a scratch copy of the resonant-element deck, tt, schematic,
+with the new VGA and buffer and the input stage's start gain emulated by 2 mS from OUT1 to REF1.
+Without it: 30.6 deg at the start, 23.0, 14.8, 9.4, 6.2, 4.1 and 3.3 deg at 12.5 to 75 %. With
+it: 31.7, 25.0, 18.7, 16.0, 16.3 and 19.6 deg at 0 to 62.5 %. It helps at the end only, as
+expected: its zero moves 100 x along the ramp. The margin at the start also fell from the first
+cut's 54 deg because the buffer's lead resistor was cut to keep the resistive source's start
+crossover under 30 MHz (doc/notes/lz_buffer_class_a.md).
+
+Not done: a feedback capacitance that follows the network (Rf Cf held near 25 ns at every point,
+a capacitor per branch behind a triode switch on that branch's gate) needs about 50 pF at the
+start; its area and its loss at 3 MHz (-0.87 dB, taken into R_END's sizing) are not yet spent.
+The rows phase_margin_bvd (missed) and bandwidth_bvd stay in the configuration.

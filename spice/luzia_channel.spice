@@ -4,10 +4,10 @@
 .subckt luzia_loop VDD VSS IN OBUF OUT START SPEED ITRIM
 * BLOCKS
 xbias VDD VSS ib_in ib_v1 ib_v2 ib_buf ib_rep lz_bias
-* the input stage's start gain on VG3: it lifts in the last part of the window, where the VGA law levels off
-xin VDD VSS IN out1 ref1 vcmr ib_in vg3 lz_input
-xv1 VDD VSS out1 ref1 v1p v1n vd vpred ib_v1 lz_vga
-xv2 VDD VSS v1p v1n v2p v2n vd vpred ib_v2 lz_vga
+xin VDD VSS IN out1 ref1 vcmr ib_in gsi lz_input
+* VGA #1 takes the input stage's start gain away (gsi) where its own law levels off
+xv1 VDD VSS out1 ref1 v1p v1n vd vpred ib_v1 gsi lz_vga
+xv2 VDD VSS v1p v1n v2p v2n vd vpred ib_v2 VDD lz_vga
 xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
 xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
 xrep VDD VSS vcmr ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica

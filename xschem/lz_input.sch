@@ -10,7 +10,7 @@ T {its level is REF1, set by a resistor chain, and VCM = IN is VGS(MN) at MN cur
 T {REF1 and MID are I x rppd with I a copy of the stage current, which the bias loop makes a copy of the lz_bias sink (Ut ln8 / rppd): PTAT, no process term, like the} 0 -370 0 0 0.2 0.2 {}
 T {saturation voltages they must exceed (vdss ~ 4.6 Ut), plus a share of VDD (RV) that flattens REF1 toward VGA#1 ceiling: 0.35 V at 0 C, 0.42 V at 85 C, 1.08 V (lz_input_headroom.sp).} 0 -350 0 0 0.2 0.2 {}
 T {Bias loop: IB (the lz_bias sink, also the PMOS bias node) is the loop integrator node: MPM returns a copy of the replica current sensed by MNS; CX sets the dominant pole.} 0 -330 0 0 0.2 0.2 {}
-T {Start gain (GS high, the ramp start): MG closes CG from OUT1 to PG, so MP turns from an input device into a linear load: A_in 15.5 -> 4.6 at tt, no DC at OUT1, IN does not move (lz_input_gs.sp).} 0 -310 0 0 0.2 0.2 {}
+T {Start gain (the ramp start): MG closes CG from OUT1 to PG, so MP turns from an input device into a linear load: A_in 15.5 -> 4.6 at tt, no DC at OUT1, IN does not move. MG's drive is MGI's 2.5 uA less the current VGA #1 sinks from GS (twice its degeneration control current), so it lets go where the VGA law levels off.} 0 -310 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -210 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -180 0 0 {name=p3 lab=IN}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 220 730 0 1 {name=l43 lab=XG}
 C {devices/lab_pin.sym} 180 760 0 0 {name=l44 lab=GS}
 C {devices/lab_pin.sym} 220 790 0 1 {name=l45 lab=OUT1}
 C {devices/lab_pin.sym} 220 760 0 1 {name=l46 lab=VSS}
-T {MG: start switch, 10u x 0.5u (5 um2 on GS): on for GS >= OUT1 + ~0.35 V (L = 0.5 um: lower threshold than 0.13 um, on at ss 0 C), off at GS <= VCM + 0.15 V} 290 720 0 0 0.15 0.15 {}
+T {MG: start switch, 10u x 0.5u, gate on GS = OUT1 + VGS(MGD) + I x RGR} 290 720 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 760 0 0 {name=CG model=cap_cmim w=43u l=43u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l47 lab=XG}
 C {devices/lab_pin.sym} 900 790 0 1 {name=l48 lab=PG}
@@ -270,7 +270,7 @@ T {CW7: VCMR to the core (~200 um, ~20 fF)} 290 2920 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 900 2960 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 900 2930 0 1 {name=l151 lab=GS}
 C {devices/lab_pin.sym} 900 2990 0 1 {name=l152 lab=VSS}
-T {CW8: GS at MG (~10 fF)} 990 2920 0 0 0.15 0.15 {}
+T {CW8: GS from VGA #1 (~10 fF)} 990 2920 0 0 0.15 0.15 {}
 T {START-UP ACCELERATOR: for ~35 us after power-up (POR, tt) seven transmission gates short RPG, RFN, RFP, RF, RL, RFV and MG, so PG, VBNC, VBPC, REF1, GL, VCMR and XG} 0 3080 0 0 0.2 0.2 {}
 T {follow their low-impedance sources while the bias loop settles (PG alone took ~35 us per e-fold through RPG x CC); then T high, TB low: all fourteen devices off.} 0 3100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3180 0 0 {name=CT model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
@@ -389,3 +389,20 @@ C {devices/lab_pin.sym} 920 4250 0 1 {name=l231 lab=XG}
 C {devices/lab_pin.sym} 880 4280 0 0 {name=l232 lab=TB}
 C {devices/lab_pin.sym} 920 4310 0 1 {name=l233 lab=OUT1}
 C {devices/lab_pin.sym} 920 4280 0 1 {name=l234 lab=VSS}
+T {START SWITCH DRIVE} 0 4640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 4700 0 0 {name=MGI l=0.2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 4670 0 1 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 180 4700 0 0 {name=l236 lab=IB}
+C {devices/lab_pin.sym} 220 4730 0 1 {name=l237 lab=GS}
+C {devices/lab_pin.sym} 220 4700 0 1 {name=l238 lab=VDD}
+T {MGI: one MP finger, 2.5 uA into GS} 290 4660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 4700 0 0 {name=MGD l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 4670 0 1 {name=l239 lab=GS}
+C {devices/lab_pin.sym} 880 4700 0 0 {name=l240 lab=GS}
+C {devices/lab_pin.sym} 920 4730 0 1 {name=l241 lab=GR}
+C {devices/lab_pin.sym} 920 4700 0 1 {name=l242 lab=VSS}
+T {MGD: MG's copy, diode from GS to GR: MG conducts about its current / UT} 990 4660 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 4700 0 0 {name=RGR w=0.5u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 4670 0 1 {name=l243 lab=GR}
+C {devices/lab_pin.sym} 1600 4730 0 1 {name=l244 lab=OUT1}
+T {RGR ~40k: adds I x R to MG's drive, 0.1 V at 2.5 uA and nothing near zero, so MG goes from on to off over a short part of the window} 1690 4660 0 0 0.15 0.15 {}

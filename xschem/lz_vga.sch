@@ -18,6 +18,7 @@ C {devices/opin.sym} -200 -50 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -200 -20 0 0 {name=p7 lab=VD}
 C {devices/ipin.sym} -200 10 0 0 {name=p9 lab=VPRED}
 C {devices/iopin.sym} -200 40 0 0 {name=p8 lab=IB}
+C {devices/iopin.sym} -200 70 0 0 {name=p10 lab=GSI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MB l=1u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
@@ -130,3 +131,9 @@ C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=CWG model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 100 970 0 1 {name=l47 lab=VGD}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l48 lab=VSS}
 T {wire VGD (estimate)} 140 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=XB2 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 1 {name=l69 lab=GSI}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l70 lab=VPRED}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l71 lab=S}
+C {devices/lab_pin.sym} 620 1500 0 1 {name=l72 lab=VSS}
+T {two fingers of XA: a copy of twice ICTL out of GSI, which in VGA #1 takes the input stage's start gain away as this VGA's law levels off (GSI on VDD in VGA #2)} 640 1540 0 0 0.15 0.15 {}

@@ -17,8 +17,8 @@ VVD vd 0 {vpred}
 * BIAS: lz_bias sinks 5 uA from each IB
 IB1 ib1 0 5u
 IB2 ib2 0 5u
-X1 vdd1 vss inp inn o1p o1n vd vpred ib1 lz_vga
-X2 vdd vss o1p o1n o2p o2n vd vpred ib2 lz_vga
+X1 vdd1 vss inp inn o1p o1n vd vpred ib1 vdd lz_vga
+X2 vdd vss o1p o1n o2p o2n vd vpred ib2 vdd lz_vga
 .control
 set num_threads=1
 op

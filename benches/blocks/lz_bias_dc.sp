@@ -1,8 +1,4 @@
-lz_bias: sink currents against supply, and sink compliance (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlist
-* lz_bias.spice written there by xschem from xschem/lz_bias.sch; then: ngspice -b lz_bias_dc.sp
-* Corners: change mos_tt/res_typ/cap_typ and .temp below (ss: mos_ss res_wcs cap_wcs 0 C;
-* ff: mos_ff res_bcs cap_bcs 85 C).
+* lz_bias: sink currents against supply, and sink compliance (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,10 +1,4 @@
-lz_bias: saturation margin of every current source, cascode and sink, and the sink currents (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlist
-* lz_bias.spice written there by xschem from xschem/lz_bias.sch; then: ngspice -b lz_bias_headroom.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd below (ss_cold: mos_ss res_wcs cap_wcs 0 C
-* 1.08 V; ss_hot: the same at 85 C; ff_hot: mos_ff res_bcs cap_bcs 85 C 1.32 V).
-* Margin: VDS - vdss (PSP, both as magnitudes) after a 10 us supply ramp, each sink into a
-* consumer's diode-connected PMOS stand-in (its drain ~10 mV below lz_replica's IB node at ss_hot).
+* lz_bias: saturation margin of every current source, cascode and sink, and the sink currents (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

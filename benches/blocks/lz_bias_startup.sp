@@ -1,8 +1,4 @@
-lz_bias: start-up with VDD ramping 0 -> vdd in 10 us (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlist
-* lz_bias.spice written there by xschem from xschem/lz_bias.sch; then: ngspice -b lz_bias_startup.sp
-* Each sink loads a consumer's diode-connected PMOS stand-in through a 0 V ammeter.
-* Settle time: from the start of the ramp until every sink stays within +-2 % of its value at 40 us.
+* lz_bias: start-up with VDD ramping 0 -> vdd in 10 us (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,12 +1,4 @@
-lz_buffer: saturation margin of every device against the input common mode (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlist
-* lz_buffer.spice written there by xschem from xschem/lz_buffer.sch; then: ngspice -b lz_buffer_headroom.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp, vdd, and ib and vout to the corner's (lz_bias's
-* sink and the channel's OUT, headroom bench, schematic): tt 5.05 uA 0.322 V; ss_cold (mos_ss res_wcs
-* cap_wcs 0 C 1.08 V) 3.91 uA 0.383 V; ss_hot (the same at 85 C) 5.49 uA 0.342 V; ff_hot (mos_ff
-* res_bcs cap_bcs 85 C 1.32 V) 7.36 uA 0.251 V.
-* Both inputs at vcm; EINN closes the loop so that OUT sits at vout with no load current, as in the
-* channel (the network carries no DC). Margin: VDS - vdss (PSP, magnitudes), mV.
+* lz_buffer: saturation margin of every device against the input common mode (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,13 +1,8 @@
 * lz_buffer: DC levels, supply current and open-loop response (tt, 1.2 V, 27 C).
-* DC: OUT servoed to INN through 1 kH (INN AC-grounded by 1 F); AC drive at INP.
-* Load: 0.5 kOhm to 0.40 V (the feedback network at minimum gain into the input's virtual ground),
-* 2 pF (next stage), three bootstrap caps of 2 pF each over its 2 pF ramp cap.
-* Run from a run folder that holds lz_buffer.spice (xschem -o RUN -N lz_buffer.spice xschem/lz_buffer.sch)
-* and a copy of benches/blocks/.spiceinit:  cd RUN && ngspice -b /work/main/benches/blocks/lz_buffer_ol.sp
-* Prints: idd_buf (A, transient), v_out, v_o1 (V), a0, ugf (Hz), pm (deg), gain_3meg.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
 .include lz_buffer.spice
 .option method=gear reltol=1e-4
 .param vdd=1.2

@@ -1,11 +1,4 @@
-lz_input: operating point, A_in, Cin, en at GS low (maximum gain) and GS high (ramp start), schematic
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlist
-* lz_input.spice written there by xschem from xschem/lz_input.sch; then: ngspice -b lz_input_ac.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd (ss: 1.08 V, res/cap wcs; ff: 1.32 V, bcs).
-* IB from an ideal 5 uA sink, as the first cut's figures were taken; levels with the real lz_bias are
-* in lz_input_headroom.sp. IN's DC from an ideal servo (gain 1000, through 1 GOhm) that sets
-* OUT1 = REF1, as the channel's outer loop does. Transducer: 1.2 kOhm (noisy=0) to VSS through 1 nF,
-* vsig in series, 1 pF at IN. VGA#1 input load 0.3 pF at OUT1.
+* lz_input: operating point, A_in, Cin, en at GS low (maximum gain) and GS high (ramp start), schematic
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,12 +1,4 @@
-lz_input: stage current against supply, and start-up / idle current from a transient (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlists lz_input.spice
-* and lz_bias.spice written there by xschem (xschem/lz_input.sch, xschem/lz_bias.sch); then:
-* ngspice -b lz_input_dc.sp
-* Corners: change mos_tt/res_typ/cap_typ and .temp.
-* x1 (supply sweep): IB from an ideal 5 uA sink, so the figures are lz_input's own supply rejection.
-* x2 (transient): IB from the real lz_bias, VDD ramping 0 -> vdd in 10 us; idle current and power are
-* averaged over 380..400 us; settle = last time the stage current leaves +-2 % of that value. Bench-only: the DC servos (gain 1000) that set IN so that OUT1 = REF1;
-* x2's servo works through 1 MOhm so that it settles within the run (x1's through 1 GOhm).
+* lz_input: stage current against supply, and start-up / idle current from a transient (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -1,10 +1,4 @@
-lz_input: A_in and Cin at 3 MHz against the start-gain gate GS, fed by the real lz_bias (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlists lz_input.spice
-* and lz_bias.spice written there by xschem; then: ngspice -b lz_input_gs.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd (ss: 1.08 V, res/cap wcs; ff: 1.32 V, bcs).
-* GS from 0.30 to 1.00 V in 50 mV steps, each a new operating point (IN from the servo that sets
-* OUT1 = REF1, as the channel's outer loop does). Prints A_in = |OUT1/IN| and Cin at 3 MHz, IN's DC
-* (its move is what the outer loop would take from MN) and, at GS = 1.0 V, the current into GS.
+* lz_input: A_in and Cin at 3 MHz against the start-gain gate GS, fed by the real lz_bias (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

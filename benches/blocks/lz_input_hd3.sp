@@ -1,10 +1,4 @@
-lz_input: HD2 and HD3 of the stage at 3 MHz, 20 mVpp at IN, GS high (ramp start), fed by the real lz_bias (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlists lz_input.spice
-* and lz_bias.spice written there by xschem; then: ngspice -b lz_input_hd3.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd (ss: 1.08 V, res/cap wcs; ff: 1.32 V, bcs).
-* IN is driven through the transducer fixture (1.2 kOhm, 1 nF) and held at VCM by the servo (1 GOhm:
-* still at 3 MHz). A first transient sets the source so that IN carries 20 mVpp; harmonics of OUT1
-* from a discrete Fourier sum over 10 periods after 4 us (200 points a period).
+* lz_input: HD2 and HD3 of the stage at 3 MHz, 20 mVpp at IN, GS high (ramp start), fed by the real lz_bias (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

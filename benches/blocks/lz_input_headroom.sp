@@ -1,11 +1,4 @@
-lz_input: DC levels and saturation margin of every current source, cascode and input device, fed by the real lz_bias (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlists lz_input.spice
-* and lz_bias.spice written there by xschem; then: ngspice -b lz_input_headroom.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd (ss: 1.08 V, res/cap wcs; ff: 1.32 V, bcs).
-* IB from lz_bias (IB_IN; the other sinks into 0.8 V), since REF1 and MID are copies of its
-* current times rppd. IN's DC from an ideal servo (gain 1000, 1 GOhm) that sets OUT1 = REF1.
-* Margin = VDS - vdss (PSP's saturation voltage), PMOS as |VDS| - |vdss|; each must be >= 50 mV.
-* Diodes (MLR, MNR, MPD, MBN, MBD, MBP) are saturated by construction and not listed.
+* lz_input: DC levels and saturation margin of every current source, cascode and input device, fed by the real lz_bias (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

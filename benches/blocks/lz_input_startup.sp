@@ -1,16 +1,4 @@
-lz_input: start-up with the real lz_bias, VDD ramping 0 -> vdd in 10 us; which node settles last (schematic)
-* Run from a run folder holding .spiceinit (benches/blocks/.spiceinit) and the netlists lz_input.spice
-* and lz_bias.spice written there by xschem (xschem/lz_input.sch, xschem/lz_bias.sch); then:
-* ngspice -b lz_input_startup.sp
-* Corners: change mos_tt/res_typ/cap_typ, .temp and vdd (ss: 1.08 V, 0 and 85 C, res/cap wcs; ff: 1.32 V,
-* 85 C, res/cap bcs).
-* Criteria as in the channel's start-up row, against the means over 180..200 us: the supply current
-* within 1 %, IN (the channel's OUT = IN at DC) and IB within 5 mV; settle_us is the last time any lies
-* outside its band. The internal nodes (PG, VBNC, VBPC, GL, REF1, VCMR, OUT1) are listed with the same 5 mV band
-* to show which is slowest. t_release_us: when the accelerator opens (T crosses vdd/2).
-* Bench-only: IN's DC from a servo (gain 1000, through 1 MOhm, so that it settles within the run) that
-* sets OUT1 = REF1 as the channel's outer loop does; the transducer at IN (1.2 kOhm to VSS through
-* 1 nF, 1 pF); 0.3 pF at OUT1 (VGA#1's input); the other four lz_bias sinks into 0.8 V; GS at VSS.
+* lz_input: start-up with the real lz_bias, VDD ramping 0 -> vdd in 10 us; which node settles last (schematic)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

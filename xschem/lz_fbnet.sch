@@ -298,23 +298,3 @@ C {devices/lab_pin.sym} 20 2070 0 1 {name=l223 lab=OUT}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l224 lab=VG1}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l225 lab=m1_17}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l226 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 2070 0 0 {name=l227 lab=IN}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=l228 lab=VSS}
-T {wire load: IN runs to lz_input and the transducer} 440 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l229 lab=OUT}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l230 lab=VSS}
-T {wire load: OUT runs to lz_buffer and the boot caps} 840 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l231 lab=VG1}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l232 lab=VSS}
-T {wire load: VG1 from lz_ramp} 1240 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2070 0 0 {name=l233 lab=VG2}
-C {devices/lab_pin.sym} 1600 2130 0 0 {name=l234 lab=VSS}
-T {wire load: VG2 from lz_ramp} 1640 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2070 0 0 {name=l235 lab=VG3}
-C {devices/lab_pin.sym} 2000 2130 0 0 {name=l236 lab=VSS}
-T {wire load: VG3 from lz_ramp} 2040 2140 0 0 0.15 0.15 {}

@@ -320,15 +320,3 @@ C {devices/lab_pin.sym} 420 2070 0 1 {name=l205 lab=bD2}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l206 lab=ITRIM}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2100 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l209 lab=ITRIM}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l210 lab=VSS}
-T {wire load: ITRIM to all sinks} 840 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l211 lab=START}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l212 lab=VSS}
-T {wire load: START} 1240 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2070 0 0 {name=l213 lab=VD}
-C {devices/lab_pin.sym} 1600 2130 0 0 {name=l214 lab=VSS}
-T {wire load: VD runs to both VGAs} 1640 2140 0 0 0.15 0.15 {}

@@ -262,18 +262,6 @@ C {devices/lab_pin.sym} 1980 1500 0 0 {name=l172 lab=D}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l173 lab=D}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l174 lab=SAR}
 T {MD5: a replica of the VGA degeneration device MD (L = 0.5u, well at its source), diode-connected at 1.25 uA: D = SA - VSG,MD(1.25 uA) follows MD's threshold over process and temperature (doc/notes/lz_replica_vpred_tracking.md)} 2040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1470 0 0 {name=l175 lab=S}
-C {devices/lab_pin.sym} 2400 1530 0 0 {name=l176 lab=VSS}
-T {wire load: S to the followers} 2440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1470 0 0 {name=l177 lab=VB}
-C {devices/lab_pin.sym} 2800 1530 0 0 {name=l178 lab=VSS}
-T {wire load} 2840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l179 lab=C}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l180 lab=VSS}
-T {wire load} 40 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1800 0 0 {name=MD6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1770 0 1 {name=l901 lab=VDD}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=l902 lab=IB}

@@ -1,8 +1,9 @@
 # LUZIA receive channel: build and checks.
 #   make run    netlists the leaf cells and runs the main job: the echo transient at tt
+#   make layout draws lz_core in Magic (layout/lz_core.tcl) into build/gds/lz_core.gds
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
-# Needs xschem, ngspice, tclsh and signoff on PATH and PDK_ROOT set to the kit folder
-# (/opt/pdk here); .ci/run checks for each.
+# Needs xschem, ngspice, tclsh, magic, klayout's Python module and signoff on PATH and PDK_ROOT
+# set to the kit folder (/opt/pdk here); .ci/run checks for each.
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -10,12 +11,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lz_bias lz_input lz_vga lz_buffer lz_fbnet lz_replica lz_ramp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/luzia.toml
+CORE_CONFIG := signoff/luzia_core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists run test unit signoff clean
+.PHONY: all netlists layout run test unit signoff clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/lz_core.spice
+
+layout: build/gds/lz_core.gds
 
 # One xschem run per cell, as a subcircuit. xschem exits 0 on most faults, so the netlist is
 # checked: it must hold the cell's .subckt line, kit devices only, and no dangling pin
@@ -29,6 +34,29 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
 	@tclsh tools/check_netlist.tcl $@ || { rm -f $@; exit 1; }
 
+# lz_core is an xschem cell over lz_fbnet, lz_replica and lz_ramp, so its netlist holds all four
+# subcircuits; xschem finds the three symbols in xschem/.
+build/netlist/lz_core.spice: xschem/lz_core.sch xschem/lz_core.sym $(foreach c,lz_fbnet lz_replica lz_ramp,xschem/$(c).sch xschem/$(c).sym)
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	@echo "xschem: $< -> $@"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o build/netlist -N lz_core.spice $< > build/netlist/lz_core.xschem.log 2>&1 \
+	    || { cat build/netlist/lz_core.xschem.log; exit 1; }
+	@for c in lz_core lz_fbnet lz_replica lz_ramp; do \
+	    grep -q "^\.subckt $$c " $@ || { echo "$@: no .subckt $$c line"; rm -f $@; exit 1; }; done
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; rm -f $@; exit 1; }
+
+# The drawn core: Magic runs the script in build/gds and writes lz_core.gds there.
+build/gds/lz_core.gds: layout/lz_core.tcl
+	@mkdir -p build/gds
+	@echo "magic: $< -> $@"
+	@rm -f $@
+	@cd build/gds && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/lz_core.tcl > lz_core.magic.log 2>&1 < /dev/null \
+	    || { tail -20 lz_core.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/lz_core.magic.log; echo "$@: not written"; exit 1; }
+
 # The main job: the echo transient at the typical corner (schematic), its figures printed.
 run: netlists
 	signoff sim $(CONFIG) tgc --corner tt
@@ -38,8 +66,9 @@ unit:
 	tclsh tests/test_check_netlist.tcl
 	tclsh tests/test_ctl.tcl
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Both configurations run whatever the first one gives; the make fails if either fails.
+signoff: netlists layout
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 test: unit signoff
 

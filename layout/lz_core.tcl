@@ -1,0 +1,456 @@
+# UNITS AND COUNTS
+set branch_n {17 8 3}          ;# back-to-back units of branches 1, 2, 3
+set unit_w 2                   ;# each half of a unit, um
+set unit_l 1
+set sink_w 1                   ;# sink and ITRIM mirror unit
+set sink_l 2
+set mirror_n 24                ;# ITRIM diode units
+set stack_n {1 3 3 4}          ;# units in series in each sink of VG1, VG2, VG3, VD (SPEED doubles each)
+set rend_l 194.6               ;# R_END, rppd
+set rend_n 26                  ;# its segments
+set rref_l 7.6                 ;# each half of the replica's reference, one segment
+set rseg_w 1
+set rpre_l 400                 ;# precharge resistors and RS, rppd
+set rpre_n 10
+set rpre_w 0.5
+set cap_unit {20.05 17.7 18.75 24.05}   ;# unit MIM side of VG1, VG2, VG3, VD caps, um
+set cap_n {4 4 4 4}                      ;# units in each ramp cap (and in its bootstrap cap)
+
+# GRID OF THE WIRING
+set pitch 0.8                  ;# metal3 tracks and metal4 spines
+set chan 3.6                   ;# device edge to the first track
+set row_gap 1.5
+
+drc off
+if {![info exists env(PYTHON_EXE)]} { set env(PYTHON_EXE) python3 }
+
+# DRAWING
+proc um {v} { format %.3fum [expr {round($v * 200) / 200.0}] }
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0,$x1)}]] [um [expr {min($y0,$y1)}]] [um [expr {max($x0,$x1)}]] [um [expr {max($y0,$y1)}]]
+    paint $layer
+}
+proc pad {layer x y hx hy} { rect $layer [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}] }
+proc via12 {x y} { pad metal1 $x $y 0.15 0.2; pad metal2 $x $y 0.15 0.25; pad via1 $x $y 0.1 0.1 }
+proc via23 {x y} { pad metal2 $x $y 0.15 0.25; pad metal3 $x $y 0.2 0.2; pad via2 $x $y 0.1 0.1 }
+proc via34 {x y} { pad metal3 $x $y 0.2 0.2; pad metal4 $x $y 0.2 0.25; pad via3 $x $y 0.1 0.1 }
+proc via45 {x y} { pad metal4 $x $y 0.2 0.25; pad metal5 $x $y 0.5 0.5; pad via4 $x $y 0.1 0.1 }
+proc via56 {x y} { pad metal5 $x $y 1.0 1.0; pad metal6 $x $y 1.0 1.0; pad via5 $x $y 0.5 0.5 }
+proc strip {type x0 x1 y} {
+    rect ${type}diff $x0 [expr {$y-0.18}] $x1 [expr {$y+0.18}]
+    rect metal1 $x0 [expr {$y-0.15}] $x1 [expr {$y+0.15}]
+    rect ${type}diffcont [expr {$x0+0.1}] [expr {$y-0.08}] [expr {$x1-0.1}] [expr {$y+0.08}]
+}
+
+# DEVICE CELLS
+# Each size is generated once by the kit's generator in a scratch cell and placed with getcell;
+# K(name) holds its cell, width and height, K(name,T) each terminal's place from the lower left.
+proc kind {name labels gen args} {
+    global K
+    load lz_core_parts
+    box 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$args
+    set def [instance list celldef $name]
+    load $def
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    set K($name) [list $def [expr {$x1-$x0}] [expr {$y1-$y0}]]
+    foreach t $labels {
+        findlabel $t
+        lassign [box values] lx ly
+        set K($name,$t) [list [expr {$lx-$x0}] [expr {$ly-$y0}]]
+    }
+}
+set mos {D S G}
+set nopts {botc 0 viasrc 0 viadrn 0 viagate 0}
+set popts {botc 0 viasrc 0 viadrn 0 viagate 0 guard 0}
+kind nu $mos sg13_lv_nmos w $unit_w l $unit_l {*}$nopts
+kind ns $mos sg13_lv_nmos w $sink_w l $sink_l {*}$nopts
+kind n2l4 $mos sg13_lv_nmos w 2 l 4 {*}$nopts
+kind n8l1 $mos sg13_lv_nmos w 8 l 1 {*}$nopts
+kind n2l2 $mos sg13_lv_nmos w 2 l 2 {*}$nopts
+kind n4l2 $mos sg13_lv_nmos w 4 l 2 {*}$nopts
+kind n1l1 $mos sg13_lv_nmos w 1 l 1 {*}$nopts
+kind nsw $mos sg13_lv_nmos w 0.5 l 0.13 {*}$nopts
+kind ncl $mos sg13_lv_nmos w 0.3 l 0.13 {*}$nopts
+kind p2l2 $mos sg13_lv_pmos w 2 l 2 {*}$popts
+kind p1l2 $mos sg13_lv_pmos w 1 l 2 {*}$popts
+kind p8l2 $mos sg13_lv_pmos w 8 l 2 {*}$popts
+kind p8l1 $mos sg13_lv_pmos w 8 l 1 {*}$popts
+kind p4l1 $mos sg13_lv_pmos w 4 l 1 {*}$popts
+kind psw $mos sg13_lv_pmos w 0.5 l 1 {*}$popts
+kind pvt $mos sg13_lv_pmos w 0.3 l 40 {*}$popts
+kind psf $mos sg13_lv_pmos w 2.5 l 0.13 {*}$popts
+kind pmd $mos sg13_lv_pmos w 6 l 0.5 {*}$popts
+kind rend {R1 R2} rppd w $rseg_w l [expr {$rend_l/$rend_n}] bar 0 guard 0
+kind rref {R1 R2} rppd w $rseg_w l $rref_l bar 0 guard 0
+kind rpre {R1 R2} rppd w $rpre_w l [expr {$rpre_l/$rpre_n}] bar 0 guard 0
+foreach k {1 2 3 D} side $cap_unit { kind c$k {} cap_cmim w $side l $side }
+kind cK {} cap_cmim w 18 l 18
+kind cC {} cap_cmim w 20 l 20
+kind cV {} cap_cmim w 26 l 26
+load lz_core
+
+# PLACEMENT ORDERS
+# Common centroid in one row: unit k of a group of n sits at (k + 1/2) T/n of the row's T slots.
+proc spread {groups} {
+    set total 0
+    foreach {g n} $groups { incr total $n }
+    set at {}
+    set order 0
+    foreach {g n} $groups {
+        for {set k 0} {$k < $n} {incr k} { lappend at [list [expr {($k + 0.5) * $total / $n}] $order $g] }
+        incr order
+    }
+    return [lmap s [lsort -real -index 0 [lsort -integer -index 1 $at]] {lindex $s 2}]
+}
+# A resistor of n segments from a to b; inner joints are local nets (~), strapped in the row.
+proc chain {name kind a b n} {
+    set items {}
+    for {set k 0} {$k < $n} {incr k} {
+        set lo [expr {$k == 0 ? $a : "~$name[expr {$k-1}]"}]
+        set hi [expr {$k == $n-1 ? $b : "~$name$k"}]
+        if {$k % 2} { lappend items [list res $kind $lo $hi] } else { lappend items [list res $kind $hi $lo] }
+    }
+    return $items
+}
+# Ramp and bootstrap units in the order R B B R R B B R ...
+proc boot {kind top n} {
+    set items {}
+    for {set i 0} {$i < 2 * $n} {incr i} {
+        lappend items [list cap $kind $top [expr {$i % 4 == 0 || $i % 4 == 3 ? "VSS" : "OUT"}]]
+    }
+    return $items
+}
+
+# ROWS
+# Items: {mos KIND D G S}, {unit KIND L G R ?M?} (two halves sharing the middle diffusion),
+# {well NET} (PMOS that follow share an n-well tied to NET), {res KIND TOP BOTTOM}, {cap KIND TOP BOTTOM}.
+# Each row has a channel below (drains, sources, resistor bottoms, cap plates) and one above
+# (gates, resistor tops); every terminal drops to its net's metal3 track there.
+set rows {}
+proc row {name items args} {
+    global rows R
+    lappend rows $name
+    set R($name) [dict merge {ring 0 strip "" order {}} $args [list items $items]]
+}
+
+set seq [spread [list B1 [lindex $branch_n 0] B2 [lindex $branch_n 1] B3 [lindex $branch_n 2] RA 2 RB 1 RC 2 RT 1]]
+set items [list {unit nu VSS VSS VSS VSS}]
+set rc 0
+foreach g $seq {
+    switch $g {
+        B1 { lappend items {unit nu IN VG1 OUT} }
+        B2 { lappend items {unit nu IN VG2 OUT} }
+        B3 { lappend items {unit nu IN VG3 OUT} }
+        RA { lappend items {unit nu VB VPRE1 C} }
+        RB { lappend items {unit nu VB VPRE2 C} }
+        RC { lappend items [lindex {{} {unit nu VB VPRE3 r4m} {unit nu r4m VPRE3 C}} [incr rc]] }
+        RT { lappend items {unit nu V0 V0 MA} }
+    }
+}
+lappend items {unit nu VSS VSS VSS VSS}
+set branch_items $items
+
+set stacks {}
+foreach k {1 2 3 D} n $stack_n {
+    foreach {sp top} [list a s$k b q$k] {
+        set nets [list $top]
+        for {set i 0} {$i < $n - 1} {incr i} { lappend nets $sp$k$i }
+        lappend nets VSS
+        set S($k$sp) $nets
+        lappend stacks $k$sp $n
+    }
+}
+set items [list {mos ns VSS VSS VSS}]
+foreach g [spread [list MI $mirror_n MK 1 {*}$stacks]] {
+    switch $g {
+        MI { lappend items {mos ns ITRIM ITRIM VSS} }
+        MK { lappend items {mos ns KD ITRIM VSS} }
+        default {
+            lappend items [list mos ns [lindex $S($g) 0] ITRIM [lindex $S($g) 1]]
+            set S($g) [lrange $S($g) 1 end]
+        }
+    }
+}
+lappend items {mos ns VSS VSS VSS}
+row sinks $items ring 1 strip p
+row branches $branch_items ring 1 strip p order {IN VB r4m V0 MA C VSS OUT}
+
+set half [expr {$rend_n / 2}]
+set rend [chain RE rend IN OUT $rend_n]
+row rfeed [list {res rend VSS VSS} {*}[lrange $rend 0 $half-1] {*}[chain R1 rref VA MA 1] \
+    {*}[chain R2 rref MA C 1] {*}[lrange $rend $half end] {res rend VSS VSS}] order {IN VA MA C VSS OUT}
+
+row nmisc {
+    {mos n2l4 YC YC VSS} {mos n2l4 XC YC VSS} {mos n8l1 C XC VSS} {mos n2l4 YS YS VSS}
+    {mos n2l4 XS YS VSS} {mos ns S XS VSS} {mos n2l2 ND ND VSS} {mos n4l2 D ND VSS}
+    {mos n1l1 VG1 V0 c1} {mos nsw c1 START s1} {mos nsw s1 SPEED q1} {mos ncl VDD K VG1}
+    {mos n1l1 VG2 V0 c2} {mos nsw c2 START s2} {mos nsw s2 SPEED q2} {mos ncl VDD K VG2}
+    {mos n1l1 VG3 V0 c3} {mos nsw c3 START s3} {mos nsw s3 SPEED q3} {mos ncl VDD K VG3}
+    {mos n1l1 VD V0 cD} {mos nsw cD START sD} {mos nsw sD SPEED qD}
+} strip p
+
+row pvdd {
+    {well VDD}
+    {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD} {mos p2l2 VA IB VDD}
+    {mos p2l2 VB IB VDD} {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD}
+    {mos p2l2 TC IB VDD} {mos p2l2 TS IB VDD} {mos p2l2 VPRE1 IB VDD} {mos p2l2 VPRE2 IB VDD}
+    {mos p2l2 VPRE3 IB VDD} {mos p2l2 SAR IB VDD} {mos p1l2 S IB VDD} {mos p1l2 ND IB VDD}
+    {mos p1l2 VPRED IB VDD} {mos p1l2 KD KD VDD} {mos p1l2 K KD VDD} {mos pvt V0 IB VDD}
+    {mos psw p1 START VPRE1} {mos psw p2 START VPRE2} {mos psw p3 START VPRE3} {mos psw pD START VPRED}
+}
+row pmisc {
+    {well TC} {mos p8l2 XC VCMR TC} {mos p8l2 YC MA TC}
+    {well TS} {mos p8l2 YS VA TS} {mos p8l2 XS VB TS}
+    {well VPRE1} {mos p4l1 VSS S VPRE1}
+    {well VPRE2} {mos p4l1 VSS S VPRE2}
+    {well VPRE3} {mos p4l1 VSS S VPRE3}
+    {well SAR} {mos psf VSS VCMR SAR} {mos pmd D D SAR}
+    {well K} {mos p8l1 VSS V0 K}
+}
+
+set items [list {res rpre VSS VSS}]
+foreach name {RP1 RP2 RP3 RPD RS} a {p1 p2 p3 pD VPRED} b {VG1 VG2 VG3 VD D} {
+    lappend items {*}[chain $name rpre $a $b $rpre_n]
+}
+lappend items {res rpre VSS VSS}
+row rpre $items
+
+row caps1 [list {*}[boot c1 VG1 [lindex $cap_n 0]] {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}]] order {VG1 VSS VD OUT}
+row caps2 [list {*}[boot c2 VG2 [lindex $cap_n 1]] {cap cK K VSS} {cap cC C XC}] order {VG2 VSS K C XC OUT}
+row caps3 [list {*}[boot c3 VG3 [lindex $cap_n 2]] {cap cV V0 VSS} {cap cV S XS}] order {VG3 VSS V0 S XS OUT}
+
+# DRAWING A ROW
+# Terminals are {net side x y how level}: how is m1 (a device's metal1, via1 in the pad zone),
+# m2 (a resistor's metal2 head) or m4 (a cap's metal4 drop).
+proc place {kind x y} {
+    global K
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell [lindex $K($kind) 0]
+}
+proc at {kind t x y} {
+    global K
+    lassign $K($kind,$t) dx dy
+    list [expr {$x+$dx}] [expr {$y+$dy}]
+}
+proc height {item} {
+    global K
+    if {[lindex $item 0] in {mos unit res cap}} { return [lindex $K([lindex $item 1]) 2] }
+    return 0
+}
+
+set y 0
+set extblock {}
+foreach name $rows {
+    set items [dict get $R($name) items]
+    set h [tcl::mathfunc::max {*}[lmap it $items {height $it}]]
+    set iscap [string match caps* $name]
+    set terms {}
+    set wells {}
+    set sheets {}
+    # x placement, terminals with y relative to the row's lower edge
+    set x 0
+    foreach it $items {
+        set kind [lindex $it 1]
+        switch [lindex $it 0] {
+            well {
+                if {$wells ne {}} { lset wells end 2 [expr {$x - 1.2}]; set x [expr {$x + 4.0}] }
+                lappend wells [list [lindex $it 1] $x 0]
+                continue
+            }
+            mos {
+                lassign [lrange $it 2 4] d g s
+                lappend pl [list $kind $x]
+                lappend terms [list $d dn {*}[at $kind D $x 0] m1 0] [list $s dn {*}[at $kind S $x 0] m1 1] \
+                    [list $g up {*}[at $kind G $x 0] m1 0]
+                set w [lindex $K($kind) 1]
+            }
+            unit {
+                lassign [lrange $it 2 5] l g r m
+                set shift [expr {[lindex $K($kind,S) 0] - [lindex $K($kind,D) 0]}]
+                lappend pl [list $kind $x] [list $kind [expr {$x + $shift}]]
+                lappend terms [list $l dn {*}[at $kind D $x 0] m1 0] \
+                    [list $r dn {*}[at $kind S [expr {$x + $shift}] 0] m1 0] \
+                    [list $g up {*}[at $kind G $x 0] m1 0] [list $g up {*}[at $kind G [expr {$x + $shift}] 0] m1 0]
+                if {$m ne ""} { lappend terms [list $m dn {*}[at $kind S $x 0] m1 1] }
+                set w [expr {[lindex $K($kind) 1] + $shift}]
+            }
+            res {
+                lassign [lrange $it 2 3] top bot
+                lappend pl [list $kind $x]
+                lappend terms [list $top up {*}[at $kind R1 $x 0] m2 0] [list $bot dn {*}[at $kind R2 $x 0] m2 0]
+                set w [lindex $K($kind) 1]
+            }
+            cap {
+                lassign [lrange $it 2 3] top bot
+                lappend pl [list $kind $x]
+                set w [lindex $K($kind) 1]
+                if {$sheets eq {} || [lindex $sheets end 0] ne $top} {
+                    lappend sheets [list $top $x $x]
+                    lappend terms [list $top dn [expr {$x + 1.6}] -5.1 m4 0]
+                }
+                lset sheets end 2 [expr {$x + $w}]
+                lappend terms [list $bot dn [expr {round(($x + $w/4) * 200) / 200.0}] -2.2 m4 0]
+            }
+        }
+        set x [expr {$x + $w + ([lindex $it 0] eq "cap" ? 2.0 : 1.2)}]
+    }
+    set x1 [expr {$x - 1.2}]
+    if {$wells ne {}} { lset wells end 2 $x1 }
+    set strip [dict get $R($name) strip]
+    if {$strip eq "p"} { lappend terms [list VSS dn -0.8 -2.6 strip 0] }
+    if {[dict get $R($name) ring]} { lappend terms [list VSS up -0.8 [expr {$h + 2.6}] strip 0] }
+    foreach wl $wells { lappend terms [list [lindex $wl 0] dn [expr {[lindex $wl 1] - 0.4}] -2.6 strip 0] }
+
+    # channels: one track per net, in the row's order first
+    set order [dict get $R($name) order]
+    foreach side {dn up} {
+        set chn($side) {}
+        foreach n $order { if {[lsearch -index 0 [lsearch -all -inline -index 1 $terms $side] $n] >= 0} { lappend chn($side) $n } }
+        foreach t [lsort -real -index 2 $terms] {
+            lassign $t n sd
+            if {$sd eq $side && [string index $n 0] ne "~" && $n ni $chn($side)} { lappend chn($side) $n }
+        }
+    }
+    set off [expr {$iscap ? 6.5 : $chan}]
+    set y0 [expr {$y + $off + $pitch * ([llength $chn(dn)] - 1) + 0.5}]
+    set y1 [expr {$y0 + $h}]
+    puts "ROW $name y0=$y0 y1=$y1 x1=$x1 dn=$chn(dn) up=$chn(up)"
+
+    # devices, wells, strips
+    foreach p $pl { place {*}$p $y0 }
+    set pl {}
+    foreach wl $wells {
+        lassign $wl n wx0 wx1
+        rect nwell [expr {$wx0 - 1.0}] [expr {$y0 - 3.1}] [expr {$wx1 + 1.0}] [expr {$y1 + 0.6}]
+        strip nsub [expr {$wx0 - 0.6}] [expr {$wx1 + 0.6}] [expr {$y0 - 2.6}]
+    }
+    set sx [expr {[dict get $R($name) ring] ? 1.98 : 1.2}]
+    if {$strip eq "p"} { strip psub -$sx [expr {$x1 + $sx}] [expr {$y0 - 2.6}] }
+    if {[dict get $R($name) ring]} {
+        strip psub -$sx [expr {$x1 + $sx}] [expr {$y1 + 2.6}]
+        foreach xr [list -1.8 [expr {$x1 + 1.8}]] {
+            rect psubdiff [expr {$xr - 0.18}] [expr {$y0 - 2.78}] [expr {$xr + 0.18}] [expr {$y1 + 2.78}]
+            rect metal1 [expr {$xr - 0.15}] [expr {$y0 - 2.75}] [expr {$xr + 0.15}] [expr {$y1 + 2.75}]
+            rect psubdiffcont [expr {$xr - 0.08}] [expr {$y0 - 2.2}] [expr {$xr + 0.08}] [expr {$y1 + 2.2}]
+        }
+    }
+    if {[string match r* $name]} { lappend extblock [list -0.2 [expr {$y0 - 0.2}] [expr {$x1 + 0.2}] [expr {$y1 + 0.2}]] }
+
+    # caps: top plates joined on TopMetal1 and brought down to a metal5 island; bottom plates on metal5 tabs
+    foreach s $sheets {
+        lassign $s n sx0 sx1
+        rect metal6 [expr {$sx0 + 0.6}] [expr {$y0 + 0.6}] [expr {$sx1 - 0.6}] [expr {$y1 - 0.6}]
+        rect metal6 [expr {$sx0 + 0.6}] [expr {$y0 + 0.6}] [expr {$sx0 + 2.6}] [expr {$y0 - 4.8}]
+        rect metal5 [expr {$sx0 + 0.6}] [expr {$y0 - 5.6}] [expr {$sx0 + 2.6}] [expr {$y0 - 3.4}]
+        via56 [expr {$sx0 + 1.6}] [expr {$y0 - 4.0}]
+    }
+    foreach t $terms {
+        lassign $t n sd tx ty how
+        if {$how eq "m4"} {
+            if {$ty > -3} { rect metal5 [expr {$tx - 0.5}] [expr {$y0 + 0.6}] [expr {$tx + 0.5}] [expr {$y0 - 2.7}] }
+            via45 $tx [expr {$y0 + $ty}]
+        }
+    }
+
+    # local nets: metal3 straps at the heads
+    foreach t $terms {
+        lassign $t n sd tx ty
+        if {[string index $n 0] ne "~"} continue
+        set ys [expr {$y0 + $ty}]
+        via23 $tx $ys
+        lappend strap($n) $tx $ys
+    }
+    foreach n [array names strap] {
+        set xs [lmap {a b} $strap($n) {set a}]
+        set ys [lindex $strap($n) 1]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ys - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ys + 0.2}]
+    }
+    array unset strap
+
+    # stubs and tracks
+    foreach side {dn up} {
+        set i 0
+        foreach n $chn($side) {
+            set yt [expr {$side eq "dn" ? $y0 - $off - $pitch * $i : $y1 + $chan + $pitch * $i}]
+            set xs {}
+            foreach t $terms {
+                lassign $t tn sd tx ty how lvl
+                if {$tn ne $n || $sd ne $side} continue
+                set ty [expr {$y0 + $ty}]
+                set dir [expr {$side eq "dn" ? -1 : 1}]
+                set edge [expr {$side eq "dn" ? $y0 : $y1}]
+                switch $how {
+                    m1 {
+                        set yp [expr {$edge + $dir * (0.7 + 0.7 * $lvl)}]
+                        rect metal1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] $yp
+                        via12 $tx $yp
+                        set ty $yp
+                        set layer metal2
+                    }
+                    strip { via12 $tx $ty; set layer metal2 }
+                    m2 { set layer metal2 }
+                    m4 { set layer metal4 }
+                }
+                rect $layer [expr {$tx - 0.1 - ($layer eq "metal4") * 0.1}] $ty [expr {$tx + 0.1 + ($layer eq "metal4") * 0.1}] $yt
+                if {$layer eq "metal4"} { via34 $tx $yt } else { via23 $tx $yt }
+                lappend xs $tx
+            }
+            lappend tracks($n) [list $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            incr i
+        }
+    }
+    set y [expr {$y1 + ([llength $chn(up)] ? $chan + $pitch * ([llength $chn(up)] - 1) : 0) + 0.5 + $row_gap}]
+    set xmax($name) $x1
+}
+
+# SPINES
+# A net on more than one track gets a metal4 spine: IN and OUT on the right, away from the ramp
+# nodes, every other net on the left.
+set xr [expr {[tcl::mathfunc::max {*}[lmap n $rows {set xmax($n)}]] + 3.0}]
+set kl 0
+set kr 0
+foreach n [lsort [array names tracks]] {
+    set tl $tracks($n)
+    if {[llength $tl] < 2} {
+        lassign [lindex $tl 0] yt xa xb
+        rect metal3 [expr {$xa - 0.2}] [expr {$yt - 0.2}] [expr {$xb + 0.2}] [expr {$yt + 0.2}]
+        set mark($n) [list metal3 [expr {($xa + $xb) / 2}] $yt]
+        continue
+    }
+    if {$n in {IN OUT}} {
+        set xs [expr {$xr + 3 * $pitch * $kr}]
+        incr kr
+    } else {
+        set xs [expr {-4.0 - $pitch * $kl}]
+        incr kl
+    }
+    set ys [lmap t $tl {lindex $t 0}]
+    rect metal4 [expr {$xs - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$xs + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    foreach t $tl {
+        lassign $t yt xa xb
+        rect metal3 [expr {min($xa, $xs) - 0.2}] [expr {$yt - 0.2}] [expr {max($xb, $xs) + 0.2}] [expr {$yt + 0.2}]
+        via34 $xs $yt
+    }
+    set mark($n) [list metal4 $xs [lindex $ys 0]]
+}
+
+# PORTS AND PROBED NETS
+foreach n {VDD VSS IN OUT START SPEED ITRIM VCMR IB VD VG1 VG2 VG3 V0 VPRE1 VPRE2 VPRE3 VPRED} {
+    lassign $mark($n) layer lx ly
+    box [um $lx] [um $ly] [um $lx] [um $ly]
+    label $n c $layer
+}
+
+select clear
+gds write lz_core
+
+# EXTBlock over the resistor rows: Magic leaves it out of the GDS.
+set boxes [join [lmap b $extblock {format "(%s)" [join $b ,]}] ,]
+exec $env(PYTHON_EXE) -c "import klayout.db as db
+l = db.Layout(); l.read('lz_core.gds')
+top = l.cell('lz_core'); layer = l.layer(111, 0)
+for b in \[$boxes\]: top.shapes(layer).insert(db.DBox(*b))
+l.write('lz_core.gds')"
+quit -noprompt

@@ -1,6 +1,7 @@
 # LUZIA receive channel: build and checks.
 #   make run    netlists the leaf cells and runs the main job: the echo transient at tt
 #   make layout draws lz_core in Magic (layout/lz_core.tcl) into build/gds/lz_core.gds
+#   make layout-png  redraws doc/lz_core_layout.png from it (committed)
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
 # Needs xschem, ngspice, tclsh, magic, klayout's Python module and signoff on PATH and PDK_ROOT
 # set to the kit folder (/opt/pdk here); .ci/run checks for each.
@@ -14,7 +15,7 @@ CONFIG := signoff/luzia.toml
 CORE_CONFIG := signoff/luzia_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout run test unit signoff clean
+.PHONY: all netlists layout layout-png run test unit signoff clean
 
 all: netlists layout
 
@@ -56,6 +57,9 @@ build/gds/lz_core.gds: layout/lz_core.tcl
 	    ../../layout/lz_core.tcl > lz_core.magic.log 2>&1 < /dev/null \
 	    || { tail -20 lz_core.magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/lz_core.magic.log; echo "$@: not written"; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/lz_core_png.py
 
 # The main job: the echo transient at the typical corner (schematic), its figures printed.
 run: netlists

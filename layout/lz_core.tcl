@@ -132,7 +132,7 @@ set rows {}
 proc row {name items args} {
     global rows R
     lappend rows $name
-    set R($name) [dict merge {ring 0 strip "" order {}} $args [list items $items]]
+    set R($name) [dict merge {ring 0 strip "" order {} uporder {}} $args [list items $items]]
 }
 
 set seq [spread [list B1 [lindex $branch_n 0] B2 [lindex $branch_n 1] B3 [lindex $branch_n 2] RA 2 RB 1 RC 2 RT 1]]
@@ -175,12 +175,12 @@ foreach g [spread [list MI $mirror_n MK 1 {*}$stacks]] {
 }
 lappend items {mos ns VSS VSS VSS}
 row sinks $items ring 1 strip p
-row branches $branch_items ring 1 strip p order {IN VB r4m V0 MA C VSS OUT}
+row branches $branch_items ring 1 strip p order {IN VSS VB r4m V0 MA C OUT} uporder {VG1 VSS VG2 V0 VG3 VPRE1 VPRE2 VPRE3}
 
 set half [expr {$rend_n / 2}]
 set rend [chain RE rend IN OUT $rend_n]
 row rfeed [list {res rend VSS VSS} {*}[lrange $rend 0 $half-1] {*}[chain R1 rref VA MA 1] \
-    {*}[chain R2 rref MA C 1] {*}[lrange $rend $half end] {res rend VSS VSS}] order {IN VA MA C VSS OUT}
+    {*}[chain R2 rref MA C 1] {*}[lrange $rend $half end] {res rend VSS VSS}] order {IN VSS VA MA C OUT}
 
 row nmisc {
     {mos n2l4 YC YC VSS} {mos n2l4 XC YC VSS} {mos n8l1 C XC VSS} {mos n2l4 YS YS VSS}
@@ -217,9 +217,9 @@ foreach name {RP1 RP2 RP3 RPD RS} a {p1 p2 p3 pD VPRED} b {VG1 VG2 VG3 VD D} {
 lappend items {res rpre VSS VSS}
 row rpre $items
 
-row caps1 [list {*}[boot c1 VG1 [lindex $cap_n 0]] {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}]] order {VG1 VSS VD OUT}
-row caps2 [list {*}[boot c2 VG2 [lindex $cap_n 1]] {cap cK K VSS} {cap cC C XC}] order {VG2 VSS K C XC OUT}
-row caps3 [list {*}[boot c3 VG3 [lindex $cap_n 2]] {cap cV V0 VSS} {cap cV S XS}] order {VG3 VSS V0 S XS OUT}
+row caps1 [list {*}[boot c1 VG1 [lindex $cap_n 0]] {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}]] order {VD VSS OUT VG1}
+row caps2 [list {*}[boot c2 VG2 [lindex $cap_n 1]] {cap cK K VSS} {cap cC C XC}] order {XC C K VSS OUT VG2}
+row caps3 [list {*}[boot c3 VG3 [lindex $cap_n 2]] {cap cV V0 VSS} {cap cV S XS}] order {XS S V0 VSS OUT VG3}
 
 # DRAWING A ROW
 # Terminals are {net side x y how level}: how is m1 (a device's metal1, via1 in the pad zone),
@@ -242,6 +242,7 @@ proc height {item} {
 
 set y 0
 set extblock {}
+set pl {}
 foreach name $rows {
     set items [dict get $R($name) items]
     set h [tcl::mathfunc::max {*}[lmap it $items {height $it}]]
@@ -304,8 +305,8 @@ foreach name $rows {
     foreach wl $wells { lappend terms [list [lindex $wl 0] dn [expr {[lindex $wl 1] - 0.4}] -2.6 strip 0] }
 
     # channels: one track per net, in the row's order first
-    set order [dict get $R($name) order]
-    foreach side {dn up} {
+    foreach side {dn up} key {order uporder} {
+        set order [dict get $R($name) $key]
         set chn($side) {}
         foreach n $order { if {[lsearch -index 0 [lsearch -all -inline -index 1 $terms $side] $n] >= 0} { lappend chn($side) $n } }
         foreach t [lsort -real -index 2 $terms] {
@@ -397,7 +398,7 @@ foreach name $rows {
                 if {$layer eq "metal4"} { via34 $tx $yt } else { via23 $tx $yt }
                 lappend xs $tx
             }
-            lappend tracks($n) [list $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            lappend tracks($n) [list $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $x1]
             incr i
         }
     }
@@ -406,9 +407,9 @@ foreach name $rows {
 }
 
 # SPINES
-# A net on more than one track gets a metal4 spine: IN and OUT on the right, away from the ramp
-# nodes, every other net on the left.
-set xr [expr {[tcl::mathfunc::max {*}[lmap n $rows {set xmax($n)}]] + 3.0}]
+# A net on more than one track gets a metal4 spine: IN and OUT on the right, each just past the
+# rows it serves and away from the ramp nodes; every other net on the left, the ramp nodes with a
+# free slot on each side.
 set kl 0
 set kr 0
 foreach n [lsort [array names tracks]] {
@@ -419,12 +420,13 @@ foreach n [lsort [array names tracks]] {
         set mark($n) [list metal3 [expr {($xa + $xb) / 2}] $yt]
         continue
     }
+    set ramp [expr {$n in {VG1 VG2 VG3 VD}}]
     if {$n in {IN OUT}} {
-        set xs [expr {$xr + 3 * $pitch * $kr}]
+        set xs [expr {[tcl::mathfunc::max {*}[lmap t $tl {lindex $t 3}]] + 3.0 + 3 * $pitch * $kr}]
         incr kr
     } else {
-        set xs [expr {-4.0 - $pitch * $kl}]
-        incr kl
+        set xs [expr {-4.0 - $pitch * ($kl + $ramp)}]
+        incr kl [expr {1 + 2 * $ramp}]
     }
     set ys [lmap t $tl {lindex $t 0}]
     rect metal4 [expr {$xs - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {$xs + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]

@@ -6,9 +6,11 @@
 * to the window's end; (3) the ramp frozen at 0 % and 100 % of the window (benches/lib/freeze.ctl,
 * hold.ctl) and the AC current into IN taken at 3 MHz.
 * Prints itrim100_ua, zt0_100_kohm, zt100_100_kohm and span100_db.
+* rshunt puts 1 TOhm from every node to ground (1 pA at most, against sinks of 10 to 40 nA): without
+* it the START edge of the extracted core at ff_hot took ngspice past 30 minutes.
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 vvdd vdd 0 {vdd}
 vstart sdrv 0 pulse(0 {vdd} {tstart} 2n 2n 1 2)
 

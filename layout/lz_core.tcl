@@ -217,9 +217,11 @@ foreach name {RP1 RP2 RP3 RPD RS} a {p1 p2 p3 pD VPRED} b {VG1 VG2 VG3 VD D} {
 lappend items {res rpre VSS VSS}
 row rpre $items
 
-row caps1 [list {*}[boot c1 VG1 [lindex $cap_n 0]] {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}]] order {VD VSS OUT VG1}
-row caps2 [list {*}[boot c2 VG2 [lindex $cap_n 1]] {cap cK K VSS} {cap cC C XC}] order {XC C K VSS OUT VG2}
-row caps3 [list {*}[boot c3 VG3 [lindex $cap_n 2]] {cap cV V0 VSS} {cap cV S XS}] order {XS S V0 VSS OUT VG3}
+row caps1 [boot c1 VG1 [lindex $cap_n 0]] order {VSS OUT VG1}
+row caps2 [boot c2 VG2 [lindex $cap_n 1]] order {VSS OUT VG2}
+row caps3 [boot c3 VG3 [lindex $cap_n 2]] order {VSS OUT VG3}
+row caps4 [list {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}] {cap cK K VSS} {cap cC C XC} {cap cV V0 VSS} \
+    {cap cV S XS}] order {VD VSS K C XC V0 S XS}
 
 # DRAWING A ROW
 # Terminals are {net side x y how level}: how is m1 (a device's metal1, via1 in the pad zone),
@@ -403,7 +405,6 @@ foreach name $rows {
         }
     }
     set y [expr {$y1 + ([llength $chn(up)] ? $chan + $pitch * ([llength $chn(up)] - 1) : 0) + 0.5 + $row_gap}]
-    set xmax($name) $x1
 }
 
 # SPINES

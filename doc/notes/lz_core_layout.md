@@ -59,7 +59,7 @@ Fix: the bench sets `rshunt=1e12`, 1 TOhm from every node to ground, at most 1 p
 ## Span at ff_hot (open)
 
 Seen: span100_db 36.28 dB at ff_hot on the extracted core (core bench, signoff run of
-luzia_core.toml: tt 38.31, ss_cold 38.42, ss_hot 38.54 dB); the schematic core reads 36.12 dB there
+luzia_core.toml: tt 38.30, ss_cold 38.41, ss_hot 38.53 dB); the schematic core reads 36.12 dB there
 (tt 38.06, ss_cold 38.15, ss_hot 38.33). The frozen points at ff_hot are held to 35 mV (start) and
 11 mV (end) only.
 

@@ -1,5 +1,6 @@
 # UNITS AND COUNTS
 set branch_n {17 8 3}          ;# back-to-back units of branches 1, 2, 3
+set replica {{VB VPRE1 C} {VB VPRE1 C} {VB VPRE2 C} {VB VPRE3 r4m} {r4m VPRE3 C} {V0 V0 MA}}  ;# MR1..5, MT1
 set unit_w 2                   ;# each half of a unit, um
 set unit_l 1
 set sink_w 1                   ;# sink and ITRIM mirror unit
@@ -15,6 +16,7 @@ set rpre_n 10
 set rpre_w 0.5
 set cap_unit {20.05 17.7 18.75 24.05}   ;# unit MIM side of VG1, VG2, VG3, VD caps, um
 set cap_n {4 4 4 4}                      ;# units in each ramp cap (and in its bootstrap cap)
+set cap_other {18 20 26 26}              ;# CK, CC1, CT1, CS1 sides
 
 # GRID OF THE WIRING
 set pitch 0.8                  ;# metal3 tracks and metal4 spines
@@ -48,9 +50,11 @@ proc strip {type x0 x1 y} {
 proc kind {name labels gen args} {
     global K
     load lz_core_parts
-    box 0 0 0 0
+    set x [expr {100 * [llength [array names K -regexp {^[^,]+$}]]}]
+    box ${x}um 0 ${x}um 0
     magic::gencell sg13g2::$gen $name {*}$args
     set def [instance list celldef $name]
+    if {$def eq ""} { error "kind $name: the generator placed no cell" }
     load $def
     select top cell
     lassign [box values] x0 y0 x1 y1
@@ -86,9 +90,7 @@ kind rend {R1 R2} rppd w $rseg_w l [expr {$rend_l/$rend_n}] bar 0 guard 0
 kind rref {R1 R2} rppd w $rseg_w l $rref_l bar 0 guard 0
 kind rpre {R1 R2} rppd w $rpre_w l [expr {$rpre_l/$rpre_n}] bar 0 guard 0
 foreach k {1 2 3 D} side $cap_unit { kind c$k {} cap_cmim w $side l $side }
-kind cK {} cap_cmim w 18 l 18
-kind cC {} cap_cmim w 20 l 20
-kind cV {} cap_cmim w 26 l 26
+foreach k {K C T S} side $cap_other { kind c$k {} cap_cmim w $side l $side }
 load lz_core
 
 # PLACEMENT ORDERS
@@ -135,19 +137,16 @@ proc row {name items args} {
     set R($name) [dict merge {ring 0 strip "" order {} uporder {}} $args [list items $items]]
 }
 
-set seq [spread [list B1 [lindex $branch_n 0] B2 [lindex $branch_n 1] B3 [lindex $branch_n 2] RA 2 RB 1 RC 2 RT 1]]
+# Branch units and the replica's units in one row; replica units of one gate form a group.
+foreach k {1 2 3} n $branch_n { set U(VG$k) [lrepeat $n [list IN VG$k OUT]] }
+foreach u $replica { lappend U([lindex $u 1]) $u }
+set gates {VG1 VG2 VG3}
+foreach u $replica { if {[lindex $u 1] ni $gates} { lappend gates [lindex $u 1] } }
+set groups [concat {*}[lmap g $gates {list $g [llength $U($g)]}]]
 set items [list {unit nu VSS VSS VSS VSS}]
-set rc 0
-foreach g $seq {
-    switch $g {
-        B1 { lappend items {unit nu IN VG1 OUT} }
-        B2 { lappend items {unit nu IN VG2 OUT} }
-        B3 { lappend items {unit nu IN VG3 OUT} }
-        RA { lappend items {unit nu VB VPRE1 C} }
-        RB { lappend items {unit nu VB VPRE2 C} }
-        RC { lappend items [lindex {{} {unit nu VB VPRE3 r4m} {unit nu r4m VPRE3 C}} [incr rc]] }
-        RT { lappend items {unit nu V0 V0 MA} }
-    }
+foreach g [spread $groups] {
+    lappend items [list unit nu {*}[lindex $U($g) 0]]
+    set U($g) [lrange $U($g) 1 end]
 }
 lappend items {unit nu VSS VSS VSS VSS}
 set branch_items $items
@@ -220,8 +219,8 @@ row rpre $items
 row caps1 [boot c1 VG1 [lindex $cap_n 0]] order {VSS OUT VG1}
 row caps2 [boot c2 VG2 [lindex $cap_n 1]] order {VSS OUT VG2}
 row caps3 [boot c3 VG3 [lindex $cap_n 2]] order {VSS OUT VG3}
-row caps4 [list {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}] {cap cK K VSS} {cap cC C XC} {cap cV V0 VSS} \
-    {cap cV S XS}] order {VD VSS K C XC V0 S XS}
+row caps4 [list {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}] {cap cK K VSS} {cap cC C XC} {cap cT V0 VSS} \
+    {cap cS S XS}] order {VD VSS K C XC V0 S XS}
 
 # DRAWING A ROW
 # Terminals are {net side x y how level}: how is m1 (a device's metal1, via1 in the pad zone),

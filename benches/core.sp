@@ -1,25 +1,17 @@
-* LUZIA core: network resistance at 3 MHz from the ramp's start to the end of the 100 us window, lz_core alone, trimmed at the corner
-*
-* Method. IN is held at the channel's common-mode level by a source, OUT at the same level carries
-* the 3 MHz test signal (AC 1 V), so |Zt| = 1/|i(vin)|. VCMR, the bias current and ITRIM come from
-* the bench's sources. (1) The trim at the corner (benches/lib/trim.ctl); (2) the trimmed transient
-* to the window's end; (3) the ramp frozen at 0 % and 100 % of the window (benches/lib/freeze.ctl,
-* hold.ctl) and the AC current into IN taken at 3 MHz.
-* Prints itrim100_ua, zt0_100_kohm, zt100_100_kohm and span100_db.
-* rshunt puts 1 TOhm from every node to ground (1 pA at most, against sinks of 10 to 40 nA): without
-* it the START edge of the extracted core at ff_hot took ngspice past 30 minutes.
+* LUZIA core: network resistance at 3 MHz from the ramp's start to the end of the 100 us window, lz_core alone
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
+* 1 TOhm from every node (1 pA at most against sinks of 10 to 40 nA): without it the START edge of the
+* extracted core at ff_hot took past 30 minutes
 .option method=gear reltol=1e-4 rshunt=1e12
 vvdd vdd 0 {vdd}
 vstart sdrv 0 pulse(0 {vdd} {tstart} 2n 2n 1 2)
 
 * COMMON-MODE LEVELS
-* The channel's own levels at each corner (schematic channel, START low, 60 us settled): VCM =
-* IN = OUT 0.393 V at tt, 0.462 V at ss_cold, 0.414 V at ss_hot, 0.306 V at ff_hot; REF1, which
-* feeds VCMR, 0.395, 0.462, 0.415 and 0.336 V. The corner is told apart by its supply and temperature.
-bcm cm 0 v={vdd} < 1.1 ? (temper < 40 ? 0.462 : 0.414) : ({vdd} > 1.25 ? 0.306 : 0.393)
-bref vcmr 0 v={vdd} < 1.1 ? (temper < 40 ? 0.462 : 0.415) : ({vdd} > 1.25 ? 0.336 : 0.395)
+* the channel's own VCM at each corner (IN = OUT = VCMR; headroom bench, schematic, START low),
+* the corner told apart by supply and temperature
+bcm cm 0 v={vdd} < 1.1 ? (temper < 40 ? 0.385 : 0.343) : ({vdd} > 1.25 ? 0.250 : 0.322)
+vref vcmr cm 0
 vin in cm dc 0
 vout out cm dc 0 ac 1
 
@@ -30,7 +22,7 @@ iib ib 0 dc 5u
 cvd xdut.vd 0 0.7p
 xdut vdd 0 in out start speed itrim vcmr ib xdut.vd lz_core
 
-* FROZEN-POINT HOLDS: open (1e15 Ohm) during the transients, 100 MOhm when frozen
+* RAMP HOLDS
 rh1 xdut.vg1 hv1 1e15 noisy=0
 rh2 xdut.vg2 hv2 1e15 noisy=0
 rh3 xdut.vg3 hv3 1e15 noisy=0
@@ -42,6 +34,7 @@ vhd hvd 0 0
 
 .control
 set num_threads=1
+optran 1 1 1 1u 200u 0
 set xp = xdut
 set tstart = 5e-6
 set win = 100
@@ -55,10 +48,10 @@ echo "core: IN and OUT held at $&vcm_mv mV, VCMR at $&vcmr_mv mV"
 * the snippets keep their vectors in the const plot
 setplot const
 
-* (1) trim at the corner
+* TRIM AT THE CORNER
 .include $ROOT/benches/lib/trim.ctl
 
-* (2) the trimmed ramp, to the window's end
+* TRIMMED RAMP TO THE WINDOW'S END
 let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
@@ -80,7 +73,7 @@ set b2 = $&b2
 set b3 = $&b3
 set bd = $&bd
 
-* (3) frozen points: |Zt| = 1/|i(vin)| at 3 MHz
+* FROZEN POINTS: |Zt| = 1/|i(vin)| at 3 MHz
 .include $ROOT/benches/lib/freeze.ctl
 set t1 = $a1
 set t2 = $a2

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lz_replica: off level V0, start servo (1/8 replica of the branches against rppd 4.04k), followers VPRE1..3, VPRED} 0 -400 0 0 0.3 0.3 {}
+T {lz_replica: replica threshold V0, end level VEND (V0 - 6 n UT), start servo (1/8 replica of the 40 branch units against 2 rppd unit segments), followers VPRE1..3, VPRED} 0 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=VCMR}
@@ -14,6 +14,7 @@ C {devices/opin.sym} -300 -150 0 0 {name=p6 lab=VPRE1}
 C {devices/opin.sym} -300 -120 0 0 {name=p7 lab=VPRE2}
 C {devices/opin.sym} -300 -90 0 0 {name=p8 lab=VPRE3}
 C {devices/opin.sym} -300 -60 0 0 {name=p9 lab=VPRED}
+C {devices/opin.sym} -300 -30 0 0 {name=p10 lab=VEND}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=2u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=IB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
@@ -35,63 +36,61 @@ T {replica leg 7.5 uA (same as reference)} 840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1 w=1e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l13 lab=VA}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l14 lab=MA}
-T {R_ref upper half; R_ref = 4.04k = 8 x 505 Ohm, rppd like R_END: the span is a ratio} 1240 40 0 0 0.15 0.15 {}
+T {R_ref upper half: one rppd unit segment (2.02k), the segment R_END is built from (25 of them); R_ref = 4.04k = 8 x 505 Ohm: the span is a ratio of segments} 1240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R2 w=1e-6 l=7.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l15 lab=MA}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l16 lab=C}
-T {R_ref lower half; midpoint MA is held at VCMR, so the replica sits symmetric about VCM (no VDS/2 error)} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MR1a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {R_ref lower half, second unit segment; midpoint MA is held at VCMR, so the replica sits symmetric about VCM (no VDS/2 error)} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MR1a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l17 lab=VB}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=VPRE1}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=r1a}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l19 lab=r1}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l20 lab=VSS}
-T {replica branch 1: 2 units (16/8)} 2040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MR1b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica: 5 network units in parallel (40/8), gates on the followers in the branches' proportion (3:1:1); W=2u L=0.5u like every branch unit} 2040 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MR1b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l21 lab=C}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l22 lab=VPRE1}
-C {devices/lab_pin.sym} 2420 30 0 1 {name=l23 lab=r1a}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l23 lab=r1}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MR2a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MR2a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l25 lab=VB}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l26 lab=VPRE1}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l27 lab=r2a}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l27 lab=r2}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR2b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR2b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l29 lab=C}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l30 lab=VPRE1}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l31 lab=r2a}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l31 lab=r2}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MR3a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MR3a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l33 lab=VB}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l34 lab=VPRE2}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l35 lab=r3a}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l34 lab=VPRE1}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l35 lab=r3}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l36 lab=VSS}
-T {replica branch 2: 1 unit (8/8)} 440 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MR3b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MR3b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l37 lab=C}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l38 lab=VPRE2}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l39 lab=r3a}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l38 lab=VPRE1}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l39 lab=r3}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MR4a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MR4a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l41 lab=VB}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 lab=VPRE3}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l43 lab=r4a}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 lab=VPRE2}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l43 lab=r4}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l44 lab=VSS}
-T {replica branch 3: 2 units in series (4/8)} 1240 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MR4b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 270 0 1 {name=l45 lab=r4m}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l46 lab=VPRE3}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l47 lab=r4a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MR4b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 270 0 1 {name=l45 lab=C}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l46 lab=VPRE2}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l47 lab=r4}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MR5a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 270 0 1 {name=l49 lab=r4m}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MR5a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l49 lab=VB}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l50 lab=VPRE3}
-C {devices/lab_pin.sym} 2020 330 0 1 {name=l51 lab=r5a}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l51 lab=r5}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MR5b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MR5b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l53 lab=C}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l54 lab=VPRE3}
-C {devices/lab_pin.sym} 2420 330 0 1 {name=l55 lab=r5a}
+C {devices/lab_pin.sym} 2420 330 0 1 {name=l55 lab=r5}
 C {devices/lab_pin.sym} 2420 300 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MC0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 330 0 1 {name=l57 lab=TC}
@@ -126,24 +125,24 @@ C {devices/lab_pin.sym} 1620 570 0 1 {name=l77 lab=C}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l78 lab=XC}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l80 lab=VSS}
-T {sink for both legs and the V0 unit (15 uA)} 1640 640 0 0 0.15 0.15 {}
+T {sink for both legs and the V0 and VEND units (15 uA)} 1640 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CC1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l81 lab=C}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l82 lab=XC}
 T {Miller 0.6 pF: C-buffer UGF ~8 MHz, sink pole far above} 2040 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MT0 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MT0 l=40u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 630 0 1 {name=l83 lab=V0}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l84 lab=IB}
 C {devices/lab_pin.sym} 2420 570 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 2420 600 0 1 {name=l86 lab=VDD}
-T {threshold current ~20 nA: sets V0 (the off level) ~0.62 V at tt; change W here to move V0} 2440 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MT1a l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {threshold current ~40 nA (20 nA per unit W/L, as the first cut): V0 = VCMR + VGS of a unit at threshold, ~0.64 V at tt} 2440 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MT1a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 570 0 1 {name=l87 lab=V0}
 C {devices/lab_pin.sym} 2780 600 0 0 {name=l88 lab=V0}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l89 lab=t1}
 C {devices/lab_pin.sym} 2820 600 0 1 {name=l90 lab=VSS}
-T {replica unit at threshold, diode-connected, source on MA (= VCM)} 2840 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MT1b l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica threshold: one network unit, diode-connected, source on MA (= VCM); the knee reference of the ramps' turn-off} 2840 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MT1b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l91 lab=MA}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l92 lab=V0}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l93 lab=t1}
@@ -152,135 +151,341 @@ C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CT1 model=cap_cmim w=26e-6 l=26e-6 
 C {devices/lab_pin.sym} 400 870 0 0 {name=l95 lab=V0}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l96 lab=VSS}
 T {V0 filter 1 pF (V0 feeds gates only)} 440 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MS0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l97 lab=TS}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l98 lab=IB}
-C {devices/lab_pin.sym} 820 870 0 1 {name=l99 lab=VDD}
-C {devices/lab_pin.sym} 820 900 0 1 {name=l100 lab=VDD}
-T {servo tail 2.5 uA} 840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MS1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 930 0 1 {name=l101 lab=YS}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l102 lab=VA}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l103 lab=TS}
-C {devices/lab_pin.sym} 1220 900 0 1 {name=l104 lab=TS}
-T {servo pair: VA on the mirror side; with the inverting second stage S rises when the replica reads high} 1240 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MS2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 930 0 1 {name=l105 lab=XS}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l106 lab=VB}
-C {devices/lab_pin.sym} 1620 870 0 1 {name=l107 lab=TS}
-C {devices/lab_pin.sym} 1620 900 0 1 {name=l108 lab=TS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MS3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 1 {name=l109 lab=YS}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l110 lab=YS}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 2020 900 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MS4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 870 0 1 {name=l113 lab=XS}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l114 lab=YS}
-C {devices/lab_pin.sym} 2420 930 0 1 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 2420 900 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=MS5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 930 0 1 {name=l117 lab=S}
-C {devices/lab_pin.sym} 2780 900 0 0 {name=l118 lab=IB}
-C {devices/lab_pin.sym} 2820 870 0 1 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 2820 900 0 1 {name=l120 lab=VDD}
-T {second stage load 1.25 uA} 2840 940 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MS6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l121 lab=S}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l122 lab=XS}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l124 lab=VSS}
-T {second stage: DC loop gain ~1000, the start error < 0.1 %} 40 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=CS1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l125 lab=S}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l126 lab=XS}
-T {servo Miller 1 pF: loop UGF well under the follower and mirror poles} 440 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MF1s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l127 lab=VPRE1}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l128 lab=IB}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l130 lab=VDD}
-T {follower bias 2.5 uA} 840 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MF1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l132 lab=S}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l133 lab=VPRE1}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l134 lab=VPRE1}
-T {PMOS source follower (own well): precharge current never from the servo node S} 1240 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=MF2s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l135 lab=VPRE2}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l136 lab=IB}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l137 lab=VDD}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l138 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MF2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l140 lab=S}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l141 lab=VPRE2}
-C {devices/lab_pin.sym} 2020 1200 0 1 {name=l142 lab=VPRE2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1200 0 0 {name=MF3s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1230 0 1 {name=l143 lab=VPRE3}
-C {devices/lab_pin.sym} 2380 1200 0 0 {name=l144 lab=IB}
-C {devices/lab_pin.sym} 2420 1170 0 1 {name=l145 lab=VDD}
-C {devices/lab_pin.sym} 2420 1200 0 1 {name=l146 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MF3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2820 1230 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 2780 1200 0 0 {name=l148 lab=S}
-C {devices/lab_pin.sym} 2820 1170 0 1 {name=l149 lab=VPRE3}
-C {devices/lab_pin.sym} 2820 1200 0 1 {name=l150 lab=VPRE3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MD0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l151 lab=SAR}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l152 lab=IB}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l153 lab=VDD}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l154 lab=VDD}
-T {2.5 uA: 1.25 uA for the follower MD1, 1.25 uA for the MD replica MD5} 40 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MD1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1530 0 1 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l156 lab=VCMR}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l157 lab=SAR}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=SAR}
-T {SAR = VCMR + VSG of the VGA pair: W/L 2.5u/0.13u at 1.25 uA is the pair unit (120u/0.13u at 60 uA) at the same current density, well at its source like the pair: a copy of the VGAs' source node SA} 440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MD2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 1530 0 1 {name=l159 lab=ND}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l160 lab=IB}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l161 lab=VDD}
-C {devices/lab_pin.sym} 820 1500 0 1 {name=l162 lab=VDD}
-T {1.25 uA into the NMOS diode} 840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MD3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1470 0 1 {name=l163 lab=ND}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l164 lab=ND}
-C {devices/lab_pin.sym} 1220 1530 0 1 {name=l165 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MEU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l98 lab=V0}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l99 lab=VEND}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l100 lab=VSS}
+T {start-up follower from V0: lifts VEND at power-up (1.4 nA alone would take ~0.5 ms); at the end level, 6 n UT under its gate, it passes ~1 % of VEND's current} 840 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CE1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 870 0 0 {name=l101 lab=VEND}
+C {devices/lab_pin.sym} 1200 930 0 0 {name=l102 lab=VSS}
+T {VEND filter 1 pF: kicks from the accelerators' reference gates divided to ~1 mV} 1240 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=ME0 l=40u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=l103 lab=NE}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l104 lab=IB}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=l105 lab=VDD}
+C {devices/lab_pin.sym} 1620 900 0 1 {name=l106 lab=VDD}
+T {~20 nA for the VEND source} 1640 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=ME1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 870 0 1 {name=l107 lab=NE}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l108 lab=NE}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 2020 900 0 1 {name=l110 lab=VSS}
+T {NMOS sink unit diode} 2040 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=ME2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=l111 lab=PE}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l112 lab=NE}
+C {devices/lab_pin.sym} 2420 930 0 1 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 2420 900 0 1 {name=l114 lab=VSS}
+T {20 nA out of the PMOS divider diode} 2440 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 900 0 0 {name=ME3 l=2u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 930 0 1 {name=l115 lab=PE}
+C {devices/lab_pin.sym} 2780 900 0 0 {name=l116 lab=PE}
+C {devices/lab_pin.sym} 2820 870 0 1 {name=l117 lab=VDD}
+C {devices/lab_pin.sym} 2820 900 0 1 {name=l118 lab=VDD}
+T {divider diode: 16 PMOS mirror units (W=1u L=2u)} 2840 940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=ME4a l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l119 lab=e1}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l120 lab=PE}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l122 lab=VDD}
+T {two PMOS units in series: ~1.2 nA into the VEND diodes (1/32 of 23 nA, and the stack holds it against VEND); the stack holds its current against VEND (one unit alone ran 1.6 nA on its drain-induced barrier lowering)} 40 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=ME4b l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l123 lab=VEND}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l124 lab=PE}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l125 lab=e1}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l126 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MV1a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l127 lab=VEND}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l128 lab=VEND}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l129 lab=v1}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l130 lab=VSS}
+T {end level: 16 network units in parallel, diode-connected, source on MA, at ~1.2 nA: about 1/550 of the V0 unit's current density, so VEND = V0 - n UT ln 550, about V0 - 6.3 n UT (0.19 V at 27 C, 0.23 V at 85 C), with V0's device, body bias and process; the branches together conduct < 1 % of 1/R_END there. VEND is the trim's end level and the gate of the ramp accelerators' reference side (gates only)} 840 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MV1b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l131 lab=MA}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l132 lab=VEND}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l133 lab=v1}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l134 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MV2a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 1 {name=l135 lab=VEND}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l136 lab=VEND}
+C {devices/lab_pin.sym} 1620 1230 0 1 {name=l137 lab=v2}
+C {devices/lab_pin.sym} 1620 1200 0 1 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MV2b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l139 lab=MA}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l140 lab=VEND}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l141 lab=v2}
+C {devices/lab_pin.sym} 2020 1200 0 1 {name=l142 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MV3a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1170 0 1 {name=l143 lab=VEND}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l144 lab=VEND}
+C {devices/lab_pin.sym} 2420 1230 0 1 {name=l145 lab=v3}
+C {devices/lab_pin.sym} 2420 1200 0 1 {name=l146 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MV3b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l147 lab=MA}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l148 lab=VEND}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l149 lab=v3}
+C {devices/lab_pin.sym} 2820 1200 0 1 {name=l150 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MV4a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l151 lab=VEND}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l152 lab=VEND}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l153 lab=v4}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l154 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MV4b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1470 0 1 {name=l155 lab=MA}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l156 lab=VEND}
+C {devices/lab_pin.sym} 420 1530 0 1 {name=l157 lab=v4}
+C {devices/lab_pin.sym} 420 1500 0 1 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MV5a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=l159 lab=VEND}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l160 lab=VEND}
+C {devices/lab_pin.sym} 820 1530 0 1 {name=l161 lab=v5}
+C {devices/lab_pin.sym} 820 1500 0 1 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MV5b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l163 lab=MA}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l164 lab=VEND}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l165 lab=v5}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MD4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1470 0 1 {name=l167 lab=D}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l168 lab=ND}
-C {devices/lab_pin.sym} 1620 1530 0 1 {name=l169 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MV6a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=l167 lab=VEND}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l168 lab=VEND}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l169 lab=v6}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l170 lab=VSS}
-T {2.5 uA out of D: 1.25 uA through MD5, 1.25 uA from MD6 through RS} 1640 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=MD5 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1470 0 1 {name=l171 lab=SAR}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l172 lab=D}
-C {devices/lab_pin.sym} 2020 1530 0 1 {name=l173 lab=D}
-C {devices/lab_pin.sym} 2020 1500 0 1 {name=l174 lab=SAR}
-T {MD5: a replica of the VGA degeneration device MD (L = 0.5u, well at its source), diode-connected at 1.25 uA: D = SA - VSG,MD(1.25 uA) follows MD's threshold over process and temperature (doc/notes/lz_replica_vpred_tracking.md)} 2040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1470 0 0 {name=l175 lab=S}
-C {devices/lab_pin.sym} 2400 1530 0 0 {name=l176 lab=VSS}
-T {wire load: S to the followers} 2440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2800 1470 0 0 {name=l177 lab=VB}
-C {devices/lab_pin.sym} 2800 1530 0 0 {name=l178 lab=VSS}
-T {wire load} 2840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1770 0 0 {name=l179 lab=C}
-C {devices/lab_pin.sym} 0 1830 0 0 {name=l180 lab=VSS}
-T {wire load} 40 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1800 0 0 {name=MD6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 1770 0 1 {name=l901 lab=VDD}
-C {devices/lab_pin.sym} 2380 1800 0 0 {name=l902 lab=IB}
-C {devices/lab_pin.sym} 2420 1830 0 1 {name=l903 lab=VPRED}
-C {devices/lab_pin.sym} 2420 1800 0 1 {name=l904 lab=VDD}
-T {MD6: 1.25 uA into VPRED, through RS to D} 2440 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2800 1800 0 0 {name=RS w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2800 1770 0 0 {name=l905 lab=VPRED}
-C {devices/lab_pin.sym} 2800 1830 0 0 {name=l906 lab=D}
-T {RS ~0.21 MOhm: VPRED = D + 1.25 uA x RS, ~0.26 V at tt, so MD starts ~0.16 V of gate drive below the replica's (VPRED 0.63 V at tt); the constant-gm current makes the step PTAT, against MD's n UT; VPRED is a 0.2 MOhm node, which only the VD precharge path loads} 2840 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MV6b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l171 lab=MA}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l172 lab=VEND}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=l173 lab=v6}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=MV7a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1470 0 1 {name=l175 lab=VEND}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l176 lab=VEND}
+C {devices/lab_pin.sym} 2420 1530 0 1 {name=l177 lab=v7}
+C {devices/lab_pin.sym} 2420 1500 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=MV7b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1470 0 1 {name=l179 lab=MA}
+C {devices/lab_pin.sym} 2780 1500 0 0 {name=l180 lab=VEND}
+C {devices/lab_pin.sym} 2820 1530 0 1 {name=l181 lab=v7}
+C {devices/lab_pin.sym} 2820 1500 0 1 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MV8a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l183 lab=VEND}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l184 lab=VEND}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l185 lab=v8}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l186 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MV8b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l187 lab=MA}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l188 lab=VEND}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l189 lab=v8}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l190 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MV9a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1770 0 1 {name=l191 lab=VEND}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l192 lab=VEND}
+C {devices/lab_pin.sym} 820 1830 0 1 {name=l193 lab=v9}
+C {devices/lab_pin.sym} 820 1800 0 1 {name=l194 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MV9b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 1 {name=l195 lab=MA}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l196 lab=VEND}
+C {devices/lab_pin.sym} 1220 1830 0 1 {name=l197 lab=v9}
+C {devices/lab_pin.sym} 1220 1800 0 1 {name=l198 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MV10a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1770 0 1 {name=l199 lab=VEND}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l200 lab=VEND}
+C {devices/lab_pin.sym} 1620 1830 0 1 {name=l201 lab=v10}
+C {devices/lab_pin.sym} 1620 1800 0 1 {name=l202 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=MV10b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1770 0 1 {name=l203 lab=MA}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l204 lab=VEND}
+C {devices/lab_pin.sym} 2020 1830 0 1 {name=l205 lab=v10}
+C {devices/lab_pin.sym} 2020 1800 0 1 {name=l206 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MV11a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1770 0 1 {name=l207 lab=VEND}
+C {devices/lab_pin.sym} 2380 1800 0 0 {name=l208 lab=VEND}
+C {devices/lab_pin.sym} 2420 1830 0 1 {name=l209 lab=v11}
+C {devices/lab_pin.sym} 2420 1800 0 1 {name=l210 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MV11b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1770 0 1 {name=l211 lab=MA}
+C {devices/lab_pin.sym} 2780 1800 0 0 {name=l212 lab=VEND}
+C {devices/lab_pin.sym} 2820 1830 0 1 {name=l213 lab=v11}
+C {devices/lab_pin.sym} 2820 1800 0 1 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MV12a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=l215 lab=VEND}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l216 lab=VEND}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l217 lab=v12}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MV12b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2070 0 1 {name=l219 lab=MA}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l220 lab=VEND}
+C {devices/lab_pin.sym} 420 2130 0 1 {name=l221 lab=v12}
+C {devices/lab_pin.sym} 420 2100 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MV13a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2070 0 1 {name=l223 lab=VEND}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l224 lab=VEND}
+C {devices/lab_pin.sym} 820 2130 0 1 {name=l225 lab=v13}
+C {devices/lab_pin.sym} 820 2100 0 1 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MV13b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2070 0 1 {name=l227 lab=MA}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=l228 lab=VEND}
+C {devices/lab_pin.sym} 1220 2130 0 1 {name=l229 lab=v13}
+C {devices/lab_pin.sym} 1220 2100 0 1 {name=l230 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=MV14a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2070 0 1 {name=l231 lab=VEND}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l232 lab=VEND}
+C {devices/lab_pin.sym} 1620 2130 0 1 {name=l233 lab=v14}
+C {devices/lab_pin.sym} 1620 2100 0 1 {name=l234 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=MV14b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2070 0 1 {name=l235 lab=MA}
+C {devices/lab_pin.sym} 1980 2100 0 0 {name=l236 lab=VEND}
+C {devices/lab_pin.sym} 2020 2130 0 1 {name=l237 lab=v14}
+C {devices/lab_pin.sym} 2020 2100 0 1 {name=l238 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=MV15a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2070 0 1 {name=l239 lab=VEND}
+C {devices/lab_pin.sym} 2380 2100 0 0 {name=l240 lab=VEND}
+C {devices/lab_pin.sym} 2420 2130 0 1 {name=l241 lab=v15}
+C {devices/lab_pin.sym} 2420 2100 0 1 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2100 0 0 {name=MV15b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2070 0 1 {name=l243 lab=MA}
+C {devices/lab_pin.sym} 2780 2100 0 0 {name=l244 lab=VEND}
+C {devices/lab_pin.sym} 2820 2130 0 1 {name=l245 lab=v15}
+C {devices/lab_pin.sym} 2820 2100 0 1 {name=l246 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MV16a l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=l247 lab=VEND}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l248 lab=VEND}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=l249 lab=v16}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=l250 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MV16b l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=l251 lab=MA}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l252 lab=VEND}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=l253 lab=v16}
+C {devices/lab_pin.sym} 420 2400 0 1 {name=l254 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=MS0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2430 0 1 {name=l255 lab=TS}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l256 lab=IB}
+C {devices/lab_pin.sym} 820 2370 0 1 {name=l257 lab=VDD}
+C {devices/lab_pin.sym} 820 2400 0 1 {name=l258 lab=VDD}
+T {servo tail 2.5 uA} 840 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MS1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2430 0 1 {name=l259 lab=YS}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l260 lab=VA}
+C {devices/lab_pin.sym} 1220 2370 0 1 {name=l261 lab=TS}
+C {devices/lab_pin.sym} 1220 2400 0 1 {name=l262 lab=TS}
+T {servo pair: VA on the mirror side; with the inverting second stage S rises when the replica reads high} 1240 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=MS2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2430 0 1 {name=l263 lab=XS}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l264 lab=VB}
+C {devices/lab_pin.sym} 1620 2370 0 1 {name=l265 lab=TS}
+C {devices/lab_pin.sym} 1620 2400 0 1 {name=l266 lab=TS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MS3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2370 0 1 {name=l267 lab=YS}
+C {devices/lab_pin.sym} 1980 2400 0 0 {name=l268 lab=YS}
+C {devices/lab_pin.sym} 2020 2430 0 1 {name=l269 lab=VSS}
+C {devices/lab_pin.sym} 2020 2400 0 1 {name=l270 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MS4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2370 0 1 {name=l271 lab=XS}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=l272 lab=YS}
+C {devices/lab_pin.sym} 2420 2430 0 1 {name=l273 lab=VSS}
+C {devices/lab_pin.sym} 2420 2400 0 1 {name=l274 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2400 0 0 {name=MS5 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2430 0 1 {name=l275 lab=S}
+C {devices/lab_pin.sym} 2780 2400 0 0 {name=l276 lab=IB}
+C {devices/lab_pin.sym} 2820 2370 0 1 {name=l277 lab=VDD}
+C {devices/lab_pin.sym} 2820 2400 0 1 {name=l278 lab=VDD}
+T {second stage load 1.25 uA} 2840 2440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MS6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l279 lab=S}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l280 lab=XS}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l281 lab=VSS}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l282 lab=VSS}
+T {second stage: DC loop gain ~1000, the start error < 0.1 %} 40 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2700 0 0 {name=CS1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 2670 0 0 {name=l283 lab=S}
+C {devices/lab_pin.sym} 400 2730 0 0 {name=l284 lab=XS}
+T {servo Miller 1 pF: loop UGF well under the follower and mirror poles} 440 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2700 0 0 {name=MF1s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2730 0 1 {name=l285 lab=VPRE1}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=l286 lab=IB}
+C {devices/lab_pin.sym} 820 2670 0 1 {name=l287 lab=VDD}
+C {devices/lab_pin.sym} 820 2700 0 1 {name=l288 lab=VDD}
+T {follower bias 2.5 uA; VPRE <= 0.91 V at ss_hot, so >= 0.17 V across it} 840 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MF1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l289 lab=VSS}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l290 lab=S}
+C {devices/lab_pin.sym} 1220 2670 0 1 {name=l291 lab=VPRE1}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l292 lab=VPRE1}
+T {PMOS source follower (own well): precharge current never from the servo node S} 1240 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2700 0 0 {name=MF2s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2730 0 1 {name=l293 lab=VPRE2}
+C {devices/lab_pin.sym} 1580 2700 0 0 {name=l294 lab=IB}
+C {devices/lab_pin.sym} 1620 2670 0 1 {name=l295 lab=VDD}
+C {devices/lab_pin.sym} 1620 2700 0 1 {name=l296 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=MF2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2730 0 1 {name=l297 lab=VSS}
+C {devices/lab_pin.sym} 1980 2700 0 0 {name=l298 lab=S}
+C {devices/lab_pin.sym} 2020 2670 0 1 {name=l299 lab=VPRE2}
+C {devices/lab_pin.sym} 2020 2700 0 1 {name=l300 lab=VPRE2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2700 0 0 {name=MF3s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2730 0 1 {name=l301 lab=VPRE3}
+C {devices/lab_pin.sym} 2380 2700 0 0 {name=l302 lab=IB}
+C {devices/lab_pin.sym} 2420 2670 0 1 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 2420 2700 0 1 {name=l304 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2700 0 0 {name=MF3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 2730 0 1 {name=l305 lab=VSS}
+C {devices/lab_pin.sym} 2780 2700 0 0 {name=l306 lab=S}
+C {devices/lab_pin.sym} 2820 2670 0 1 {name=l307 lab=VPRE3}
+C {devices/lab_pin.sym} 2820 2700 0 1 {name=l308 lab=VPRE3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MD0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3030 0 1 {name=l309 lab=SAR}
+C {devices/lab_pin.sym} -20 3000 0 0 {name=l310 lab=IB}
+C {devices/lab_pin.sym} 20 2970 0 1 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} 20 3000 0 1 {name=l312 lab=VDD}
+T {2.5 uA: 1.25 uA for the follower MD1, 1.25 uA for the MD replica MD5} 40 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=MD1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3030 0 1 {name=l313 lab=VSS}
+C {devices/lab_pin.sym} 380 3000 0 0 {name=l314 lab=VCMR}
+C {devices/lab_pin.sym} 420 2970 0 1 {name=l315 lab=SAR}
+C {devices/lab_pin.sym} 420 3000 0 1 {name=l316 lab=SAR}
+T {SAR = VCMR + VSG of the VGA pair: W/L 2.5u/0.13u at 1.25 uA is the pair unit (120u/0.13u at 60 uA) at the same current density, well at its source like the pair: a copy of the VGAs' source node SA} 440 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3000 0 0 {name=MD2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 3030 0 1 {name=l317 lab=ND}
+C {devices/lab_pin.sym} 780 3000 0 0 {name=l318 lab=IB}
+C {devices/lab_pin.sym} 820 2970 0 1 {name=l319 lab=VDD}
+C {devices/lab_pin.sym} 820 3000 0 1 {name=l320 lab=VDD}
+T {1.25 uA into the NMOS diode} 840 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3000 0 0 {name=MD3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2970 0 1 {name=l321 lab=ND}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=l322 lab=ND}
+C {devices/lab_pin.sym} 1220 3030 0 1 {name=l323 lab=VSS}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=MD4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2970 0 1 {name=l325 lab=D}
+C {devices/lab_pin.sym} 1580 3000 0 0 {name=l326 lab=ND}
+C {devices/lab_pin.sym} 1620 3030 0 1 {name=l327 lab=VSS}
+C {devices/lab_pin.sym} 1620 3000 0 1 {name=l328 lab=VSS}
+T {2.5 uA out of D: 1.25 uA through MD5, 1.25 uA from MD6 through RS} 1640 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3000 0 0 {name=MD5 l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 3030 0 1 {name=l329 lab=D}
+C {devices/lab_pin.sym} 1980 3000 0 0 {name=l330 lab=D}
+C {devices/lab_pin.sym} 2020 2970 0 1 {name=l331 lab=SAR}
+C {devices/lab_pin.sym} 2020 3000 0 1 {name=l332 lab=SAR}
+T {MD5: a replica of the VGA degeneration device MD (L = 0.5u, well at its source), diode-connected at 1.25 uA: D = SA - VSG,MD(1.25 uA) follows MD's threshold over process and temperature (doc/notes/lz_replica_vpred_tracking.md)} 2040 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=MD6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 3030 0 1 {name=l333 lab=VPRED}
+C {devices/lab_pin.sym} 2380 3000 0 0 {name=l334 lab=IB}
+C {devices/lab_pin.sym} 2420 2970 0 1 {name=l335 lab=VDD}
+C {devices/lab_pin.sym} 2420 3000 0 1 {name=l336 lab=VDD}
+T {MD6: 1.25 uA into VPRED, through RS to D} 2440 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2800 3000 0 0 {name=RS w=0.5e-6 l=400e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2800 2970 0 0 {name=l337 lab=VPRED}
+C {devices/lab_pin.sym} 2800 3030 0 0 {name=l338 lab=D}
+T {RS ~0.21 MOhm: VPRED = D + 1.25 uA x RS, ~0.26 V at tt, so MD starts ~0.16 V of gate drive below the replica's (VPRED 0.63 V at tt); the constant-gm current makes the step PTAT, against MD's n UT; VPRED is a 0.2 MOhm node, which only the VD precharge path loads} 2840 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 3270 0 0 {name=l339 lab=S}
+C {devices/lab_pin.sym} 0 3330 0 0 {name=l340 lab=VSS}
+T {wire load: S to the followers} 40 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 400 3270 0 0 {name=l341 lab=VB}
+C {devices/lab_pin.sym} 400 3330 0 0 {name=l342 lab=VSS}
+T {wire load} 440 3340 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 800 3270 0 0 {name=l343 lab=C}
+C {devices/lab_pin.sym} 800 3330 0 0 {name=l344 lab=VSS}
+T {wire load} 840 3340 0 0 0.15 0.15 {}

@@ -11,7 +11,8 @@
 * 50, 75 and 100 % (ITRIM = 0, START high, each node held through 100 MOhm and the hold corrected four times): the
 * hold error, the leakage into each node other than its own stopped sink and that sink's residual current, both in
 * % of the node's running sink current, and |Z| at 3 MHz; span (100 % over 0 %), and the branches' share at the end
-* (tails, % of 1/R_END, from |Z| with the gates held at 0 V). The sink stacks' top and middle node where each gate
+* (tails, % of 1/R_END, from |Z| with the gates held at 0 V); running sinks taken as ITRIM/29 times 1, 1/3, 1/3 and
+* 1/4 unit for VG1, VG2, VG3 and VD. The sink stacks' top and middle node where each gate
 * crosses VEND, and VD at and after the window's end.
 .include corner.inc
 .include lz_replica.spice
@@ -194,17 +195,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_0)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
 let e2 = 1e3*abs(v(vg2) - $h2_0)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let e3 = 1e3*abs(v(vg3) - $h3_0)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let ed = 1e3*abs(v(vd) - $hd_0)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
 echo "frozen 0 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -227,17 +228,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_25)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
 let e2 = 1e3*abs(v(vg2) - $h2_25)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let e3 = 1e3*abs(v(vg3) - $h3_25)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let ed = 1e3*abs(v(vd) - $hd_25)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
 echo "frozen 25 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -260,17 +261,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_50)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
 let e2 = 1e3*abs(v(vg2) - $h2_50)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let e3 = 1e3*abs(v(vg3) - $h3_50)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let ed = 1e3*abs(v(vd) - $hd_50)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
 echo "frozen 50 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -293,17 +294,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_75)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
 let e2 = 1e3*abs(v(vg2) - $h2_75)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let e3 = 1e3*abs(v(vg3) - $h3_75)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let ed = 1e3*abs(v(vd) - $hd_75)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
 echo "frozen 75 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -326,17 +327,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_100)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
 let e2 = 1e3*abs(v(vg2) - $h2_100)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let e3 = 1e3*abs(v(vg3) - $h3_100)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
 let ed = 1e3*abs(v(vd) - $hd_100)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
 echo "frozen 100 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -498,17 +499,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_0)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
 let e2 = 1e3*abs(v(vg2) - $h2_0)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let e3 = 1e3*abs(v(vg3) - $h3_0)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let ed = 1e3*abs(v(vd) - $hd_0)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
 echo "frozen 0 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -531,17 +532,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_25)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
 let e2 = 1e3*abs(v(vg2) - $h2_25)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let e3 = 1e3*abs(v(vg3) - $h3_25)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let ed = 1e3*abs(v(vd) - $hd_25)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
 echo "frozen 25 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -564,17 +565,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_50)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
 let e2 = 1e3*abs(v(vg2) - $h2_50)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let e3 = 1e3*abs(v(vg3) - $h3_50)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let ed = 1e3*abs(v(vd) - $hd_50)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
 echo "frozen 50 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -597,17 +598,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_75)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
 let e2 = 1e3*abs(v(vg2) - $h2_75)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let e3 = 1e3*abs(v(vg3) - $h3_75)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let ed = 1e3*abs(v(vd) - $hd_75)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
 echo "frozen 75 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -630,17 +631,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_100)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/30*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/30*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
 let e2 = 1e3*abs(v(vg2) - $h2_100)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/30*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/30*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let e3 = 1e3*abs(v(vg3) - $h3_100)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.5*$itr/30*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.5*$itr/30*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
 let ed = 1e3*abs(v(vd) - $hd_100)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/30*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/30*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
 echo "frozen 100 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))

@@ -10,3 +10,9 @@ passed 1.9 nA more, since the long device's threshold is low.
 Fix: the output is two PMOS units in series (1.2 nA into 16 diode units: 1/550 of V0's current density)
 and the follower is W=0.3u L=0.13u (0.12 nA at the end level, still microamperes at power-up): VEND
 0.456 V, V0 - VEND 0.189 V = 6.0 n UT at tt (lz_replica_dc.sp).
+
+Open: at 85 C VEND sits closer to V0 than 6 n UT: V0 - VEND = 0.209 V at ss_hot (5.5 n UT) and 0.133 V at
+ff_hot (3.5 n UT), VCM 0.40 V (lz_ramp_law.sp); the 1.2 nA into VEND is not much above the leakage of the
+devices on the node at ff, 85 C (the start-up follower, the divider's drain). The branches' share at the
+end stays <= 0.01 % there, because the kick takes the last gate ~0.3 V under its knee, but the trim's end
+level is not the 6 n UT level at 85 C. More current into more diode units (same density) would hold it.

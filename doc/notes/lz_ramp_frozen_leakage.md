@@ -17,3 +17,10 @@ gates, kick caps, precharge PMOS) leak < 0.3 % of the sinks. The stopped sinks' 
 nearly constant (their stacks stay saturated), which the corrected hold takes: lz_ramp_law.sp prints
 the leakage into each node apart from its own stopped sink, that sink's residual current and the hold
 error at each frozen point.
+
+Open (lz_ramp_law.sp at ff_hot, VCM 0.40 V): the holds meet 5 mV except VG1 at the 50 % point (45 mV at
+100 us, 74 mV at 50 us: the gate sits near 0 V after its kick, where its stopped sink's residual current
+changes steeply with the node), VD at 75 and 100 % (15 mV) and VG2 at 100 % in the 50 us window (7 mV).
+Leakage into the gates stays <= 0.9 % except VG2 at the start (2.4 % of its 1/3-unit sink: 19 units' gate
+current at VPRE); VD receives 13 % of its sink at the window's end from the VD clamp, whose level at
+ff_hot (VD stops at 0.397 V) is at the end of VD's law (0.398 V): the clamp needs to sit lower at ff.

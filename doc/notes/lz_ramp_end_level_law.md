@@ -18,7 +18,8 @@ node's cap) from VDD to VSS, so the gate drops ~0.3 V. The kick has no DC path, 
 latch (lz_ramp_accelerator_latch.md). Branches of 16, 19 and 5 units and slopes 3 : 1.1 : 1 from the law
 model with a step turn-off (model: +-0.85 dB over the four corners at VCM 0.33 and 0.40).
 
-Open: the schematic reads +0.1/-1.9 dB at tt (lz_ramp_law.sp, trimmed, against the line scaled by R_END),
+Open: the schematic reads +0.07/-1.83 dB at tt, -0.15/-2.29 at ss_hot, +0.19/-1.71 at ss_cold and +0.13/-1.49
+at ff_hot (100 us, VCM 0.40 V, lz_ramp_law.sp, trimmed, against the line scaled by each corner's R_END),
 not +-0.5 dB; the comparators' knees sit 0.3 to 2 n UT under their ratio's value (offset and delay), and
 the step makes the 100 % frozen point sit on the last branch's turn-off (see lz_ramp_window_end_step.md).
 A smoother turn-off (a DC pull-down growing as the gate nears the knee) reached +-0.34 dB in the model but

@@ -12,5 +12,5 @@ at ff_hot (VEND 0.30 V at VCM 0.40, 0.22 V at 0.33) and at ss_hot with VCM 0.33 
 Fix: every sink is a stack of two to four units on the same gate: the upper units cascode the lower one
 (one long device), so the current holds down to ~0.1 V. The lower unit of each stack runs at VDS 25 to
 55 mV (lz_ramp_law.sp prints the middle node where each gate crosses VEND): it is not saturated by the
-vdss rule and is not meant to be; the stack's top node stays >= 0.2 V over vdss at every corner except
-ff_hot with VCM 0.25 V, where VEND is 0.13 V.
+vdss rule and is not meant to be. Where each gate crosses VEND the stack's top node sits at 0.25 V or more
+(lowest: ff_hot with VCM 0.25 V), above the top unit's vdss (0.13 V at 85 C) by >= 0.12 V.

@@ -1,19 +1,20 @@
 * lz_ramp_law: gain law, trim, span, tails, leakage and frozen-point holds of lz_replica + lz_ramp + lz_fbnet (schematic)
 * Run folder: the netlists lz_replica.spice, lz_ramp.spice, lz_fbnet.spice, .spiceinit, and corner.inc with the
 * corner's .lib lines (mos, res, cap), .temp and .param vdd= vcm= (tt: mos_tt res_typ cap_typ, 27 C, vdd=1.2
-* vcm=0.40).  ngspice -b lz_ramp_law.sp  (about 2 minutes a corner)
+* vcm=0.322).  ngspice -b lz_ramp_law.sp  (about 2 minutes a corner)
 * IN held at VCM, OUT at VCM + 5 mV (DC probe: R(t) = 5 mV / I(IN)) with 1 V AC for |Z| at 3 MHz, lz_ramp's OUT pin
 * on the same source (bootstrap in place); VCMR = VCM; IB 5 uA; ITRIM through 10 MOhm || 0.2 pF; START through
 * 1 kOhm, rising at 5 us; 0.7 pF on VD stands for the VGAs' MD gates and the VD wire.
 * For each window (100 us SPEED low, 50 us SPEED high): the trim at the corner (the latest gate reaches VEND at the
 * window's end), the trimmed ramp and the law's error over the middle 90 % against the absolute line 0.5k -> 50k
 * (err_max/err_min) and against the line scaled by the corner's R_END (erel_max/erel_min); frozen points at 0, 25,
-* 50, 75 and 100 % (ITRIM = 0, START high, each node held through 100 MOhm and the hold corrected four times): the
+* 50, 75 and 100 % (ITRIM = 0, START high, each node held through 100 MOhm and the hold corrected six times, as the sign-off snippet): the
 * hold error, the leakage into each node other than its own stopped sink and that sink's residual current, both in
 * % of the node's running sink current, and |Z| at 3 MHz; span (100 % over 0 %), and the branches' share at the end
-* (tails, % of 1/R_END, from |Z| with the gates held at 0 V); running sinks taken as ITRIM/29 times 1, 1/3, 1/3 and
-* 1/4 unit for VG1, VG2, VG3 and VD. The sink stacks' top and middle node where each gate
-* crosses VEND, and VD at and after the window's end.
+* (tails, % of 1/R_END, from |Z| with the gates held at 0 V); running sinks taken as ITRIM/25 times 2, 1, 2/3 and
+* 1/4 unit for VG1, VG2, VG3 and VD (doubled with SPEED high). The sink stacks' top and middle node where each gate
+* crosses VEND, and VD at and after the window's end; VG3 against VEND at the window's end and
+* VG3's crossing of VEND against the window's end (the end point on branch 3's slow kick).
 .include corner.inc
 .include lz_replica.spice
 .include lz_ramp.spice
@@ -50,6 +51,7 @@ vhd hvd 0 0
 .save v(vg1) v(vg2) v(vg3) v(vd) v(vend) v(v0) i(vin) v(itrim) v(xa.s1) v(xa.1a0_1) v(xa.s2) v(xa.2a0_1) v(xa.s3) v(xa.3a0_1) v(xa.sD) v(xa.Da0_1)
 .control
 set num_threads=1
+optran 1 1 1 1u 200u 0
 let vs = @vvdd[dc]
 set vsup = $&vs
 set tstart = 5e-6
@@ -114,11 +116,14 @@ meas tran vdend find v(vd) at=$tend
 meas tran sdtop find v(xa.sD) at=$tend
 meas tran sdmid find v(xa.Da0_1) at=$tend
 meas tran vdmin min v(vd) from=$tend to=$tstop
+meas tran g3end find v(vg3) at=$tend
+let g3_vend_mv = 1e3*(g3end - vendv)
+let x3_us = 1e6*(x3 - $tend)
 let itrim_ua = $itr*1e6
 let vstar = vpre - v0v
 echo "WINDOW 100 us"
 print itrim_ua err_max err_min vpre v0v vendv vstar
-print s1top s1mid s2top s2mid s3top s3mid vdend sdtop sdmid vdmin
+print s1top s1mid s2top s2mid s3top s3mid vdend sdtop sdmid vdmin g3_vend_mv x3_us
 wrdata law_100.txt r v(vg1) v(vg2) v(vg3) v(vd) err
 set errmax = $&err_max
 set errmin = $&err_min
@@ -131,7 +136,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_0 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_0 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 0.25*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_25 = $&a1
@@ -141,7 +146,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_25 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_25 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 0.5*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_50 = $&a1
@@ -151,7 +156,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_50 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_50 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 0.75*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_75 = $&a1
@@ -161,7 +166,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_75 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_75 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 1*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_100 = $&a1
@@ -171,7 +176,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_100 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_100 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 alter @vstart[pulse] = [ $vsup $vsup 0 2n 2n 1 2 ]
 alter iitrim dc = 0
 alter rh1 = 100e6
@@ -182,7 +187,7 @@ alter vh1 dc = $h1_0
 alter vh2 dc = $h2_0
 alter vh3 dc = $h3_0
 alter vhd dc = $hd_0
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_0 - v(vg1)
   let n2 = @vh2[dc] + $h2_0 - v(vg2)
@@ -195,17 +200,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_0)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
 let e2 = 1e3*abs(v(vg2) - $h2_0)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
 let e3 = 1e3*abs(v(vg3) - $h3_0)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
 let ed = 1e3*abs(v(vd) - $hd_0)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
 echo "frozen 0 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -215,7 +220,7 @@ alter vh1 dc = $h1_25
 alter vh2 dc = $h2_25
 alter vh3 dc = $h3_25
 alter vhd dc = $hd_25
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_25 - v(vg1)
   let n2 = @vh2[dc] + $h2_25 - v(vg2)
@@ -228,17 +233,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_25)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
 let e2 = 1e3*abs(v(vg2) - $h2_25)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
 let e3 = 1e3*abs(v(vg3) - $h3_25)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
 let ed = 1e3*abs(v(vd) - $hd_25)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
 echo "frozen 25 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -248,7 +253,7 @@ alter vh1 dc = $h1_50
 alter vh2 dc = $h2_50
 alter vh3 dc = $h3_50
 alter vhd dc = $hd_50
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_50 - v(vg1)
   let n2 = @vh2[dc] + $h2_50 - v(vg2)
@@ -261,17 +266,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_50)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
 let e2 = 1e3*abs(v(vg2) - $h2_50)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
 let e3 = 1e3*abs(v(vg3) - $h3_50)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
 let ed = 1e3*abs(v(vd) - $hd_50)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
 echo "frozen 50 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -281,7 +286,7 @@ alter vh1 dc = $h1_75
 alter vh2 dc = $h2_75
 alter vh3 dc = $h3_75
 alter vhd dc = $hd_75
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_75 - v(vg1)
   let n2 = @vh2[dc] + $h2_75 - v(vg2)
@@ -294,17 +299,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_75)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
 let e2 = 1e3*abs(v(vg2) - $h2_75)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
 let e3 = 1e3*abs(v(vg3) - $h3_75)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
 let ed = 1e3*abs(v(vd) - $hd_75)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
 echo "frozen 75 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -314,7 +319,7 @@ alter vh1 dc = $h1_100
 alter vh2 dc = $h2_100
 alter vh3 dc = $h3_100
 alter vhd dc = $hd_100
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_100 - v(vg1)
   let n2 = @vh2[dc] + $h2_100 - v(vg2)
@@ -327,17 +332,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_100)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
 let e2 = 1e3*abs(v(vg2) - $h2_100)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
 let e3 = 1e3*abs(v(vg3) - $h3_100)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
 let ed = 1e3*abs(v(vd) - $hd_100)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
 echo "frozen 100 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -418,11 +423,14 @@ meas tran vdend find v(vd) at=$tend
 meas tran sdtop find v(xa.sD) at=$tend
 meas tran sdmid find v(xa.Da0_1) at=$tend
 meas tran vdmin min v(vd) from=$tend to=$tstop
+meas tran g3end find v(vg3) at=$tend
+let g3_vend_mv = 1e3*(g3end - vendv)
+let x3_us = 1e6*(x3 - $tend)
 let itrim_ua = $itr*1e6
 let vstar = vpre - v0v
 echo "WINDOW 50 us"
 print itrim_ua err_max err_min vpre v0v vendv vstar
-print s1top s1mid s2top s2mid s3top s3mid vdend sdtop sdmid vdmin
+print s1top s1mid s2top s2mid s3top s3mid vdend sdtop sdmid vdmin g3_vend_mv x3_us
 wrdata law_50.txt r v(vg1) v(vg2) v(vg3) v(vd) err
 set errmax = $&err_max
 set errmin = $&err_min
@@ -435,7 +443,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_0 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_0 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 0.25*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_25 = $&a1
@@ -445,7 +453,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_25 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_25 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 0.5*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_50 = $&a1
@@ -455,7 +463,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_50 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_50 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 0.75*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_75 = $&a1
@@ -465,7 +473,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_75 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_75 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 let tp = $tstart + 1*$tw
 meas tran a1 find v(vg1) at=$&tp
 set h1_100 = $&a1
@@ -475,7 +483,7 @@ meas tran a3 find v(vg3) at=$&tp
 set h3_100 = $&a3
 meas tran ad find v(vd) at=$&tp
 set hd_100 = $&ad
-* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected four times
+* frozen points: ITRIM = 0, START high, each ramp node held through 100 MOhm, the hold corrected six times (as the sign-off snippet)
 alter @vstart[pulse] = [ $vsup $vsup 0 2n 2n 1 2 ]
 alter iitrim dc = 0
 alter rh1 = 100e6
@@ -486,7 +494,7 @@ alter vh1 dc = $h1_0
 alter vh2 dc = $h2_0
 alter vh3 dc = $h3_0
 alter vhd dc = $hd_0
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_0 - v(vg1)
   let n2 = @vh2[dc] + $h2_0 - v(vg2)
@@ -499,17 +507,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_0)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
 let e2 = 1e3*abs(v(vg2) - $h2_0)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
 let e3 = 1e3*abs(v(vg3) - $h3_0)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
 let ed = 1e3*abs(v(vd) - $hd_0)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
 echo "frozen 0 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -519,7 +527,7 @@ alter vh1 dc = $h1_25
 alter vh2 dc = $h2_25
 alter vh3 dc = $h3_25
 alter vhd dc = $hd_25
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_25 - v(vg1)
   let n2 = @vh2[dc] + $h2_25 - v(vg2)
@@ -532,17 +540,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_25)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
 let e2 = 1e3*abs(v(vg2) - $h2_25)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
 let e3 = 1e3*abs(v(vg3) - $h3_25)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
 let ed = 1e3*abs(v(vd) - $hd_25)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
 echo "frozen 25 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -552,7 +560,7 @@ alter vh1 dc = $h1_50
 alter vh2 dc = $h2_50
 alter vh3 dc = $h3_50
 alter vhd dc = $hd_50
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_50 - v(vg1)
   let n2 = @vh2[dc] + $h2_50 - v(vg2)
@@ -565,17 +573,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_50)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
 let e2 = 1e3*abs(v(vg2) - $h2_50)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
 let e3 = 1e3*abs(v(vg3) - $h3_50)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
 let ed = 1e3*abs(v(vd) - $hd_50)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
 echo "frozen 50 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -585,7 +593,7 @@ alter vh1 dc = $h1_75
 alter vh2 dc = $h2_75
 alter vh3 dc = $h3_75
 alter vhd dc = $hd_75
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_75 - v(vg1)
   let n2 = @vh2[dc] + $h2_75 - v(vg2)
@@ -598,17 +606,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_75)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
 let e2 = 1e3*abs(v(vg2) - $h2_75)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
 let e3 = 1e3*abs(v(vg3) - $h3_75)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
 let ed = 1e3*abs(v(vd) - $hd_75)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
 echo "frozen 75 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -618,7 +626,7 @@ alter vh1 dc = $h1_100
 alter vh2 dc = $h2_100
 alter vh3 dc = $h3_100
 alter vhd dc = $hd_100
-foreach pass 1 2 3 4
+foreach pass 1 2 3 4 5 6
   op
   let n1 = @vh1[dc] + $h1_100 - v(vg1)
   let n2 = @vh2[dc] + $h2_100 - v(vg2)
@@ -631,17 +639,17 @@ foreach pass 1 2 3 4
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_100)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(1*$itr/29*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(1*$itr/29*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
 let e2 = 1e3*abs(v(vg2) - $h2_100)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
 let e3 = 1e3*abs(v(vg3) - $h3_100)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.3333*$itr/29*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.3333*$itr/29*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
 let ed = 1e3*abs(v(vd) - $hd_100)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/29*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/29*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
 echo "frozen 100 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))

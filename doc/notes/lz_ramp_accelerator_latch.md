@@ -1,6 +1,6 @@
 # lz_ramp: a DC pull-down accelerator latched the frozen points
 
-Found in: lz_ramp_law.sp (tt, schematic, run folder /tmp/lz/core/law1): with a pull-down of 100 times the
+Found in: lz_ramp_law.sp (tt, schematic): with a pull-down of 100 times the
 branch sink switched on by each gate's comparator, every gate held at its start level through 100 MOhm
 sat at 0 V (hold errors 0.56 to 0.82 V); an operating point with the gates held at 0.8 V showed the
 pull-down passing 8 nA (fz.sp).

@@ -1,6 +1,6 @@
 # lz_ramp: first clamps held the gates at 0.64 to 0.68 V and stalled the gain at 11 kOhm
 
-Found in: law bench draft (law.sp, tt, schematic, run folder /tmp/luzia_runs/c): R at 102 us
+Found in: law bench draft (law.sp, tt, schematic): R at 102 us
 10.9 kOhm, VG1 stopped at 0.640 V and VG3 at 0.676 V.
 
 Cause: the clamp is an NMOS follower from K = V0 + VSG,p; with W=0.5u L=0.5u its VGS at 14 to

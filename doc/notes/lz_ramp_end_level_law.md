@@ -1,7 +1,7 @@
 # lz_ramp: an end level 6 n UT under V0 broke the dB-linear law of linear ramps
 
 Found in: a law model of the network (scratch, python on the unit's swept conductance at each corner, unit
-W=2u L=0.5u, run folder /tmp/lz/core/fit) checked against the first cut: with the first cut's branches
+W=2u L=0.5u) checked against the first cut: with the first cut's branches
 (17, 8, 3 units, slopes 2.87 : 1.11 : 1) and the trim ending at V0 the model reads +1.16/-0.46 dB over the
 middle 90 % at tt (lz_ramp_law.sp read +1.25/-0.41); ending 1, 2, 4 and 6 n UT under V0 it reads +4.5,
 +7.3, +11.7 and +15.1 dB, and no choice of branch sizes and slopes brought it under 8 dB.

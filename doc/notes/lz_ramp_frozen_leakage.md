@@ -1,7 +1,7 @@
 # lz_ramp: what conducts at 85 C: the stopped sinks and the clamp bias
 
 Found in: the first cut's frozen points at ff_hot (held to 57 mV only, doc/design_review.rst S1) and
-lz_ramp_law.sp at ff_hot (schematic, run folder /tmp/lz/core/law1); off.sp (scratch): one W=1u L=2u sink
+lz_ramp_law.sp at ff_hot (schematic); off.sp (scratch): one W=1u L=2u sink
 unit at VGS = 0, VDS 0.5 V passes 0.17 nA at tt, 0.54 nA at ss_hot and 6.0 nA at ff_hot; two in series
 2.5 nA at ff_hot; a PMOS unit at VSG = 0 0.1 nA.
 

@@ -1,6 +1,6 @@
 # lz_ramp + lz_replica: no operating point at the frozen points at ss_cold (open)
 
-Found in: lz_ramp_law.sp at ss_cold, VCM 0.40 and 0.33 V (schematic, run folder /tmp/lz/core/law1): every
+Found in: lz_ramp_law.sp at ss_cold, VCM 0.40 and 0.33 V (schematic): every
 frozen point's operating point fails (gmin and source stepping fail; ngspice falls back to a transient
 operating point), so the holds sit 0.1 to 0.8 V off and no frozen figure there is valid; the trimmed
 transients are sound (law +1.00/-0.90 dB against the absolute line, trim 1.04 uA at 100 us). The same

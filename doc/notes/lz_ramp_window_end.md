@@ -1,6 +1,6 @@
 # lz_ramp + lz_fbnet: R at the window's end is 38.8 kOhm, not 50 kOhm
 
-Found in: lz_ramp_law.sp (tt, schematic, run folder /tmp/luzia_runs/c): r_end 38.8 kOhm at
+Found in: lz_ramp_law.sp (tt, schematic): r_end 38.8 kOhm at
 T = 100 us (40.2 kOhm at T = 50 us), i.e. -2.2 dB at T, span 37.8 dB; the middle 90 % is within
 +0.84 / -0.91 dB. R reaches ~47 kOhm once VG3 sits on its clamp (~10 us later).
 

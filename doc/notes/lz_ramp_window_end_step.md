@@ -1,6 +1,6 @@
 # lz_ramp: the 100 % frozen point falls on the last branch's turn-off
 
-Found in: lz_ramp_law.sp at ss_hot, VCM 0.40 V (schematic, run folder /tmp/lz/core/law1): span 38.07 dB and
+Found in: lz_ramp_law.sp at ss_hot, VCM 0.40 V (schematic): span 38.07 dB and
 the branches' share at the end 25 % of 1/R_END, where tt reads 39.89 dB and 0.003 %.
 
 Cause: the last gate crosses VEND during its kick (~0.3 V in well under 1 us), and the trim puts that

@@ -1,7 +1,7 @@
 # replicaloop.sp: zeroing the loop at VB under-read the loop gain
 
 Found in: the first replicaloop.sp run (tt, schematic): loop DC gain 30.5 dB, against ~56 dB from
-an open-loop sweep of a copy with the servo input broken (t_brk.sp, run folder /tmp/luzia_runs/c).
+an open-loop sweep of a copy with the servo input broken (t_brk.sp).
 
 Cause: with VB held at AC ground, the replica's current change still reaches the servo through the
 bottom node C and the reference leg VA (C-buffer output impedance), a second path that stayed

@@ -1,6 +1,6 @@
 # lz_replica: the first VEND sat only 4.8 n UT under V0
 
-Found in: an operating point of lz_replica (tt, VCMR 0.40 V, scratch op.sp, run folder /tmp/lz/core/rep1):
+Found in: an operating point of lz_replica (tt, VCMR 0.40 V, scratch op.sp):
 V0 0.645 V, VEND 0.480 V (0.165 V = 5.2 n UT).
 
 Cause: the 1/25 PMOS divider's single output unit passed 1.6 nA instead of ~0.9 nA (its drain sits 0.7 V

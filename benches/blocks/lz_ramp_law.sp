@@ -11,7 +11,7 @@
 * 50, 75 and 100 % (ITRIM = 0, START high, each node held through 100 MOhm and the hold corrected six times, as the sign-off snippet): the
 * hold error, the leakage into each node other than its own stopped sink and that sink's residual current, both in
 * % of the node's running sink current, and |Z| at 3 MHz; span (100 % over 0 %), and the branches' share at the end
-* (tails, % of 1/R_END, from |Z| with the gates held at 0 V); running sinks taken as ITRIM/25 times 2, 1, 2/3 and
+* (tails, % of 1/R_END, from |Z| with the gates held at 0 V); running sinks taken as ITRIM/24 times 2, 1, 2/3 and
 * 1/4 unit for VG1, VG2, VG3 and VD (doubled with SPEED high). The sink stacks' top and middle node where each gate
 * crosses VEND, and VD at and after the window's end; VG3 against VEND at the window's end and
 * VG3's crossing of VEND against the window's end (the end point on branch 3's slow kick).
@@ -200,17 +200,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_0)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*1)
 let e2 = 1e3*abs(v(vg2) - $h2_0)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*1)
 let e3 = 1e3*abs(v(vg3) - $h3_0)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*1)
 let ed = 1e3*abs(v(vd) - $hd_0)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*1)
 echo "frozen 0 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -233,17 +233,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_25)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*1)
 let e2 = 1e3*abs(v(vg2) - $h2_25)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*1)
 let e3 = 1e3*abs(v(vg3) - $h3_25)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*1)
 let ed = 1e3*abs(v(vd) - $hd_25)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*1)
 echo "frozen 25 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -266,17 +266,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_50)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*1)
 let e2 = 1e3*abs(v(vg2) - $h2_50)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*1)
 let e3 = 1e3*abs(v(vg3) - $h3_50)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*1)
 let ed = 1e3*abs(v(vd) - $hd_50)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*1)
 echo "frozen 50 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -299,17 +299,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_75)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*1)
 let e2 = 1e3*abs(v(vg2) - $h2_75)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*1)
 let e3 = 1e3*abs(v(vg3) - $h3_75)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*1)
 let ed = 1e3*abs(v(vd) - $hd_75)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*1)
 echo "frozen 75 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -332,17 +332,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_100)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*1)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*1)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*1)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*1)
 let e2 = 1e3*abs(v(vg2) - $h2_100)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*1)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*1)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*1)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*1)
 let e3 = 1e3*abs(v(vg3) - $h3_100)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*1)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*1)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*1)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*1)
 let ed = 1e3*abs(v(vd) - $hd_100)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*1)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*1)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*1)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*1)
 echo "frozen 100 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -507,17 +507,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_0)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*2)
 let e2 = 1e3*abs(v(vg2) - $h2_0)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*2)
 let e3 = 1e3*abs(v(vg3) - $h3_0)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*2)
 let ed = 1e3*abs(v(vd) - $hd_0)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*2)
 echo "frozen 0 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -540,17 +540,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_25)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*2)
 let e2 = 1e3*abs(v(vg2) - $h2_25)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*2)
 let e3 = 1e3*abs(v(vg3) - $h3_25)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*2)
 let ed = 1e3*abs(v(vd) - $hd_25)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*2)
 echo "frozen 25 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -573,17 +573,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_50)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*2)
 let e2 = 1e3*abs(v(vg2) - $h2_50)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*2)
 let e3 = 1e3*abs(v(vg3) - $h3_50)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*2)
 let ed = 1e3*abs(v(vd) - $hd_50)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*2)
 echo "frozen 50 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -606,17 +606,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_75)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*2)
 let e2 = 1e3*abs(v(vg2) - $h2_75)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*2)
 let e3 = 1e3*abs(v(vg3) - $h3_75)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*2)
 let ed = 1e3*abs(v(vd) - $hd_75)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*2)
 echo "frozen 75 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))
@@ -639,17 +639,17 @@ foreach pass 1 2 3 4 5 6
 end
 op
 let e1 = 1e3*abs(v(vg1) - $h1_100)
-let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/25*2)
-let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/25*2)
+let l1 = 100*((@vh1[dc] - v(vg1))/100e6 - @n.xa.xms1.nsg13_lv_nmos[ids])/(2*$itr/24*2)
+let k1 = 100*@n.xa.xms1.nsg13_lv_nmos[ids]/(2*$itr/24*2)
 let e2 = 1e3*abs(v(vg2) - $h2_100)
-let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/25*2)
-let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/25*2)
+let l2 = 100*((@vh2[dc] - v(vg2))/100e6 - @n.xa.xms2.nsg13_lv_nmos[ids])/(1*$itr/24*2)
+let k2 = 100*@n.xa.xms2.nsg13_lv_nmos[ids]/(1*$itr/24*2)
 let e3 = 1e3*abs(v(vg3) - $h3_100)
-let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/25*2)
-let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/25*2)
+let l3 = 100*((@vh3[dc] - v(vg3))/100e6 - @n.xa.xms3.nsg13_lv_nmos[ids])/(0.6667*$itr/24*2)
+let k3 = 100*@n.xa.xms3.nsg13_lv_nmos[ids]/(0.6667*$itr/24*2)
 let ed = 1e3*abs(v(vd) - $hd_100)
-let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/25*2)
-let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/25*2)
+let ld = 100*((@vhd[dc] - v(vd))/100e6 - @n.xa.xmsD.nsg13_lv_nmos[ids])/(0.25*$itr/24*2)
+let kd = 100*@n.xa.xmsD.nsg13_lv_nmos[ids]/(0.25*$itr/24*2)
 echo "frozen 100 %: hold error mV VG1 $&e1 VG2 $&e2 VG3 $&e3 VD $&ed; leakage into the node in % of its sink VG1 $&l1 VG2 $&l2 VG3 $&l3 VD $&ld; the stopped sink itself VG1 $&k1 VG2 $&k2 VG3 $&k3 VD $&kd"
 ac lin 1 3e6 3e6
 let z = 1/mag(i(vin))

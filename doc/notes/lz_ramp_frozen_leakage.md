@@ -1,26 +1,25 @@
-# lz_ramp: what conducts at 85 C: the stopped sinks and the clamp bias
+# lz_ramp: what conducts at 85 C: stopped sinks, the clamp bias, kicked gates and the network's gates
 
 Found in: the first cut's frozen points at ff_hot (held to 57 mV only, doc/design_review.rst S1) and
-lz_ramp_law.sp at ff_hot (schematic); off.sp (scratch): one W=1u L=2u sink
-unit at VGS = 0, VDS 0.5 V passes 0.17 nA at tt, 0.54 nA at ss_hot and 6.0 nA at ff_hot; two in series
-2.5 nA at ff_hot; a PMOS unit at VSG = 0 0.1 nA.
+lz_ramp_law.sp at ff_hot (schematic): a W=1u L=2u sink unit at VGS = 0 passed 6.0 nA at ff_hot.
 
-Cause: with ITRIM = 0 the ITRIM node sits at 0 V, but the long, low-threshold sink units are not off at
-ff, 85 C: every stopped sink still carries 5 to 16 % of its running current. The first cut's clamp bias K
-came from the same mirror and stayed up on that leakage, so the clamps went on conducting near their
-level, steeply with the node voltage, which a corrected hold cannot follow.
+Cause: at ff, 85 C the sink units are not off at ITRIM = 0; the first cut's clamp bias stayed up on that
+leakage. In the second pass two more: a kicked gate ran on down to VSS under its sink, where its stopped
+sink and the junctions change steeply with the node (VG1 at 50 % held to 15 mV, VG2 at 75 % to 30 mV, kick
+4/14 of the node taking it under VSS at 1.32 V); and the long network unit's gate current at the start
+level (~0.18 nA a unit at 0.79 V, VCM 0.25 V).
 
-Fix: no clamps on VG1..3 (the kick and the sink take a gate down once its branch is done; nothing holds
-it at a level); the VD clamp's K follows VEND through a PMOS at ~5 nA and its follower is W=0.15u
-L=0.13u; the comparators' turn-off is a capacitor, with no DC path; the devices on the gates (comparator
-gates, kick caps, precharge PMOS) leak < 0.3 % of the sinks. The stopped sinks' residual current is
-nearly constant (their stacks stay saturated), which the corrected hold takes: lz_ramp_law.sp prints
-the leakage into each node apart from its own stopped sink, that sink's residual current and the hold
-error at each frozen point.
+Fix: no clamps on VG1..3; the VD clamp's K follows VEND through a PMOS at ~5 nA; the sink unit is W=0.3u
+L=10u (3 % of its current at ITRIM = 0 at ff_hot); the kick stops its branch's sink (a switch on the kick
+inverter's output), and the kick is 3/14 and 3/13 of nodes 1 and 2, so a kicked gate rests ~0.25 V under
+its knee, above VSS at every corner.
 
-Open (lz_ramp_law.sp at ff_hot, VCM 0.40 V): the holds meet 5 mV except VG1 at the 50 % point (45 mV at
-100 us, 74 mV at 50 us: the gate sits near 0 V after its kick, where its stopped sink's residual current
-changes steeply with the node), VD at 75 and 100 % (15 mV) and VG2 at 100 % in the 50 us window (7 mV).
-Leakage into the gates stays <= 0.9 % except VG2 at the start (2.4 % of its 1/3-unit sink: 19 units' gate
-current at VPRE); VD receives 13 % of its sink at the window's end from the VD clamp, whose level at
-ff_hot (VD stops at 0.397 V) is at the end of VD's law (0.398 V): the clamp needs to sit lower at ff.
+lz_ramp_law.sp at ff_hot, 100 us window (50 us in brackets), hold corrected six times as the sign-off
+snippet: hold errors <= 3.4 mV at every point and node but VG1 at 25 % of the 50 us window (38.6 mV, the
+gate at its knee); leakage into the nodes at the 0 % point 1.8, 4.1 and 4.9 % of the running sinks of VG1,
+VG2 and VG3 (0.9, 2.0, 2.4 %), <= 1.8 % from 25 % on. At tt and ss_hot every hold is within 0.01 mV and
+every leakage <= 0.9 %.
+
+Open: at ff_hot the network's gate current at the start level is over 2 % of the sinks of VG2 and VG3. It
+falls ~2.5 times for each 0.1 V the gate comes down; to hold 2 % at the start the sinks of VG2 and VG3 (and
+their caps) would have to grow 2 to 2.5 times, ~17 more unit caps. The 38.6 mV hold at the knee is open.

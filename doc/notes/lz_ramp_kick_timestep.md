@@ -1,7 +1,6 @@
 # lz_ramp: the transient stopped at a turn-off ("timestep too small", node ib)
 
-Found in: lz_ramp_law.sp at tt (SPEED high) and at ss_cold (SPEED low), schematic, run folder
-/tmp/lz/core/law1: the trim's transient stopped at the instant a comparator flipped.
+Found in: lz_ramp_law.sp at tt (SPEED high) and at ss_cold (SPEED low), schematic: the trim's transient stopped at the instant a comparator flipped.
 
 Cause: the comparator output QA was a node of a few fF between two current sources inside a loop of
 gain > 1 (kick, gate, comparator); the step control could not follow it. Extra capacitance on QA or on

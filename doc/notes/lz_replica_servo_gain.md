@@ -1,7 +1,6 @@
 # lz_replica: single-stage start servo left the start resistance 9 % high
 
-Found in: t_rep.sp (lz_replica + lz_fbnet at the replica's levels, tt, schematic, run folder
-/tmp/luzia_runs/c).
+Found in: t_rep.sp (lz_replica + lz_fbnet at the replica's levels, tt, schematic).
 
 Cause: a 5-transistor OTA drove the followers directly. The replica leg moves only ~0.14 V per
 volt of start level (30 mV across it, d ln g/dV ~4.7 /V), so the loop gain was ~10: VB - VA was

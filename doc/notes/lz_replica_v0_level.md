@@ -1,7 +1,7 @@
 # lz_replica: off level V0 at VCM + Vt left the branches conducting at the window's end
 
 Found in: characterisation of one back-to-back unit (W=2u, L=1u, IN=OUT=0.40 V, tt, schematic)
-and the gain-law fit in run folder /tmp/luzia_runs/c (char2.sp, opt.py).
+and a gain-law fit on it (scratch).
 
 Cause: the unit's extrapolated threshold sits at VG ~0.72 V. A clamp at V0 - 0.1 V = 0.62 V
 leaves each unit at ~0.8 uS; 28 units give ~20 uS, as much as R_END, so R stalls near 25 kOhm

@@ -1,18 +1,14 @@
-# lz_replica: the first VEND sat only 4.8 n UT under V0
+# lz_replica: VEND cannot sit 6 n UT under V0 at ff_hot
 
-Found in: an operating point of lz_replica (tt, VCMR 0.40 V, scratch op.sp):
-V0 0.645 V, VEND 0.480 V (0.165 V = 5.2 n UT).
+Found in: an operating point of lz_replica (tt, VCMR 0.40 V): V0 0.645 V, VEND 0.480 V (5.2 n UT); then
+lz_ramp_law.sp at ff_hot (VCM 0.250 V, schematic, second pass): V0 0.348 V, VEND 0.252 V (3.1 n UT at 85 C).
 
-Cause: the 1/25 PMOS divider's single output unit passed 1.6 nA instead of ~0.9 nA (its drain sits 0.7 V
-from its source; drain-induced barrier lowering), and the start-up follower (W=0.5u L=2u, gate on V0)
-passed 1.9 nA more, since the long device's threshold is low.
+Cause: the first shortfall was the divider's single output unit (drain-induced barrier lowering) and the
+start-up follower. The second is the unit itself: VEND's diodes are network units from VEND to MA (= VCM),
+and a diode cannot pass current with its gate under its source, so VEND >= VCM. At ff_hot the unit's
+threshold current flows only 0.098 V above VCM, so VCM is 3.1 n UT under V0.
 
-Fix: the output is two PMOS units in series (1.2 nA into 16 diode units: 1/550 of V0's current density)
-and the follower is W=0.3u L=0.13u (0.12 nA at the end level, still microamperes at power-up): VEND
-0.456 V, V0 - VEND 0.189 V = 6.0 n UT at tt (lz_replica_dc.sp).
-
-Open: at 85 C VEND sits closer to V0 than 6 n UT: V0 - VEND = 0.209 V at ss_hot (5.5 n UT) and 0.133 V at
-ff_hot (3.5 n UT), VCM 0.40 V (lz_ramp_law.sp); the 1.2 nA into VEND is not much above the leakage of the
-devices on the node at ff, 85 C (the start-up follower, the divider's drain). The branches' share at the
-end stays <= 0.01 % there, because the kick takes the last gate ~0.3 V under its knee, but the trim's end
-level is not the 6 n UT level at 85 C. More current into more diode units (same density) would hold it.
+Fix: the output is two PMOS units in series (~1.2 nA into 24 diode units: 1/380 of V0's current density,
+5.9 n UT) and the start-up follower is W=0.3u L=0.13u. At ff_hot VEND rests on VCM; the trim's end level
+is then 3 n UT under V0 and the branches' share at the end is the largest of the corners (2.6 %, within
+the 3 % bound, lz_ramp_law.sp). VEND's filter is 0.15 pF (it fed 1 pF and the VD clamp bias before).

@@ -465,7 +465,7 @@ C {devices/lab_pin.sym} 2420 3030 0 1 {name=l333 lab=VPRE1}
 C {devices/lab_pin.sym} 2380 3000 0 0 {name=l334 lab=IB}
 C {devices/lab_pin.sym} 2420 2970 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 2420 3000 0 1 {name=l336 lab=VDD}
-T {follower bias 2.5 uA; VPRE <= 0.91 V at ss_hot, so >= 0.17 V across it} 2440 3040 0 0 0.15 0.15 {}
+T {follower bias 2.5 uA; VPRE <= 0.948 V at ss_cold and ss_hot, so >= 0.13 V across it} 2440 3040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MF1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 3030 0 1 {name=l337 lab=VSS}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l338 lab=S}

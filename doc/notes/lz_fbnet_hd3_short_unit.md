@@ -22,5 +22,10 @@ lz_fbnet_hd3.sp (VCM 0.322 / 0.385 / 0.343 / 0.250 V, schematic):
 | ss_hot | -44.8 | -77.5 | 0.948 | 543 |
 | ff_hot | -45.2 | -94.9 | 0.790 | 452 |
 
+In the channel (hd3 bench, main's cells of this day with these three, VEND wired from xrep to xramp,
+schematic): HD3 -58.1 / -53.1 / -60.9 / -58.6 dBc and HD2 -30.8 / -27.5 / -32.2 / -36.1 dBc at tt / ss_cold /
+ss_hot / ff_hot (IN 24 / 29 / 26 / 20 mVpp); the first-cut core in the same channel read HD3 -49.1 / -45.4 /
+-51.8 / -52.5 dBc. The channel's HD2 is now set outside the network (-43 dBc alone at tt).
+
 Cost: the long unit's gate current. At ff_hot the 0 % point draws 1.8 to 4.9 % of each node's running sink
 (lz_ramp_frozen_leakage.md).

@@ -56,6 +56,7 @@ let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
 tran $&tmax $&tstop
+.include $ROOT/benches/lib/tranok.ctl
 meas tran a1 find v(xdut.vg1) at=$tstart
 meas tran a2 find v(xdut.vg2) at=$tstart
 meas tran a3 find v(xdut.vg3) at=$tstart
@@ -96,7 +97,7 @@ let z0k = $z0/1e3
 let z1k = $z1/1e3
 echo "zt0_100_kohm = $&z0k"
 echo "zt100_100_kohm = $&z1k"
-if $trimok = 1
+if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
   echo "span100_db = $&span"
 end
 .endc

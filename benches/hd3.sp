@@ -51,6 +51,8 @@ foreach pass 1 2 3 4 5
     set t0s = $&t0
     set t1s = $&t1
     tran $&dt $&t1 $&t0 $&dt
+    let tstop = t1
+    .include $ROOT/benches/lib/tranok.ctl
     meas tran o1hi max v(xdut.out1) from=$t0s to=$t1s
     meas tran o1lo min v(xdut.out1) from=$t0s to=$t1s
     meas tran inhi max v(in) from=$t0s to=$t1s
@@ -62,7 +64,7 @@ foreach pass 1 2 3 4 5
 .include $ROOT/benches/lib/dft.ctl
     let vpp = 2*a1*1e3
     echo "pass $pass: drive $ia A, output $&vpp mVpp"
-    if abs(vpp - 200) lt 2
+    if (abs(vpp - 200) lt 2) and ($tranok = 1)
       set levelok = 1
     else
       let ianew = $ia*0.1/a1

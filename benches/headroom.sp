@@ -73,6 +73,8 @@ echo "vga1_tail_room_v = $&vtail"
 .include $ROOT/benches/lib/trim.ctl
 let tend = $tstart + $tw - 0.1e-6
 tran $&tmax $&tend
+let tstop = tend
+.include $ROOT/benches/lib/tranok.ctl
 let worst = 10
 set worstat = none
 foreach d $devs
@@ -87,6 +89,8 @@ echo "end: smallest margin $&wmv mV at $worstat"
 let h = worst
 let h = h + ($hstart - h)*($hstart lt h)
 let hmv = h*1e3
-echo "headroom_mv = $&hmv"
+if $tranok = 1
+  echo "headroom_mv = $&hmv"
+end
 .endc
 .end

@@ -37,6 +37,7 @@ let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
 tran $&tmax $&tstop
+.include $ROOT/benches/lib/tranok.ctl
 meas tran b1 find v(xdut.xl.vg1) at=$tend
 meas tran b2 find v(xdut.xl.vg2) at=$tend
 meas tran b3 find v(xdut.xl.vg3) at=$tend
@@ -60,7 +61,7 @@ let fmid = frequency[1]
 echo "noise taken at $&fmid Hz"
 set filetype=ascii
 write noise_contrib.raw
-if ($trimok = 1) and ($holdok = 1)
+if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
   echo "in_pa = $&inpa"
 end
 .endc

@@ -22,8 +22,22 @@ vhd hvd 0 0
 ishare 0 in dc 0
 
 * R_END ALONE
-* a copy of lz_fbnet's R_END (same w and l), 10 mV across it, for the branches' share at the end
-xrend rea 0 0 rppd w=1e-6 l=194.6e-6 m=1 b=0
+* a copy of lz_fbnet's R_END (25 segments, w and l as drawn), 10 mV across it, for the branches' share at the end
+xrend rea 0 rend25
+.subckt rend5 a b
+x1 a n1 0 rppd w=1e-6 l=7.6e-6 m=1 b=0
+x2 n1 n2 0 rppd w=1e-6 l=7.6e-6 m=1 b=0
+x3 n2 n3 0 rppd w=1e-6 l=7.6e-6 m=1 b=0
+x4 n3 n4 0 rppd w=1e-6 l=7.6e-6 m=1 b=0
+x5 n4 b 0 rppd w=1e-6 l=7.6e-6 m=1 b=0
+.ends
+.subckt rend25 a b
+x1 a n1 rend5
+x2 n1 n2 rend5
+x3 n2 n3 rend5
+x4 n3 n4 rend5
+x5 n4 b rend5
+.ends
 vrend rea 0 10m
 
 .control
@@ -54,6 +68,7 @@ foreach win 100 50
   set tend = $&tend
   let tstop = $tend + 1e-6
   tran $&tmax $&tstop
+  .include $ROOT/benches/lib/tranok.ctl
   meas tran a1 find v(xdut.xl.vg1) at=$tstart
   meas tran a2 find v(xdut.xl.vg2) at=$tstart
   meas tran a3 find v(xdut.xl.vg3) at=$tstart
@@ -112,7 +127,7 @@ foreach win 100 50
   let span = 20*log10($z1/$z0)
   let z0k = $z0/1e3
   let z1k = $z1/1e3
-  if ($trimok = 1) and ($hold0 = 1) and ($holdok = 1)
+  if ($trimok = 1) and ($tranok = 1) and ($hold0 = 1) and ($holdok = 1)
     echo "zt0_{$win}_kohm = $&z0k"
     echo "zt100_{$win}_kohm = $&z1k"
     echo "gend{$win}_pct = $&share"

@@ -10,8 +10,8 @@ xv1 VDD VSS out1 ref1 v1p v1n vd vpred ib_v1 gsi lz_vga
 xv2 VDD VSS v1p v1n v2p v2n vd vpred ib_v2 VDD lz_vga
 xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
 xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
-xrep VDD VSS vcmr ib_rep v0 vpre1 vpre2 vpre3 vpred lz_replica
-xramp VDD VSS START SPEED ITRIM v0 vpre1 vpre2 vpre3 vpred OUT vg1 vg2 vg3 vd lz_ramp
+xrep VDD VSS vcmr ib_rep v0 vpre1 vpre2 vpre3 vpred vend lz_replica
+xramp VDD VSS START SPEED ITRIM v0 vpre1 vpre2 vpre3 vpred OUT vg1 vg2 vg3 vd vend lz_ramp
 * WIRE LOADS
 * kit cap_cpara, about 0.1 fF/um of minimum-width metal over the routes a channel this size needs
 * IN: input stage to network, ~100 um, kept short for noise

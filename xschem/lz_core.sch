@@ -32,6 +32,7 @@ C {devices/lab_pin.sym} 480 120 0 0 {name=l12 lab=VPRE1}
 C {devices/lab_pin.sym} 480 140 0 0 {name=l13 lab=VPRE2}
 C {devices/lab_pin.sym} 480 160 0 0 {name=l14 lab=VPRE3}
 C {devices/lab_pin.sym} 480 180 0 0 {name=l15 lab=VPRED}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l31 lab=VEND}
 C {lz_ramp.sym} 1000 0 0 0 {name=xramp}
 C {devices/lab_pin.sym} 880 20 0 0 {name=l16 lab=VDD}
 C {devices/lab_pin.sym} 880 40 0 0 {name=l17 lab=VSS}
@@ -48,3 +49,4 @@ C {devices/lab_pin.sym} 880 240 0 0 {name=l27 lab=VG1}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l28 lab=VG2}
 C {devices/lab_pin.sym} 880 280 0 0 {name=l29 lab=VG3}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l30 lab=VD}
+C {devices/lab_pin.sym} 880 320 0 0 {name=l32 lab=VEND}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 0 100 0 100 320 -100 320 -100 0 {}
+P 4 5 -100 0 100 0 100 340 -100 340 -100 0 {}
 L 4 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -53,5 +53,8 @@ T {VG3} -95 274 0 0 0.2 0.2 {}
 L 4 -120 300 -100 300 {}
 B 5 -122.5 297.5 -117.5 302.5 {name=VD dir=out}
 T {VD} -95 294 0 0 0.2 0.2 {}
-T {@symname} 0 325 0 0 0.3 0.3 {hcenter=true}
+L 4 -120 320 -100 320 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=VEND dir=in}
+T {VEND} -95 314 0 0 0.2 0.2 {}
+T {@symname} 0 345 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -25 0 0 0.3 0.3 {hcenter=true}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 0 100 0 100 200 -100 200 -100 0 {}
+P 4 5 -100 0 100 0 100 220 -100 220 -100 0 {}
 L 4 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=VDD dir=inout}
 T {VDD} -95 14 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {VPRE3} -95 154 0 0 0.2 0.2 {}
 L 4 -120 180 -100 180 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=VPRED dir=out}
 T {VPRED} -95 174 0 0 0.2 0.2 {}
-T {@symname} 0 205 0 0 0.3 0.3 {hcenter=true}
+L 4 -120 200 -100 200 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VEND dir=out}
+T {VEND} -95 194 0 0 0.2 0.2 {}
+T {@symname} 0 225 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -25 0 0 0.3 0.3 {hcenter=true}

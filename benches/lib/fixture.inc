@@ -10,11 +10,14 @@ csrc tret 0 1n
 cin in 0 1p
 * Next stage at OUT.
 cload out 0 2p
-* START through 1 kOhm from the bench's driver.
+* START through 1 kOhm from the bench's driver, 1 pF of pin and wiring (1 ns).
 rstart sdrv start 1k
-* SPEED: a static level through 1 kOhm.
+cstart start 0 1p
+* SPEED: a static level through 1 kOhm and 1 pF, which also keeps the START edge's coupling
+* through the switches' gates off a node of femtofarads.
 vspeed spdrv 0 {spd}
 rspeed spdrv speed 1k
+cspeed speed 0 1p
 * ITRIM: a static current into the pin from a source of 10 MOhm and 0.2 pF.
 iitrim 0 itrim dc {itrim}
 ritrim itrim 0 10meg

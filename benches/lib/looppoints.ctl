@@ -10,6 +10,7 @@
 let tend = $tstart + $tw
 let tstop = tend + 1e-6
 tran $&tmax $&tstop
+.include $ROOT/benches/lib/tranok.ctl
 set l1 = ( )
 set l2 = ( )
 set l3 = ( )
@@ -64,7 +65,7 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
     meas ac fbw when zrel=-3 fall=1 from=3e6
     let bwm = fbw/1e6
     alter @iin[acmag] = 0
-    if ($trimok = 1) and ($holdok = 1)
+    if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
       if $lgok = 1
         echo "point $pct %"
         echo "ugf{$at}{$sfx}_mhz = $ugv"

@@ -2,10 +2,10 @@
 * Before: $tstart (START edge, s), $tw (window, s), $win (a tag for the figure name), $xp (the
 * hierarchical prefix of the ramp nodes, xdut.xl or xdut); START pulses at tstart; no input;
 * the frozen-point holds open. The ramp runs alone at ITRIM = 1 uA; the last branch's gate (the
-* latest of VG1..3 to fall through it) reaches its end level, the off level V0 (a replica unit at
-* its threshold current), at tlast. ITRIM is scaled so that this happens at the window's end; the
+* latest of VG1..3 to fall through it) reaches its end level VEND (the replica's level a few n UT
+* under the off level V0), at tlast. ITRIM is scaled so that this happens at the window's end; the
 * 10 MOhm of the pin's source carries vpin/10 MOhm that the pin never sees, so that part is kept.
-* After: $itr (A, already applied to iitrim), $trimok (1 when every gate reached V0 and the trim
+* After: $itr (A, already applied to iitrim), $trimok (1 when every gate reached VEND and the trim
 * lies within the pin's 0.7 to 1.4 uA),
 * and the figure itrim<win>_ua printed.
 alter iitrim dc = 1e-6
@@ -14,9 +14,9 @@ setplot const
 let tsim = $tstart + 1.6*$tw
 let tmax = $tw/400
 tran $&tmax $&tsim
-let e1 = v({$xp}.vg1) - v({$xp}.v0)
-let e2 = v({$xp}.vg2) - v({$xp}.v0)
-let e3 = v({$xp}.vg3) - v({$xp}.v0)
+let e1 = v({$xp}.vg1) - v({$xp}.vend)
+let e2 = v({$xp}.vg2) - v({$xp}.vend)
+let e3 = v({$xp}.vg3) - v({$xp}.vend)
 * a crossing that is not found must not be passed over: each starts at -1 and stays there
 let c1 = -1
 let c2 = -1
@@ -39,6 +39,6 @@ if inrange
   set trimok = 1
 else
   set trimok = 0
-  echo "trim {$win}: a gate never reached V0 within 1.6 windows, or ITRIM = $&itr_ua uA falls outside the pin's 0.7 to 1.4 uA: no figure of this window is printed"
+  echo "trim {$win}: a gate never reached VEND within 1.6 windows, or ITRIM = $&itr_ua uA falls outside the pin's 0.7 to 1.4 uA: no figure of this window is printed"
 end
 alter iitrim dc = $itr

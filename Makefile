@@ -3,6 +3,7 @@
 #   make layout draws lz_core in Magic (layout/lz_core.tcl) into build/gds/lz_core.gds
 #   make layout-png  redraws doc/lz_core_layout.png from it (committed)
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
+#   make crossings  each block's shortest bench at four crossings, outside CI (doc/crossings.rst)
 # Needs xschem, ngspice, tclsh, magic, klayout's Python module and signoff on PATH and PDK_ROOT
 # set to the kit folder (/opt/pdk here); .ci/run checks for each.
 
@@ -15,7 +16,7 @@ CONFIG := signoff/luzia.toml
 CORE_CONFIG := signoff/luzia_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png run test unit signoff clean
+.PHONY: all netlists layout layout-png run test unit signoff crossings clean
 
 all: netlists layout
 
@@ -64,6 +65,13 @@ layout-png: layout
 # The main job: the echo transient at the typical corner (schematic), its figures printed.
 run: netlists
 	signoff sim $(CONFIG) tgc --corner tt
+
+# Each block's shortest bench once at ss 1.08 V 0 C, ff 1.08 V 85 C and with passives against
+# transistors; one ngspice at a time. Outside CI.
+CROSS_BENCHES := $(addprefix benches/blocks/,lz_bias_dc.sp lz_input_ac.sp lz_vga_gain.sp \
+    lz_buffer_ol.sp lz_fbnet_hd3.sp lz_replica_dc.sp lz_core_startup.sp)
+crossings: netlists
+	tclsh tools/crossings.tcl build/crossings $(CROSS_BENCHES)
 
 unit:
 	tclsh tests/test_lzmeas.tcl

@@ -100,11 +100,11 @@ test hold-just-off {a node left about 22 mV off after the corrections is refused
     list [regexp -line {^held = } $log] [expr {[fig $log hold_mv] > 5}]
 } -result {0 1}
 
-# ---- trim.ctl: the last of three ramps lands on V0 at the window's end ----
-# Ramps of 4 pF from 0.906 V to V0 = 0.61 V; a sink k x I(pin) takes (0.296 x 4 pF)/(k I) to get
-# there. k = 0.012 at ~0.999 uA in the pin reaches V0 in 98.8 us, k = 0.010 in 118.5 us.
+# ---- trim.ctl: the last of three ramps lands on its end level VEND at the window's end ----
+# Ramps of 4 pF from 0.906 V to VEND = 0.61 V; a sink k x I(pin) takes (0.296 x 4 pF)/(k I) to get
+# there. k = 0.012 at ~0.999 uA in the pin reaches VEND in 98.8 us, k = 0.010 in 118.5 us.
 foreach {name k1 k2 k3} {third-last 0.04 0.012 0.010  second-last 0.04 0.010 0.012  first-last 0.010 0.04 0.012} {
-    test trim-$name "after the trim the latest gate reaches V0 at 100 us (k = $k1 $k2 $k3)" -body {
+    test trim-$name "after the trim the latest gate reaches VEND at 100 us (k = $k1 $k2 $k3)" -body {
         set log [run_case trim_case.sp "k1=$k1 k2=$k2 k3=$k3"]
         list [fig $log trimok] [near [fig $log tend_us] 100 0.5] \
             [near [fig $log itrim100_ua] [expr {0.29600 * 4e-12 / (0.010 * 100e-6) * 1e6 + 0.02}] 0.02]
@@ -119,5 +119,12 @@ test hold-unholdable {a node clamped through 1 MOhm to 0.3 V gives no held figur
     set log [run_case hold_case.sp "leak=0.4n rpull=1meg"]
     list [regexp -line {^held = } $log] [string match "*cannot be held*" $log]
 } -result {0 1}
+
+# ---- tranok.ctl: a transient judged against its stop time ----
+foreach {name stop result} {reached 1 1  short 2 0} {
+    test tranok-$name "a transient run to 1 us against a stop time of $stop us" -body {
+        fig [run_case tranok_case.sp "tstop_us=$stop"] tranok
+    } -result $result
+}
 
 finish_tests {file delete -force $tmp}

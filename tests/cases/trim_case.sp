@@ -10,7 +10,7 @@ citrim itrim 0 0.2p
 vitr itrim pin 0
 rpin pin 0 200k
 .subckt ramps start ipin
-vv0 v0 0 0.61
+vvend vend 0 0.61
 c1 vg1 0 4p
 c2 vg2 0 4p
 c3 vg3 0 4p

@@ -12,7 +12,8 @@ xdut vdd 0 in out start speed itrim luzia_channel
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
 optran 1 1 1 1u 200u 0
-set xp = xdut.xl
+set xp = xdut.xl.xcore
+set xd = xdut.xl.vd
 set tstart = 5e-6
 set tw = 100e-6
 set win = 100
@@ -50,10 +51,10 @@ let n = length(time)
 let vcm = v(in)[n-1]
 let vout1 = v(xdut.xl.out1)[n-1]
 let vref1 = v(xdut.xl.ref1)[n-1]
-let vv0 = v(xdut.xl.v0)[n-1]
-let vp1 = v(xdut.xl.vpre1)[n-1]
-let vp2 = v(xdut.xl.vpre2)[n-1]
-let vp3 = v(xdut.xl.vpre3)[n-1]
+let vv0 = v(xdut.xl.xcore.v0)[n-1]
+let vp1 = v(xdut.xl.xcore.vpre1)[n-1]
+let vp2 = v(xdut.xl.xcore.vpre2)[n-1]
+let vp3 = v(xdut.xl.xcore.vpre3)[n-1]
 let vpd = v(xdut.xl.vpred)[n-1]
 let vsa = v(xdut.xl.xv1.sa)[n-1]
 echo "vcm_v = $&vcm"

@@ -20,9 +20,9 @@ rbvdc m2 tret 1e12
 cbvd0 in tret 1e-18
 
 * RAMP HOLDS
-rh1 xdut.vg1 hv1 1e15 noisy=0
-rh2 xdut.vg2 hv2 1e15 noisy=0
-rh3 xdut.vg3 hv3 1e15 noisy=0
+rh1 xdut.xcore.vg1 hv1 1e15 noisy=0
+rh2 xdut.xcore.vg2 hv2 1e15 noisy=0
+rh3 xdut.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.vd hvd 1e15 noisy=0
 vh1 hv1 0 0
 vh2 hv2 0 0
@@ -33,7 +33,8 @@ vhd hvd 0 0
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
 optran 1 1 1 1u 200u 0
-set xp = xdut
+set xp = xdut.xcore
+set xd = xdut.vd
 set tstart = 5e-6
 set tw = 100e-6
 set win = 100

@@ -9,9 +9,9 @@ iin tret in dc 0 ac 1
 xdut vdd 0 in out start speed itrim luzia_channel
 
 * RAMP HOLDS, NOISELESS
-rh1 xdut.xl.vg1 hv1 1e15 noisy=0
-rh2 xdut.xl.vg2 hv2 1e15 noisy=0
-rh3 xdut.xl.vg3 hv3 1e15 noisy=0
+rh1 xdut.xl.xcore.vg1 hv1 1e15 noisy=0
+rh2 xdut.xl.xcore.vg2 hv2 1e15 noisy=0
+rh3 xdut.xl.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.xl.vd hvd 1e15 noisy=0
 vh1 hv1 0 0
 vh2 hv2 0 0
@@ -22,7 +22,8 @@ vhd hvd 0 0
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
 optran 1 1 1 1u 200u 0
-set xp = xdut.xl
+set xp = xdut.xl.xcore
+set xd = xdut.xl.vd
 set tstart = 5e-6
 set tw = 100e-6
 set win = 100
@@ -38,9 +39,9 @@ set tend = $&tend
 let tstop = $tend + 1e-6
 tran $&tmax $&tstop
 .include $ROOT/benches/lib/tranok.ctl
-meas tran b1 find v(xdut.xl.vg1) at=$tend
-meas tran b2 find v(xdut.xl.vg2) at=$tend
-meas tran b3 find v(xdut.xl.vg3) at=$tend
+meas tran b1 find v(xdut.xl.xcore.vg1) at=$tend
+meas tran b2 find v(xdut.xl.xcore.vg2) at=$tend
+meas tran b3 find v(xdut.xl.xcore.vg3) at=$tend
 meas tran bd find v(xdut.xl.vd) at=$tend
 set t1 = $&b1
 set t2 = $&b2

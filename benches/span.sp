@@ -9,9 +9,9 @@ iin tret in dc 0 ac 1
 xdut vdd 0 in out start speed itrim luzia_channel
 
 * RAMP HOLDS
-rh1 xdut.xl.vg1 hv1 1e15 noisy=0
-rh2 xdut.xl.vg2 hv2 1e15 noisy=0
-rh3 xdut.xl.vg3 hv3 1e15 noisy=0
+rh1 xdut.xl.xcore.vg1 hv1 1e15 noisy=0
+rh2 xdut.xl.xcore.vg2 hv2 1e15 noisy=0
+rh3 xdut.xl.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.xl.vd hvd 1e15 noisy=0
 vh1 hv1 0 0
 vh2 hv2 0 0
@@ -44,7 +44,8 @@ vrend rea 0 10m
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
 optran 1 1 1 1u 200u 0
-set xp = xdut.xl
+set xp = xdut.xl.xcore
+set xd = xdut.xl.vd
 set tstart = 5e-6
 let vs = @vvdd[dc]
 set vsup = $&vs
@@ -69,13 +70,13 @@ foreach win 100 50
   let tstop = $tend + 1e-6
   tran $&tmax $&tstop
   .include $ROOT/benches/lib/tranok.ctl
-  meas tran a1 find v(xdut.xl.vg1) at=$tstart
-  meas tran a2 find v(xdut.xl.vg2) at=$tstart
-  meas tran a3 find v(xdut.xl.vg3) at=$tstart
+  meas tran a1 find v(xdut.xl.xcore.vg1) at=$tstart
+  meas tran a2 find v(xdut.xl.xcore.vg2) at=$tstart
+  meas tran a3 find v(xdut.xl.xcore.vg3) at=$tstart
   meas tran ad find v(xdut.xl.vd) at=$tstart
-  meas tran b1 find v(xdut.xl.vg1) at=$tend
-  meas tran b2 find v(xdut.xl.vg2) at=$tend
-  meas tran b3 find v(xdut.xl.vg3) at=$tend
+  meas tran b1 find v(xdut.xl.xcore.vg1) at=$tend
+  meas tran b2 find v(xdut.xl.xcore.vg2) at=$tend
+  meas tran b3 find v(xdut.xl.xcore.vg3) at=$tend
   meas tran bd find v(xdut.xl.vd) at=$tend
   set a1 = $&a1
   set a2 = $&a2

@@ -14,7 +14,8 @@ xdut vdd 0 in out start speed itrim luzia_channel
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
 optran 1 1 1 1u 200u 0
-set xp = xdut.xl
+set xp = xdut.xl.xcore
+set xd = xdut.xl.vd
 set win = 100
 * the window and echo here must equal the .param tstart, tw, iecho above
 set tstart = 5e-6
@@ -37,9 +38,9 @@ let pw = -iavg*@vvdd[dc]*1e3
 let idd = -iavg*1e3
 echo "power_mw = $&pw"
 echo "idd_ma = $&idd"
-meas tran m1 min v(xdut.xl.vg1) from=$tstart to=$tend
-meas tran m2 min v(xdut.xl.vg2) from=$tstart to=$tend
-meas tran m3 min v(xdut.xl.vg3) from=$tstart to=$tend
+meas tran m1 min v(xdut.xl.xcore.vg1) from=$tstart to=$tend
+meas tran m2 min v(xdut.xl.xcore.vg2) from=$tstart to=$tend
+meas tran m3 min v(xdut.xl.xcore.vg3) from=$tstart to=$tend
 meas tran md min v(xdut.xl.vd) from=$tstart to=$tend
 echo "vmin_vg1_v = $&m1"
 echo "vmin_vg2_v = $&m2"

@@ -1,18 +1,20 @@
 LUZIA design review
 ===================
 
-The plan (the project's working set, ``shared/architecture.md``; not part of this repository)
+The plan (blocks, ports, levels and budgets, kept outside this repository with the specification)
 was reviewed before design by reviewers who had the specification and the plan only. Their ten
 findings, R1 to R10, were fixed in the plan before any circuit was drawn. A second reading of the
-plan (issue 4, cases I1 to I4) came in while the first cut was built. The tables below keep, for
-each finding and for each fault met while building (F1 onward), the failing case, its severity,
-the fix or the reason for none, and the row or run that covers it with its result here.
+plan (cases I1 to I4) came in while the first cut was built, and a second round of review (S1 to
+S11) after the first transistor cut. The tables below keep, for each finding and for each fault
+met while building (F1 onward), the failing case, its severity, the fix or the reason for none,
+and the row, test or run that covers it with its result here.
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads) in the
-whole sign-off run of this first cut (``make test``, the run the README's table quotes) unless
-another run is named. Corner names are those of ``signoff/luzia.limits.toml``: tt (1.2 V, 27 C),
-ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C). ``signoff/pending`` lists
-what is open.
+Every figure below comes from the whole sign-off run of the second pass (``make test``, the run
+the README's table quotes): lz_bias, lz_input, lz_vga and lz_buffer as xschem schematics with
+estimated wire loads, lz_core as its extracted layout (capacitance only), unless another run is
+named. Corner names are those of ``signoff/luzia.limits.toml``: tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C). ``signoff/pending`` lists what is
+open.
 
 Findings of the review of the plan
 ----------------------------------
@@ -102,8 +104,8 @@ Findings of the review of the plan
      - Row ``startup`` (START low / high): 11.9 / 24.2 us at tt, 16.3 / 41.3 us at ss_cold,
        13.7 / 31.6 us at ss_hot, 37.8 / 37.8 us at ff_hot.
 
-Cases of the second reading (issue 4)
--------------------------------------
+Cases of the second reading
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +147,95 @@ Cases of the second reading (issue 4)
      - blocks phase margin
      - Project rows with 10 mismatch samples on the loop bench.
      - Project rows ``phase_margin_mismatch``, ``bandwidth_mismatch``.
+
+Second round, after the first transistor cut
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, result here
+   * - S1
+     - Frozen points held through 100 MOhm: a clamp conducting at 85 C defeated the hold's
+       correction (57 mV at ff_hot), so those figures were taken off the ramp's state.
+     - blocks every frozen-point row at ff_hot
+     - No clamps on VG1..3; sink units W=0.3u L=10u (3 % of their current at ITRIM = 0 at
+       ff_hot); kicked gates rest above VSS (doc/notes/lz_ramp_frozen_leakage.md). The frozen
+       points keep ITRIM at its trim and hold each node through 1 MOhm, walking the holds from
+       point to point (F14); ``hold.ctl`` corrects each hold six times and a point more than 5 mV
+       off prints no figure.
+     - Every frozen-point bench prints ``hold_mv``: TBD_S1. ``tests/test_ctl.tcl`` case
+       hold-unholdable.
+   * - S2
+     - OUT1 at the ramp's start: 0.75 Vpp at OUT1 on the first cut, HD3 -31 dBc and HD2 -16 dBc
+       at tt.
+     - blocks hd3, function at ss_cold
+     - Gain redistributed at the start: VGA #1's control current takes the input stage's start
+       gain away through GSI (doc/notes/lz_input_start_gain.md, lz_vga_start_spread.md); the
+       network's units at L = 1 um with their bootstrap (doc/notes/lz_fbnet_hd3_short_unit.md).
+     - ``hd3`` prints out1_mvpp, in_mvpp and the start's loop gain at 3 MHz: TBD_S2.
+   * - S3
+     - Start levels at ss_hot: VPRE near the supply, branch 1 starting short.
+     - blocks span at ss_hot, headroom
+     - The second pass has 24 network units of W=2u L=1u (40 units at L = 0.5 um broke HD3:
+       -34 to -40 dBc in the channel), so V* is larger than the plan's 38 units give. VDD - VPRE
+       reads 0.115 V at ss, 1.08 V, 0 C (crossing runs), under the 0.12 V bound, and the start
+       followers' current sources lose saturation at ss (doc/notes/lz_replica_follower_headroom.md).
+     - Row ``headroom`` (lz_bias, lz_input, lz_vga, lz_buffer: TBD_S3); the core's margins from
+       ``benches/blocks/lz_replica_dc.sp`` and the crossing runs; listed in ``signoff/pending``.
+   * - S4
+     - End level: the clamp 3 n UT under V0 left tails of 7 to 22 % of 1/R_END.
+     - blocks span_mismatch, span at ff_hot
+     - VEND from the replica, about 6 n UT under V0 (3 n UT at ff_hot, where it rests on VCM);
+       each gate ramps to a knee near V0 and a comparator kicks it past VEND
+       (doc/notes/lz_ramp_end_level_law.md, lz_replica_vend_source.md).
+     - ``span`` prints gend{100,50}_pct: TBD_S4.
+   * - S5
+     - Uniform gain losses (rppd spread, the loop's droop, a feedback time constant) that a
+       time-only trim cannot remove.
+     - blocks gain_error_100/50 at ff_hot
+     - R_END from 25 rppd segments, its start reference from two of the same; the tgc post script
+       prints the envelope's worst deviation from 50 mV, nominal and trimmed. The law's own
+       error (comparators' knees) is open (doc/notes/lz_ramp_end_level_law.md).
+     - ``tgc``: TBD_S5. The model rows are not built (``signoff/pending``).
+   * - S6
+     - The loop bench's element had 22.1 fF for 22.1 pF and a coupling no element has.
+     - blocks phase_margin_bvd
+     - The element is 1.2 kOhm, 127 uH, 22.1 pF in series and 22 pF across (3 MHz); one recorded
+       compensation attempt, a fixed 0.5 pF across R_END (doc/notes/loop_resonant_source.md).
+     - Project rows ``phase_margin_bvd``, ``bandwidth_bvd``: TBD_S6.
+   * - S7
+     - HD2 -15.9 dBc at tt and -12.4 dBc at ff_hot at 200 mVpp.
+     - major
+     - As S2.
+     - ``hd3`` prints hd2_dbc: TBD_S7.
+   * - S8
+     - Crossover 9 to 75 MHz over the corners.
+     - blocks phase_margin_bvd; noise risk
+     - VPRED follows the degeneration device's threshold (F9); the start gain set through GSI.
+     - Project rows ``crossover`` (8 to 25 MHz) and ``crossover_start`` (8 to 30 MHz): TBD_S8.
+   * - S9
+     - The hd3 bench drove 176 mVpp at ff_hot.
+     - blocks hd3 at ff_hot
+     - The drive is scaled up to five times until the output is within 1 % of 200 mVpp; otherwise
+       no figure; a transient that stops short gives no figure either (F13).
+     - ``hd3`` prints each pass: TBD_S9.
+   * - S10
+     - The trim needed 1.29 uA at ss_hot, near the pin's 1.4 uA.
+     - major
+     - The ITRIM diode of 24 units (trims 0.88 to 1.22 uA, doc/notes/lz_ramp_trim_range.md).
+     - Every trimmed bench prints its trim: TBD_S10.
+   * - S11
+     - CI time: the first cut's whole run took 32 minutes against a 30-minute aim, before the
+       drawn core's configuration joined it.
+     - CI budget
+     - Mismatch samples run only where a row asks for them; nothing else was shortened.
+     - The README's CI time: TBD_S11.
 
 Faults met while building
 -------------------------

@@ -9,9 +9,8 @@ xin VDD VSS IN out1 ref1 vcmr ib_in gsi lz_input
 xv1 VDD VSS out1 ref1 v1p v1n vd vpred ib_v1 gsi lz_vga
 xv2 VDD VSS v1p v1n v2p v2n vd vpred ib_v2 VDD lz_vga
 xbuf VDD VSS v2p v2n OBUF ib_buf lz_buffer
-xfb IN OUT vg1 vg2 vg3 VSS lz_fbnet
-xrep VDD VSS vcmr ib_rep v0 vpre1 vpre2 vpre3 vpred vend lz_replica
-xramp VDD VSS START SPEED ITRIM v0 vpre1 vpre2 vpre3 vpred OUT vg1 vg2 vg3 vd vend lz_ramp
+* feedback network, its replica bias and the ramp generator: the drawn core
+xcore VDD VSS IN OUT START SPEED ITRIM vcmr ib_rep vd vpred lz_core
 * WIRE LOADS
 * kit cap_cpara, about 0.1 fF/um of minimum-width metal over the routes a channel this size needs
 * IN: input stage to network, ~100 um, kept short for noise
@@ -26,17 +25,9 @@ xw_v1p v1p VSS cparasitic C=6f
 xw_v1n v1n VSS cparasitic C=6f
 xw_v2p v2p VSS cparasitic C=6f
 xw_v2n v2n VSS cparasitic C=6f
-* ramp nodes: ramp block to network (VG1..3, ~80 um) and to both VGAs (VD, ~200 um)
-xw_vg1 vg1 VSS cparasitic C=8f
-xw_vg2 vg2 VSS cparasitic C=8f
-xw_vg3 vg3 VSS cparasitic C=8f
+* VD and VPRED: core to both VGAs, ~200 um each
 xw_vd vd VSS cparasitic C=20f
-* replica to ramp: start levels, ~80 um each
-xw_v0 v0 VSS cparasitic C=8f
-xw_vp1 vpre1 VSS cparasitic C=8f
-xw_vp2 vpre2 VSS cparasitic C=8f
-xw_vp3 vpre3 VSS cparasitic C=8f
-xw_vpd vpred VSS cparasitic C=8f
+xw_vpd vpred VSS cparasitic C=20f
 * bias lines from lz_bias to each block, ~150 um each
 xw_bin ib_in VSS cparasitic C=15f
 xw_bv1 ib_v1 VSS cparasitic C=15f

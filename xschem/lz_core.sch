@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lz_core: the feedback network, its replica bias and the ramp generator, the block drawn in Magic (layout/lz_core.tcl); VG1..3, V0, VPRE1..3 and VPRED are labelled in the layout's top cell for the benches} 0 -400 0 0 0.3 0.3 {}
+T {lz_core: the feedback network, its replica bias and the ramp generator, the block drawn in Magic (layout/lz_core.tcl); VG1..3, V0, VEND and VPRE1..3 are labelled in the layout's top cell for the benches; VD and VPRED drive the two VGAs} 0 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=IN}
@@ -15,6 +15,7 @@ C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=ITRIM}
 C {devices/ipin.sym} -300 -90 0 0 {name=p8 lab=VCMR}
 C {devices/iopin.sym} -300 -60 0 0 {name=p9 lab=IB}
 C {devices/opin.sym} -300 -30 0 0 {name=p10 lab=VD}
+C {devices/opin.sym} -300 0 0 0 {name=p11 lab=VPRED}
 C {lz_fbnet.sym} 200 0 0 0 {name=xfb}
 C {devices/lab_pin.sym} 80 20 0 0 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 80 40 0 0 {name=l2 lab=OUT}

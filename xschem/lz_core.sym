@@ -38,5 +38,8 @@ T {IB} -95 174 0 0 0.2 0.2 {}
 L 4 -120 200 -100 200 {}
 B 5 -122.5 197.5 -117.5 202.5 {name=VD dir=out}
 T {VD} -95 194 0 0 0.2 0.2 {}
+L 4 -120 220 -100 220 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=VPRED dir=out}
+T {VPRED} -95 214 0 0 0.2 0.2 {}
 T {@symname} 0 225 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -25 0 0 0.3 0.3 {hcenter=true}

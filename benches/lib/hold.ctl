@@ -1,9 +1,33 @@
 * LUZIA hold of a frozen ramp point (control snippet; signoff inlines it where a deck .includes it).
 * Before: freeze.ctl has run; $t1 $t2 $t3 $td are the voltages found on VG1..3 and VD at the instant
-* frozen; $xp is the ramp nodes' hierarchical prefix. Each node is held through its 100 MOhm at
-* the voltage found: the gates' leakage would pull a node tens of mV off through 100 MOhm, so each
-* hold source is corrected by the node's error at the operating point, six times.
+* frozen; $xp is the gates' hierarchical prefix (the core), $xd VD's node. Each node is held
+* through its 1 MOhm at the voltage found: the running sink and the gates' leakage pull it tens of mV
+* off, so each hold source is corrected by the node's error at the operating point, six times.
 * After: $holdok (1 when every node sits within 5 mV of its voltage), hold_mv printed.
+* each op starts from the last solution: from the second point on, the holds walk from the last
+* point's voltages to this one's in eight steps, so that every op starts near its answer (ss_cold
+* found no operating point in one step)
+let w = @vh1[dc]
+set w1 = $&w
+let w = @vh2[dc]
+set w2 = $&w
+let w = @vh3[dc]
+set w3 = $&w
+let w = @vhd[dc]
+set wd = $&w
+if w gt 0
+  foreach k 1 2 3 4 5 6 7
+    let u1 = $w1 + $k*($t1 - $w1)/8
+    let u2 = $w2 + $k*($t2 - $w2)/8
+    let u3 = $w3 + $k*($t3 - $w3)/8
+    let ud = $wd + $k*($td - $wd)/8
+    alter vh1 dc = $&u1
+    alter vh2 dc = $&u2
+    alter vh3 dc = $&u3
+    alter vhd dc = $&ud
+    op
+  end
+end
 alter vh1 dc = $t1
 alter vh2 dc = $t2
 alter vh3 dc = $t3
@@ -13,7 +37,7 @@ foreach pass 1 2 3 4 5 6
   let n1 = @vh1[dc] + $t1 - v({$xp}.vg1)
   let n2 = @vh2[dc] + $t2 - v({$xp}.vg2)
   let n3 = @vh3[dc] + $t3 - v({$xp}.vg3)
-  let nd = @vhd[dc] + $td - v({$xp}.vd)
+  let nd = @vhd[dc] + $td - v($xd)
   alter vh1 dc = $&n1
   alter vh2 dc = $&n2
   alter vh3 dc = $&n3
@@ -23,14 +47,14 @@ op
 let e1 = abs(v({$xp}.vg1) - $t1)
 let e2 = abs(v({$xp}.vg2) - $t2)
 let e3 = abs(v({$xp}.vg3) - $t3)
-let ed = abs(v({$xp}.vd) - $td)
+let ed = abs(v($xd) - $td)
 let emax = e1
 let emax = emax + (e2 - emax)*(e2 gt emax)
 let emax = emax + (e3 - emax)*(e3 gt emax)
 let emax = emax + (ed - emax)*(ed gt emax)
 let emax_mv = emax*1e3
 echo "hold_mv = $&emax_mv"
-* a node more than 5 mV off is not at the ramp's state (a clamp or a leak the 100 MOhm cannot
+* a node more than 5 mV off is not at the ramp's state (a clamp or a leak the hold cannot
 * overcome): the deck prints no figure of this point
 if emax gt 5e-3
   set holdok = 0

@@ -17,9 +17,9 @@ set l3 = ( )
 set ld = ( )
 foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
   let tk = $tstart + $pct*$tw/100
-  meas tran h1 find v(xdut.vg1) at=$&tk
-  meas tran h2 find v(xdut.vg2) at=$&tk
-  meas tran h3 find v(xdut.vg3) at=$&tk
+  meas tran h1 find v(xdut.xcore.vg1) at=$&tk
+  meas tran h2 find v(xdut.xcore.vg2) at=$&tk
+  meas tran h3 find v(xdut.xcore.vg3) at=$&tk
   meas tran hd find v(xdut.vd) at=$&tk
   set l1 = ( $l1 $&h1 )
   set l2 = ( $l2 $&h2 )

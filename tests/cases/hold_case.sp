@@ -25,6 +25,7 @@ vh3 hv3 0 0
 vhd hvd 0 0
 .control
 set xp = xc
+set xd = xc.vd
 alter rh1 = 100e6
 alter rh2 = 100e6
 alter rh3 = 100e6

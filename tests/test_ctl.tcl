@@ -120,6 +120,11 @@ test hold-unholdable {a node clamped through 1 MOhm to 0.3 V gives no held figur
     list [regexp -line {^held = } $log] [string match "*cannot be held*" $log]
 } -result {0 1}
 
+test hold-op-failed {a frozen point whose operating point fails gives no held figure} -body {
+    set log [run_case hold_opfail_case.sp "leak=0.4n rpull=1e15"]
+    list [regexp -line {^held = } $log] [string match "*no figure of it is printed*" $log]
+} -result {0 1}
+
 # ---- tranok.ctl: a transient judged against its stop time ----
 foreach {name stop result} {reached 1 1  short 2 0} {
     test tranok-$name "a transient run to 1 us against a stop time of $stop us" -body {

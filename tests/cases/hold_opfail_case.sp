@@ -1,0 +1,48 @@
+* test input for benches/lib/hold.ctl: the four ramp nodes of hold_case.sp and two voltage sources in
+* parallel, so that no operating point can be found (.param below are overwritten by the test)
+.param leak=0.4n rpull=1e15
+.subckt ramps
+c1 vg1 0 2p
+c2 vg2 0 2p
+c3 vg3 0 2p
+cd vd 0 4p
+il1 vg1 0 {leak}
+il2 vg2 0 {leak/2}
+il3 vg3 0 {leak/4}
+ild 0 vd {leak}
+rp1 vg1 pv {rpull}
+vpv pv 0 0.3
+.ends
+xc ramps
+vf1 nf 0 1
+vf2 nf 0 1
+rh1 xc.vg1 hv1 1e15
+rh2 xc.vg2 hv2 1e15
+rh3 xc.vg3 hv3 1e15
+rhd xc.vd hvd 1e15
+vh1 hv1 0 0
+vh2 hv2 0 0
+vh3 hv3 0 0
+vhd hvd 0 0
+.control
+set xp = xc
+set xd = xc.vd
+alter rh1 = 100e6
+alter rh2 = 100e6
+alter rh3 = 100e6
+alter rhd = 100e6
+set t1 = 0.9
+set t2 = 0.7
+set t3 = 0.61
+set td = 0.43
+.include $ROOT/benches/lib/hold.ctl
+op
+let d1 = v(xc.vg1)
+let d2 = v(xc.vg2)
+let d3 = v(xc.vg3)
+let dd = v(xc.vd)
+if $holdok = 1
+  echo "held = $&d1 $&d2 $&d3 $&dd"
+end
+.endc
+.end

@@ -28,51 +28,39 @@ fault met since; `doc/notes/` a note for each design failure.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire loads, the
-channel SPICE above them) in the whole sign-off run of this first cut, `make test` on a clean clone
-(`signoff run signoff/luzia.toml`), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), and 10 mismatch samples at tt where a
-row asks for them. "Worst" is the worst value over the corners or samples the row is judged at;
-"met" means met at every one of them. Nothing is signed off yet: see `signoff/pending`.
+Every figure below is from the whole sign-off run of the second pass (`make test`, both
+configurations), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C),
+ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), and 10 mismatch samples at tt where a row asks for
+them. The channel's benches simulate lz_bias, lz_input, lz_vga and lz_buffer as their xschem
+schematics (with estimated wire loads) and lz_core as its extracted layout (capacitance only):
+each figure is marked sch+ext. "Worst" is the worst value over the corners or samples the row is
+judged at; "met" means met at every one of them. Nothing is signed off yet: see `signoff/pending`.
 
-| row | limit | worst | where | other corners | status |
-|---|---|---|---|---|---|
-| noise | <= 2.0 pA/rtHz | 2.28 | ff_hot | tt 1.67, ss_hot 1.71; ss_cold no figure | pending |
-| noise_stretch (stretch) | <= 1.2 pA/rtHz | 1.67 | tt | | unmet, gates nothing |
-| span_100 | >= 38 dB | 35.18 | ff_hot | tt 38.07, ss_hot 38.15; ss_cold no figure | pending |
-| span_50 | >= 38 dB | 36.08 | ff_hot | tt 38.10, ss_hot 38.16; ss_cold no figure | pending |
-| span_mismatch | >= 38 dB | 36.02 | tt, 10 samples | 36.02 to 39.78 | pending |
-| phase_margin | >= 50 deg | 68.7 | ff_hot | tt 87.8, ss_hot 87.3 (lowest of nine points); ss_cold no figure | pending |
-| bandwidth | >= 5 MHz | 8.85 | tt | ss_hot 15.5, ff_hot 16.3; ss_cold no figure | pending |
-| hd3 | <= -40 dBc | -21.2 | ss_cold | tt -30.7, ss_hot -35.1, ff_hot -27.5 | pending |
-| hd3_mismatch | <= -40 dBc | -23.96 | tt, 10 samples | -31.9 at best | pending |
-| power | <= 2.5 mW | 1.60 | tt | (ff_hot 2.43, not judged) | met |
-| gain_error_100, _50, _mismatch | within 1.5 dB | model not built | | | pending |
-| gain_error stretch rows | within 0.75 dB | model not built | | | gates nothing |
-| model_match | <= 0.5 dB | model not built | | | pending |
-| function_typical | <= 3.0 dB | 1.54 | tt | | met |
-| function | <= 4.0 dB | 4.64 | ss_cold | tt 1.87, ss_hot 2.10, ff_hot 3.52 | pending |
-| bias_loop_pm | >= 50 deg | 86.4 | ff_hot | tt 86.8, ss_cold 87.1, ss_hot 87.1 | met |
-| replica_loop_pm | >= 50 deg | 73.9 | ss_cold | tt 75.1, ss_hot 80.1, ff_hot 78.5 (START low and high) | met |
-| startup | <= 100 us | 41.3 | ss_cold | tt 24.2, ss_hot 31.6, ff_hot 37.8 (START high; low is faster) | met |
+TBD_TABLE
 
-The project's own rows (issue 4): a resonant transducer in the loop bench and mismatch samples on the
-loop.
+### Measurement conventions
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| phase_margin_bvd | >= 50 deg | 15.6 | ff_hot | pending (tt 20.5, ss_hot 20.3) |
-| bandwidth_bvd | >= 5 MHz | 18.2 | tt | pending (no figure at ss_cold) |
-| phase_margin_mismatch | >= 50 deg | 78.6 | tt, 10 samples | met |
-| bandwidth_mismatch | >= 5 MHz | 6.26 | tt, 10 samples | met |
+- The ramp is trimmed at each corner before it is measured: ITRIM is scaled so that the latest
+  gate reaches its end level VEND at the window's end (`benches/lib/trim.ctl`); every trimmed
+  bench prints its trim.
+- A frozen ramp point is the circuit with START high, ITRIM at its trim and each ramp node (VG1..3,
+  VD) held through 1 MOhm at the voltage the trimmed transient had at that instant; each hold is
+  corrected six times for the running sink and leakage, and a point where any node sits more than
+  5 mV off prints no figure (`benches/lib/freeze.ctl`, `hold.ctl`). The loop rows take nine points
+  (0 to 100 % of the 100 us window), span and noise the ends.
+- The echo transient (`tgc`) runs the channel with a 3 MHz echo of 100 uA at nominal and at trimmed
+  ITRIM and judges the envelope against 100 uA x |Zt|, with the ideal line from 0.5 to 50 kOhm.
+- HD2 and HD3 are taken at the ramp's start (START low), 3 MHz, with the drive scaled until the
+  output is within 1 % of 200 mVpp.
+- The transducer is a Norton current with 1.2 kOhm in parallel returned through 1 nF, 1 pF at IN
+  and 2 pF of load at OUT (`benches/lib/fixture.inc`); the project's resonant-element rows use a
+  Butterworth-Van Dyke element (1.2 kOhm, 127 uH, 22.1 pF in series, 22 pF across).
 
-The ss_cold corner does not work yet: at 1.08 V and 0 C the input stage's VCM of 0.46 V leaves the
-first VGA and the replica's start levels no headroom (`doc/notes/channel_ss_cold_headroom.md`);
-the benches that freeze the ramp stop there with no figure, because its frozen points cannot be
-held. At ff_hot the frozen points are held to within 57 mV only (the gates' leakage against the
-clamps), so the ff_hot figures of the loop, noise and span benches carry that error.
-The planted fault (`tests/faults/replica_miller_to_vss.patch`: the replica servo's Miller cap on
-VSS) is caught by `replica_loop_pm`.
+### Crossings
+
+`make crossings` (outside CI) runs each block's shortest bench at ss 1.08 V 0 C, ff 1.08 V 85 C,
+ss with res and cap bcs, and ff 1.32 V 85 C with res and cap wcs; `doc/crossings.rst` records the
+results.
 
 ## Use
 
@@ -80,32 +68,38 @@ VSS) is caught by `replica_loop_pm`.
     make test    # what CI runs: the measurement scripts' tests, then the whole sign-off run
 
 `make run` prints the echo transient's figures at the typical corner: the envelope ripple at
-nominal and at trimmed ITRIM, the supply power and each ramp node's lowest voltage.
+nominal and at trimmed ITRIM, the supply power and each ramp node's lowest voltage. Other targets:
+`make layout` draws lz_core in Magic (`layout/lz_core.tcl`) into `build/gds/lz_core.gds`;
+`make layout-png` redraws `doc/lz_core_layout.png` from it; `make crossings` runs the crossing
+runs. One bench at one corner: `signoff sim signoff/luzia.toml BENCH --corner tt --samples 0`.
+The block benches in `benches/blocks/` are plain ngspice decks run by hand in a folder holding the
+netlists (`build/netlist/*.spice`), the kit's `.spiceinit` and, for the core's benches, a
+`corner.inc` with the corner's `.lib`, `.temp` and `.param vdd= vcm=` lines (`tools/crossings.tcl`
+writes one).
 
-Tools the project needs: xschem, ngspice (with the kit's OSDI models), tclsh, make, and
-`signoff`, the sign-off command of this machine (`signoff help`). The IHP SG13G2 kit is found
-under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses, checks
-for the rest, runs `make test` and prints `signoff/pending`.
+Tools the project needs: xschem, ngspice (with the kit's OSDI models), tclsh, make, Magic, netgen,
+KLayout's Python module (for the layout's PNG) and `signoff`, the sign-off command of this machine
+(`signoff help`). The IHP SG13G2 kit is found under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
+installs the Debian packages it uses, checks for the rest, runs `make test` and prints
+`signoff/pending`.
 
-`signoff run signoff/luzia.toml` judges every row at every corner; its last line decides. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, the list of what is not met or not built yet, which CI prints: LUZIA is not
-signed off while that list holds a row.
+`signoff run signoff/luzia.toml` (the channel) and `signoff run signoff/luzia_core.toml` (the drawn
+core alone: DRC, LVS, its planted layout fault and the `core` bench on the extracted netlist) judge
+every row at every corner; the last line of each decides. Only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
+not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running)
-took 1904 s for `make test` (about 32 minutes), of which the sign-off run was 1891 s: the four
-corners of each bench and the mismatch samples run side by side; the loop bench's ten mismatch
-samples and the echo transients (three 100 us channel transients at each corner) finish last.
-On a 2-core machine expect two to three times as long.
+TBD_CITIME
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `xschem/` | the seven leaf cells (lz_bias, lz_input, lz_vga, lz_buffer, lz_fbnet, lz_replica, lz_ramp) |
-| `spice/` | the channel above them |
-| `benches/` | the sign-off benches, plain ngspice decks; `benches/lib/` their fixture, control snippets and the Tcl measurement of the echo envelope; `benches/blocks/` block benches used while designing |
-| `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |
+| `xschem/` | the leaf cells (lz_bias, lz_input, lz_vga, lz_buffer, lz_fbnet, lz_replica, lz_ramp) and lz_core over the last three |
+| `layout/` | the Magic script that draws lz_core, and the PNG generator |
+| `spice/` | the channel above the cells |
+| `benches/` | the sign-off benches, plain ngspice decks; `benches/lib/` their fixture, control snippets and Tcl post scripts; `benches/blocks/` block benches used while designing |
+| `signoff/` | the two sign-off configurations, the locked limits' copies and the pending list |
 | `tests/` | tests of the project's own scripts, their cases, and the planted faults |
-| `tools/` | the leaf-cell netlist lint the build runs |
-| `doc/` | design review and notes |
+| `tools/` | the leaf-cell netlist lint the build runs, and the crossing runs |
+| `doc/` | design review, crossing runs, notes and the layout's PNG |

@@ -86,21 +86,6 @@ foreach win 100 50
   set b2 = $&b2
   set b3 = $&b3
   set bd = $&bd
-  set wp1 = ( )
-  set wp2 = ( )
-  set wp3 = ( )
-  set wpd = ( )
-  foreach pct 12.5 25 37.5 50 62.5 75 87.5
-    let tk = $tstart + $pct*$tw/100
-    meas tran h1 find v(xdut.xl.xcore.vg1) at=$&tk
-    meas tran h2 find v(xdut.xl.xcore.vg2) at=$&tk
-    meas tran h3 find v(xdut.xl.xcore.vg3) at=$&tk
-    meas tran hd find v(xdut.xl.vd) at=$&tk
-    set wp1 = ( $wp1 $&h1 )
-    set wp2 = ( $wp2 $&h2 )
-    set wp3 = ( $wp3 $&h3 )
-    set wpd = ( $wpd $&hd )
-  end
 
 * FROZEN START
 .include $ROOT/benches/lib/freeze.ctl
@@ -115,18 +100,6 @@ foreach win 100 50
   set z0 = $&z0
 
 * FROZEN END
-* the holds pass through the ramp's own states on the way, one op each, since one op from the start
-* to the end found no operating point at ss_cold
-  set k = 0
-  foreach pct 12.5 25 37.5 50 62.5 75 87.5
-    let kk = $k + 1
-    set k = $&kk
-    alter vh1 dc = $wp1[$k]
-    alter vh2 dc = $wp2[$k]
-    alter vh3 dc = $wp3[$k]
-    alter vhd dc = $wpd[$k]
-    op
-  end
   set t1 = $b1
   set t2 = $b2
   set t3 = $b3

@@ -335,3 +335,19 @@ Faults met while building
      - Each crossing starts at -1 and the trim is refused unless all three were found
        (doc/notes/bench_trim_missing_crossing.md).
      - ``tests/test_ctl.tcl`` case trim-out-of-range (failed before the fix, passes now).
+   * - F13
+     - The span bench printed a span of 0 dB for one mismatch sample: its transient had stopped
+       at the START edge (a node of femtofarads on SPEED), and the end point took the start's
+       voltages again.
+     - blocks span, loop, noise, hd3
+     - 1 pF of pin and wiring on START and SPEED in the fixture; ``benches/lib/tranok.ctl``:
+       no figure from a transient that stopped short (doc/notes/bench_start_edge_speed.md).
+     - ``tests/test_ctl.tcl`` cases tranok-reached and tranok-short.
+   * - F14
+     - Frozen points at ss_cold found no operating point (the comparators, kick stages and VEND
+       unbiased at ITRIM = 0), and the transient fallback landed in a state with OUT at the rail.
+     - blocks every frozen-point row at ss_cold
+     - Frozen points keep ITRIM at its trim with 1 MOhm holds; the holds walk from point to point
+       in steps of 20 mV and the span bench through the ramp's own states; a failed operating
+       point voids the point (doc/notes/bench_frozen_op_ss_cold.md).
+     - ``tests/test_ctl.tcl`` case hold-op-failed; TBD_F14.

@@ -75,6 +75,7 @@ echo "vga1_tail_room_v = $&vtail"
 let tend = $tstart + $tw - 0.1e-6
 tran $&tmax $&tend
 let tstop = tend
+set tstopv = $&tstop
 .include $ROOT/benches/lib/tranok.ctl
 let worst = 10
 set worstat = none

@@ -37,6 +37,7 @@ set vsup = $&vs
 let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
+set tstopv = $&tstop
 tran $&tmax $&tstop
 .include $ROOT/benches/lib/tranok.ctl
 meas tran b1 find v(xdut.xl.xcore.vg1) at=$tend

@@ -68,6 +68,7 @@ foreach win 100 50
   let tend = $tstart + $tw
   set tend = $&tend
   let tstop = $tend + 1e-6
+  set tstopv = $&tstop
   tran $&tmax $&tstop
   .include $ROOT/benches/lib/tranok.ctl
   meas tran a1 find v(xdut.xl.xcore.vg1) at=$tstart

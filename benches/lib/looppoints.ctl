@@ -9,6 +9,7 @@
 * TRIMMED RAMP
 let tend = $tstart + $tw
 let tstop = tend + 1e-6
+set tstopv = $&tstop
 tran $&tmax $&tstop
 .include $ROOT/benches/lib/tranok.ctl
 set l1 = ( )

@@ -8,6 +8,7 @@ vt t 0 {tstop_us}
 .control
 tran 1n 1u
 let tstop = 1e-6*v(t)[0]
+set tstopv = $&tstop
 .include $ROOT/benches/lib/tranok.ctl
 echo "tranok = $tranok"
 .endc

@@ -330,23 +330,3 @@ C {devices/lab_pin.sym} 20 2670 0 1 {name=l239 lab=OUT}
 C {devices/lab_pin.sym} -20 2700 0 0 {name=l240 lab=VG3}
 C {devices/lab_pin.sym} 20 2730 0 1 {name=l241 lab=m3_7}
 C {devices/lab_pin.sym} 20 2700 0 1 {name=l242 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2700 0 0 {name=CW_IN model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 400 2670 0 0 {name=l243 lab=IN}
-C {devices/lab_pin.sym} 400 2730 0 0 {name=l244 lab=VSS}
-T {wire load: IN runs to lz_input and the transducer} 440 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 2700 0 0 {name=CW_OUT model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2670 0 0 {name=l245 lab=OUT}
-C {devices/lab_pin.sym} 800 2730 0 0 {name=l246 lab=VSS}
-T {wire load: OUT runs to lz_buffer and the boot caps} 840 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CW_VG1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2670 0 0 {name=l247 lab=VG1}
-C {devices/lab_pin.sym} 1200 2730 0 0 {name=l248 lab=VSS}
-T {wire load: VG1 from lz_ramp} 1240 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2700 0 0 {name=CW_VG2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2670 0 0 {name=l249 lab=VG2}
-C {devices/lab_pin.sym} 1600 2730 0 0 {name=l250 lab=VSS}
-T {wire load: VG2 from lz_ramp} 1640 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2700 0 0 {name=CW_VG3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2670 0 0 {name=l251 lab=VG3}
-C {devices/lab_pin.sym} 2000 2730 0 0 {name=l252 lab=VSS}
-T {wire load: VG3 from lz_ramp} 2040 2740 0 0 0.15 0.15 {}

@@ -537,15 +537,3 @@ C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=RS w=0.5e-6 l=400e-6 model=rppd body=
 C {devices/lab_pin.sym} 1200 3570 0 0 {name=l385 lab=VPRED}
 C {devices/lab_pin.sym} 1200 3630 0 0 {name=l386 lab=D}
 T {RS ~0.21 MOhm: VPRED = D + 1.25 uA x RS, ~0.26 V at tt, so MD starts ~0.16 V of gate drive below the replica's (VPRED 0.63 V at tt); the constant-gm current makes the step PTAT, against MD's n UT; VPRED is a 0.2 MOhm node, which only the VD precharge path loads} 1240 3640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 3600 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 3570 0 0 {name=l387 lab=S}
-C {devices/lab_pin.sym} 1600 3630 0 0 {name=l388 lab=VSS}
-T {wire load: S to the followers} 1640 3640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 3600 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 3570 0 0 {name=l389 lab=VB}
-C {devices/lab_pin.sym} 2000 3630 0 0 {name=l390 lab=VSS}
-T {wire load} 2040 3640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 3600 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 3570 0 0 {name=l391 lab=C}
-C {devices/lab_pin.sym} 2400 3630 0 0 {name=l392 lab=VSS}
-T {wire load} 2440 3640 0 0 0.15 0.15 {}

@@ -1,22 +1,33 @@
 # UNITS AND COUNTS
-set branch_n {17 8 3}          ;# back-to-back units of branches 1, 2, 3
-set replica {{VB VPRE1 C} {VB VPRE1 C} {VB VPRE2 C} {VB VPRE3 r4m} {r4m VPRE3 C} {V0 V0 MA}}  ;# MR1..5, MT1
+set branch_n {8 9 7}           ;# back-to-back units of branches 1, 2, 3
+set replica {{VB VPRE1 C} {VB VPRE2 C} {VB VPRE3 C} {V0 V0 MA}}  ;# MR1..3, MT1
+set vend_n 24                  ;# VEND source units, VEND to MA
 set unit_w 2                   ;# each half of a unit, um
 set unit_l 1
-set sink_w 1                   ;# sink and ITRIM mirror unit
-set sink_l 2
+set sink_w 0.3                 ;# sink, ITRIM diode and kick sink unit
+set sink_l 10
 set mirror_n 24                ;# ITRIM diode units
-set stack_n {1 3 3 4}          ;# units in series in each sink of VG1, VG2, VG3, VD (SPEED doubles each)
-set rend_l 194.6               ;# R_END, rppd
-set rend_n 26                  ;# its segments
-set rref_l 7.6                 ;# each half of the replica's reference, one segment
+set sink_par {4 2 2 1}         ;# stacks in each half of the sinks of VG1, VG2, VG3, VD (SPEED doubles each)
+set sink_ser {2 2 3 4}         ;# units in series in each stack
+set tail_ser 2                 ;# comparator tail stack, each half
+set ref_ser 4                  ;# comparator reference-side stack, each half
+set kick_sink {0 0 4}          ;# kick inverter's sink units, each half (0: source on VSS)
+set cmp_b {5 1 6}              ;# V0 side units of each comparator
+set sink_rows 4
+set rend_n 25                  ;# R_END segments; the replica's reference is two more
 set rseg_w 1
+set rseg_l 7.6
 set rpre_l 400                 ;# precharge resistors and RS, rppd
 set rpre_n 10
 set rpre_w 0.5
-set cap_unit {20.05 17.7 18.75 24.05}   ;# unit MIM side of VG1, VG2, VG3, VD caps, um
-set cap_n {4 4 4 4}                      ;# units in each ramp cap (and in its bootstrap cap)
-set cap_other {18 20 26 26}              ;# CK, CC1, CT1, CS1 sides
+set cap_side 18                ;# unit MIM cap of the ramp, bootstrap and kick caps, VD and K caps
+set cap_r {3 3 3}              ;# units of each ramp cap (to VSS)
+set cap_b {8 7 8}              ;# bootstrap caps (to OUT)
+set cap_k {3 3 4}              ;# kick caps
+set cap_d 7                    ;# VD cap
+set cap_other {20 26 26 10 4}  ;# CC1, CT1, CS1, CE1, CQ1..3 sides
+set pe_n 16                    ;# VEND source's PE diode units
+set kd_ser 8                   ;# kick pull-up stack
 
 # GRID OF THE WIRING
 set pitch 0.8                  ;# metal3 tracks and metal4 spines
@@ -70,27 +81,29 @@ set nopts {botc 0 viasrc 0 viadrn 0 viagate 0}
 set popts {botc 0 viasrc 0 viadrn 0 viagate 0 guard 0}
 kind nu $mos sg13_lv_nmos w $unit_w l $unit_l {*}$nopts
 kind ns $mos sg13_lv_nmos w $sink_w l $sink_l {*}$nopts
+kind n1l2 $mos sg13_lv_nmos w 1 l 2 {*}$nopts
 kind n2l4 $mos sg13_lv_nmos w 2 l 4 {*}$nopts
 kind n8l1 $mos sg13_lv_nmos w 8 l 1 {*}$nopts
 kind n2l2 $mos sg13_lv_nmos w 2 l 2 {*}$nopts
 kind n4l2 $mos sg13_lv_nmos w 4 l 2 {*}$nopts
-kind n1l1 $mos sg13_lv_nmos w 1 l 1 {*}$nopts
 kind nsw $mos sg13_lv_nmos w 0.5 l 0.13 {*}$nopts
-kind ncl $mos sg13_lv_nmos w 0.3 l 0.13 {*}$nopts
+kind nfo $mos sg13_lv_nmos w 0.3 l 0.13 {*}$nopts
+kind nxd $mos sg13_lv_nmos w 0.15 l 0.13 {*}$nopts
+kind nin $mos sg13_lv_nmos w 0.3 l 1 {*}$nopts
 kind p2l2 $mos sg13_lv_pmos w 2 l 2 {*}$popts
 kind p1l2 $mos sg13_lv_pmos w 1 l 2 {*}$popts
 kind p8l2 $mos sg13_lv_pmos w 8 l 2 {*}$popts
-kind p8l1 $mos sg13_lv_pmos w 8 l 1 {*}$popts
+kind p16l1 $mos sg13_lv_pmos w 16 l 1 {*}$popts
 kind p4l1 $mos sg13_lv_pmos w 4 l 1 {*}$popts
 kind psw $mos sg13_lv_pmos w 0.5 l 1 {*}$popts
 kind pvt $mos sg13_lv_pmos w 0.3 l 40 {*}$popts
 kind psf $mos sg13_lv_pmos w 2.5 l 0.13 {*}$popts
 kind pmd $mos sg13_lv_pmos w 6 l 0.5 {*}$popts
-kind rend {R1 R2} rppd w $rseg_w l [expr {$rend_l/$rend_n}] bar 0 guard 0
-kind rref {R1 R2} rppd w $rseg_w l $rref_l bar 0 guard 0
+kind pip $mos sg13_lv_pmos w 2 l 0.13 {*}$popts
+kind rseg {R1 R2} rppd w $rseg_w l $rseg_l bar 0 guard 0
 kind rpre {R1 R2} rppd w $rpre_w l [expr {$rpre_l/$rpre_n}] bar 0 guard 0
-foreach k {1 2 3 D} side $cap_unit { kind c$k {} cap_cmim w $side l $side }
-foreach k {K C T S} side $cap_other { kind c$k {} cap_cmim w $side l $side }
+kind cu {} cap_cmim w $cap_side l $cap_side
+foreach k {C T S E Q} side $cap_other { kind c$k {} cap_cmim w $side l $side }
 load lz_core
 
 # PLACEMENT ORDERS
@@ -116,18 +129,22 @@ proc chain {name kind a b n} {
     }
     return $items
 }
-# Ramp and bootstrap units in the order R B B R R B B R ...
-proc boot {kind top n} {
-    set items {}
-    for {set i 0} {$i < 2 * $n} {incr i} {
-        lappend items [list cap $kind $top [expr {$i % 4 == 0 || $i % 4 == 3 ? "VSS" : "OUT"}]]
-    }
-    return $items
+# n devices in series on shared diffusion from top to bottom, every gate on g
+proc stack {kind top g bot n} {
+    list ser $kind [list $top {*}[lrepeat [expr {$n - 1}] -] $bot] [lrepeat $n $g]
+}
+# Take the next item of group g
+proc take {g} {
+    global U
+    set it [lindex $U($g) 0]
+    set U($g) [lrange $U($g) 1 end]
+    return $it
 }
 
 # ROWS
-# Items: {mos KIND D G S}, {unit KIND L G R ?M?} (two halves sharing the middle diffusion),
-# {well NET} (PMOS that follow share an n-well tied to NET), {res KIND TOP BOTTOM}, {cap KIND TOP BOTTOM}.
+# Items: {mos KIND D G S}, {ser KIND NODES GATES} (devices in series on shared diffusion; an inner
+# node named - stays inside), {well NET} (PMOS that follow share an n-well tied to NET),
+# {res KIND TOP BOTTOM}, {cap KIND TOP BOTTOM}.
 # Each row has a channel below (drains, sources, resistor bottoms, cap plates) and one above
 # (gates, resistor tops); every terminal drops to its net's metal3 track there.
 set rows {}
@@ -137,68 +154,115 @@ proc row {name items args} {
     set R($name) [dict merge {ring 0 strip "" order {} uporder {}} $args [list items $items]]
 }
 
-# Branch units and the replica's units in one row; replica units of one gate form a group.
-foreach k {1 2 3} n $branch_n { set U(VG$k) [lrepeat $n [list IN VG$k OUT]] }
-foreach u $replica { lappend U([lindex $u 1]) $u }
+# Branch units, the replica's units and the VEND source's units in one row; one group a gate.
+array unset U
+foreach k {1 2 3} n $branch_n { set U(VG$k) [lrepeat $n [list ser nu [list IN - OUT] [list VG$k VG$k]]] }
+foreach u $replica {
+    lassign $u l g r
+    lappend U($g) [list ser nu [list $l - $r] [list $g $g]]
+}
+set U(VEND) [lrepeat $vend_n {ser nu {VEND - MA} {VEND VEND}}]
 set gates {VG1 VG2 VG3}
 foreach u $replica { if {[lindex $u 1] ni $gates} { lappend gates [lindex $u 1] } }
-set groups [concat {*}[lmap g $gates {list $g [llength $U($g)]}]]
-set items [list {unit nu VSS VSS VSS VSS}]
-foreach g [spread $groups] {
-    lappend items [list unit nu {*}[lindex $U($g) 0]]
-    set U($g) [lrange $U($g) 1 end]
-}
-lappend items {unit nu VSS VSS VSS VSS}
-set branch_items $items
+lappend gates VEND
+set dummy {ser nu {VSS VSS VSS} {VSS VSS}}
+set items [list $dummy]
+foreach g [spread [concat {*}[lmap g $gates {list $g [llength $U($g)]}]]] { lappend items [take $g] }
+lappend items $dummy
+row branches $items ring 1 strip p order {IN VSS VB V0 VEND MA C OUT} \
+    uporder {VG1 VSS VG2 VEND VG3 VPRE1 VPRE2 VPRE3 V0}
 
-set stacks {}
-foreach k {1 2 3 D} n $stack_n {
-    foreach {sp top} [list a s$k b q$k] {
-        set nets [list $top]
-        for {set i 0} {$i < $n - 1} {incr i} { lappend nets $sp$k$i }
-        lappend nets VSS
-        set S($k$sp) $nets
-        lappend stacks $k$sp $n
+# Sink array: every unit of the ramp's sinks, the comparators' tails and reference sides, the kick
+# sinks and the ITRIM diode; a stack is placed whole, the groups in common centroid, the order cut
+# into rows that run back and forth.
+array unset U
+set U(MI) [lrepeat $mirror_n {mos ns ITRIM ITRIM VSS}]
+set U(MK) [list {mos ns KD ITRIM VSS}]
+set groups [list MI $mirror_n MK 1]
+foreach k {1 2 3 D} p $sink_par n $sink_ser {
+    foreach top [list s$k q$k] {
+        set U($top) [lrepeat $p [stack ns $top ITRIM VSS $n]]
+        lappend groups $top $p
     }
 }
-set items [list {mos ns VSS VSS VSS}]
-foreach g [spread [list MI $mirror_n MK 1 {*}$stacks]] {
-    switch $g {
-        MI { lappend items {mos ns ITRIM ITRIM VSS} }
-        MK { lappend items {mos ns KD ITRIM VSS} }
-        default {
-            lappend items [list mos ns [lindex $S($g) 0] ITRIM [lindex $S($g) 1]]
-            set S($g) [lrange $S($g) 1 end]
+foreach k {1 2 3} ks $kick_sink {
+    foreach {top n} [list t$k $tail_ser tq$k $tail_ser qa$k $ref_ser nq$k $ref_ser] {
+        set U($top) [list [stack ns $top ITRIM VSS $n]]
+        lappend groups $top 1
+    }
+    if {$ks} {
+        foreach top [list kn$k kq$k] {
+            set U($top) [lrepeat $ks [list mos ns $top ITRIM VSS]]
+            lappend groups $top $ks
         }
     }
 }
-lappend items {mos ns VSS VSS VSS}
-row sinks $items ring 1 strip p
-row branches $branch_items ring 1 strip p order {IN VSS VB r4m V0 MA C OUT} uporder {VG1 VSS VG2 V0 VG3 VPRE1 VPRE2 VPRE3}
+proc iwidth {it} {
+    global K
+    lassign $K([lindex $it 1]) def w
+    if {[lindex $it 0] eq "ser"} {
+        set kind [lindex $it 1]
+        set w [expr {$w + ([llength [lindex $it 2]] - 2) * ([lindex $K($kind,S) 0] - [lindex $K($kind,D) 0])}]
+    }
+    return [expr {$w + 1.2}]
+}
+set order [lmap g [spread $groups] {take $g}]
+set total 0
+foreach it $order { set total [expr {$total + [iwidth $it]}] }
+set sdummy {mos ns VSS VSS VSS}
+set r 0
+set acc 0
+set cut {}
+set last [expr {[llength $order] - 1}]
+foreach it $order i [lsearch -all $order *] {
+    lappend cut $it
+    set acc [expr {$acc + [iwidth $it]}]
+    if {$acc >= $total * ($r + 1) / $sink_rows - 0.5 * [iwidth $it] || $i == $last} {
+        if {$r % 2} { set cut [lreverse $cut] }
+        row sinks$r [list $sdummy {*}$cut $sdummy] ring 1 strip p order {VSS ITRIM}
+        set cut {}
+        incr r
+    }
+}
 
-set half [expr {$rend_n / 2}]
-set rend [chain RE rend IN OUT $rend_n]
-row rfeed [list {res rend VSS VSS} {*}[lrange $rend 0 $half-1] {*}[chain R1 rref VA MA 1] \
-    {*}[chain R2 rref MA C 1] {*}[lrange $rend $half end] {res rend VSS VSS}] order {IN VSS VA MA C OUT}
-
-row nmisc {
+# Replica and VEND source NMOS; comparators, ramp switches and kick inverters' NMOS
+set nrep {
     {mos n2l4 YC YC VSS} {mos n2l4 XC YC VSS} {mos n8l1 C XC VSS} {mos n2l4 YS YS VSS}
-    {mos n2l4 XS YS VSS} {mos ns S XS VSS} {mos n2l2 ND ND VSS} {mos n4l2 D ND VSS}
-    {mos n1l1 VG1 V0 c1} {mos nsw c1 START s1} {mos nsw s1 SPEED q1} {mos ncl VDD K VG1}
-    {mos n1l1 VG2 V0 c2} {mos nsw c2 START s2} {mos nsw s2 SPEED q2} {mos ncl VDD K VG2}
-    {mos n1l1 VG3 V0 c3} {mos nsw c3 START s3} {mos nsw s3 SPEED q3} {mos ncl VDD K VG3}
-    {mos n1l1 VD V0 cD} {mos nsw cD START sD} {mos nsw sD SPEED qD}
-} strip p
+    {mos n2l4 XS YS VSS} {mos n1l2 S XS VSS} {mos n2l2 ND ND VSS} {mos n4l2 D ND VSS}
+    {mos n1l2 NE NE VSS} {mos n1l2 PE NE VSS} {mos nfo VDD V0 VEND} {mos nxd VDD K VD}
+}
+set items $nrep
+foreach k {1 2 3} nb $cmp_b ks $kick_sink {
+    lappend items [list ser nsw [list VG$k - s$k q$k] [list kk$k START SPEED]]
+    lappend items [list mos n4l2 VDD VG$k z$k] {*}[lrepeat $nb [list mos n4l2 pa$k V0 z$k]]
+    lappend items [list ser nsw [list z$k t$k tq$k] {START SPEED}]
+    lappend items [list mos nsw qa$k SPEED nq$k]
+    if {$ks} {
+        lappend items [list mos nin kk$k qa$k kn$k] [list mos nsw kn$k SPEED kq$k]
+    } else {
+        lappend items [list mos nin kk$k qa$k VSS]
+    }
+}
+lappend items {ser nsw {VD sD qD} {START SPEED}}
+row nmisc $items strip p
 
-row pvdd {
+# PMOS on VDD: the IB mirror and precharge switches, the VEND source's mirror, the kick pull-up
+# and the comparators' loads and kick inverters
+set items {
     {well VDD}
     {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD} {mos p2l2 VA IB VDD}
     {mos p2l2 VB IB VDD} {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD}
     {mos p2l2 TC IB VDD} {mos p2l2 TS IB VDD} {mos p2l2 VPRE1 IB VDD} {mos p2l2 VPRE2 IB VDD}
     {mos p2l2 VPRE3 IB VDD} {mos p2l2 SAR IB VDD} {mos p1l2 S IB VDD} {mos p1l2 ND IB VDD}
-    {mos p1l2 VPRED IB VDD} {mos p1l2 KD KD VDD} {mos p1l2 K KD VDD} {mos pvt V0 IB VDD}
+    {mos p1l2 VPRED IB VDD} {mos pvt V0 IB VDD} {mos pvt NE IB VDD}
     {mos psw p1 START VPRE1} {mos psw p2 START VPRE2} {mos psw p3 START VPRE3} {mos psw pD START VPRED}
 }
+lappend items {*}[lrepeat $pe_n {mos p1l2 PE PE VDD}] {ser p1l2 {VEND - VDD} {PE PE}}
+lappend items {mos p1l2 KD KD VDD} [list ser p1l2 [list K {*}[lrepeat [expr {$kd_ser - 1}] -] VDD] [lrepeat $kd_ser KD]]
+foreach k {1 2 3} {
+    lappend items [list mos p1l2 pa$k pa$k VDD] [list mos p1l2 qa$k pa$k VDD] [list mos pip kk$k qa$k VDD]
+}
+row pvdd $items
 row pmisc {
     {well TC} {mos p8l2 XC VCMR TC} {mos p8l2 YC MA TC}
     {well TS} {mos p8l2 YS VA TS} {mos p8l2 XS VB TS}
@@ -206,8 +270,14 @@ row pmisc {
     {well VPRE2} {mos p4l1 VSS S VPRE2}
     {well VPRE3} {mos p4l1 VSS S VPRE3}
     {well SAR} {mos psf VSS VCMR SAR} {mos pmd D D SAR}
-    {well K} {mos p8l1 VSS V0 K}
+    {well K} {mos p16l1 VSS VEND K}
 }
+
+# R_END and the replica's reference from one segment
+set half [expr {$rend_n / 2}]
+set rend [chain RE rseg IN OUT $rend_n]
+row rfeed [list {res rseg VSS VSS} {*}[lrange $rend 0 $half-1] {*}[chain R1 rseg VA MA 1] \
+    {*}[chain R2 rseg MA C 1] {*}[lrange $rend $half end] {res rseg VSS VSS}] order {IN VSS VA MA C OUT}
 
 set items [list {res rpre VSS VSS}]
 foreach name {RP1 RP2 RP3 RPD RS} a {p1 p2 p3 pD VPRED} b {VG1 VG2 VG3 VD D} {
@@ -216,11 +286,17 @@ foreach name {RP1 RP2 RP3 RPD RS} a {p1 p2 p3 pD VPRED} b {VG1 VG2 VG3 VD D} {
 lappend items {res rpre VSS VSS}
 row rpre $items
 
-row caps1 [boot c1 VG1 [lindex $cap_n 0]] order {VSS OUT VG1}
-row caps2 [boot c2 VG2 [lindex $cap_n 1]] order {VSS OUT VG2}
-row caps3 [boot c3 VG3 [lindex $cap_n 2]] order {VSS OUT VG3}
-row caps4 [list {*}[lrepeat [lindex $cap_n 3] {cap cD VD VSS}] {cap cK K VSS} {cap cC C XC} {cap cT V0 VSS} \
-    {cap cS S XS}] order {VD VSS K C XC V0 S XS}
+# Each gate's ramp, bootstrap and kick units interleaved under one top plate
+foreach k {1 2 3} nr $cap_r nb $cap_b nk $cap_k {
+    array unset U
+    set U(VSS) [lrepeat $nr [list cap cu VG$k VSS]]
+    set U(OUT) [lrepeat $nb [list cap cu VG$k OUT]]
+    set U(kk$k) [lrepeat $nk [list cap cu VG$k kk$k]]
+    row caps$k [lmap g [spread [list VSS $nr OUT $nb kk$k $nk]] {take $g}] order [list VSS OUT kk$k VG$k]
+}
+row caps4 [list {*}[lrepeat $cap_d {cap cu VD VSS}] {cap cu K VSS} {cap cC C XC} {cap cT V0 VSS} \
+    {cap cS S XS} {cap cE VEND VSS} {cap cQ qa1 VSS} {cap cQ qa2 VSS} {cap cQ qa3 VSS}] \
+    order {VD VSS K C XC V0 S XS VEND}
 
 # DRAWING A ROW
 # Terminals are {net side x y how level}: how is m1 (a device's metal1, via1 in the pad zone),
@@ -237,13 +313,14 @@ proc at {kind t x y} {
 }
 proc height {item} {
     global K
-    if {[lindex $item 0] in {mos unit res cap}} { return [lindex $K([lindex $item 1]) 2] }
+    if {[lindex $item 0] in {mos ser res cap}} { return [lindex $K([lindex $item 1]) 2] }
     return 0
 }
 
 set y 0
 set extblock {}
 set pl {}
+set inner {}
 foreach name $rows {
     set items [dict get $R($name) items]
     set h [tcl::mathfunc::max {*}[lmap it $items {height $it}]]
@@ -268,15 +345,24 @@ foreach name $rows {
                     [list $g up {*}[at $kind G $x 0] m1 0]
                 set w [lindex $K($kind) 1]
             }
-            unit {
-                lassign [lrange $it 2 5] l g r m
+            ser {
+                lassign [lrange $it 2 3] nodes gs
                 set shift [expr {[lindex $K($kind,S) 0] - [lindex $K($kind,D) 0]}]
-                lappend pl [list $kind $x] [list $kind [expr {$x + $shift}]]
-                lappend terms [list $l dn {*}[at $kind D $x 0] m1 0] \
-                    [list $r dn {*}[at $kind S [expr {$x + $shift}] 0] m1 0] \
-                    [list $g up {*}[at $kind G $x 0] m1 0] [list $g up {*}[at $kind G [expr {$x + $shift}] 0] m1 0]
-                if {$m ne ""} { lappend terms [list $m dn {*}[at $kind S $x 0] m1 1] }
-                set w [expr {[lindex $K($kind) 1] + $shift}]
+                set n [llength $gs]
+                for {set i 0} {$i < $n} {incr i} {
+                    set xi [expr {$x + $i * $shift}]
+                    lappend pl [list $kind $xi]
+                    lappend terms [list [lindex $gs $i] up {*}[at $kind G $xi 0] m1 0]
+                }
+                for {set i 0} {$i <= $n} {incr i} {
+                    if {[lindex $nodes $i] eq "-"} {
+                        # an inner joint of a narrow device: its contact's metal1 alone is under the minimum area
+                        if {[lindex $K($kind) 2] < 1} { lappend inner [at $kind D [expr {$x + $i * $shift}] 0] }
+                        continue
+                    }
+                    lappend terms [list [lindex $nodes $i] dn {*}[at $kind D [expr {$x + $i * $shift}] 0] m1 [expr {$i % 2}]]
+                }
+                set w [expr {[lindex $K($kind) 1] + ($n - 1) * $shift}]
             }
             res {
                 lassign [lrange $it 2 3] top bot
@@ -293,7 +379,7 @@ foreach name $rows {
                     lappend terms [list $top dn [expr {$x + 1.6}] -5.1 m4 0]
                 }
                 lset sheets end 2 [expr {$x + $w}]
-                lappend terms [list $bot dn [expr {round(($x + $w/4) * 200) / 200.0}] -2.2 m4 0]
+                lappend terms [list $bot dn [expr {round(($x + max($w/4, 3.6)) * 200) / 200.0}] -2.2 m4 0]
             }
         }
         set x [expr {$x + $w + ([lindex $it 0] eq "cap" ? 2.0 : 1.2)}]
@@ -323,6 +409,8 @@ foreach name $rows {
     # devices, wells, strips
     foreach p $pl { place {*}$p $y0 }
     set pl {}
+    foreach p $inner { lassign $p tx ty; rect metal1 [expr {$tx - 0.1}] [expr {$y0 + $ty - 0.55}] [expr {$tx + 0.1}] [expr {$y0 + $ty + 0.08}] }
+    set inner {}
     foreach wl $wells {
         lassign $wl n wx0 wx1
         rect nwell [expr {$wx0 - 1.0}] [expr {$y0 - 3.1}] [expr {$wx1 + 1.0}] [expr {$y1 + 0.6}]
@@ -439,7 +527,7 @@ foreach n [lsort [array names tracks]] {
 }
 
 # PORTS AND PROBED NETS
-foreach n {VDD VSS IN OUT START SPEED ITRIM VCMR IB VD VG1 VG2 VG3 V0 VPRE1 VPRE2 VPRE3 VPRED} {
+foreach n {VDD VSS IN OUT START SPEED ITRIM VCMR IB VD VG1 VG2 VG3 V0 VEND VPRE1 VPRE2 VPRE3 VPRED} {
     lassign $mark($n) layer lx ly
     box [um $lx] [um $ly] [um $lx] [um $ly]
     label $n c $layer

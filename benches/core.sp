@@ -34,7 +34,10 @@ vhd hvd 0 0
 
 .control
 set num_threads=1
-optran 1 1 1 1u 200u 0
+* A failed operating point falls back on a 1 ms transient: the frozen points' operating point fails
+* with ITRIM at 0, and each held node sits behind 100 MOhm on ~7 pF (0.7 ms); the hold's six
+* corrections take the rest
+optran 1 1 1 1u 1m 0
 set xp = xdut
 set tstart = 5e-6
 set win = 100
@@ -52,6 +55,7 @@ setplot const
 .include $ROOT/benches/lib/trim.ctl
 
 * TRIMMED RAMP TO THE WINDOW'S END
+setplot const
 let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
@@ -81,6 +85,7 @@ set t2 = $a2
 set t3 = $a3
 set td = $ad
 .include $ROOT/benches/lib/hold.ctl
+set hold0 = $holdok
 ac lin 1 3e6 3e6
 let z0 = 1/abs(i(vin))
 set z0 = $&z0
@@ -97,7 +102,7 @@ let z0k = $z0/1e3
 let z1k = $z1/1e3
 echo "zt0_100_kohm = $&z0k"
 echo "zt100_100_kohm = $&z1k"
-if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
+if ($trimok = 1) and ($tranok = 1) and ($hold0 = 1) and ($holdok = 1)
   echo "span100_db = $&span"
 end
 .endc

@@ -13,7 +13,7 @@ set tail_ser 2                 ;# comparator tail stack, each half
 set ref_ser 4                  ;# comparator reference-side stack, each half
 set kick_sink {0 0 4}          ;# kick inverter's sink units, each half (0: source on VSS)
 set cmp_b {5 1 6}              ;# V0 side units of each comparator
-set sink_rows 4
+set sink_rows 3
 set rend_n 25                  ;# R_END segments; the replica's reference is two more
 set rseg_w 1
 set rseg_l 7.6
@@ -151,7 +151,7 @@ set rows {}
 proc row {name items args} {
     global rows R
     lappend rows $name
-    set R($name) [dict merge {ring 0 strip "" order {} uporder {}} $args [list items $items]]
+    set R($name) [dict merge {ring 0 strip "" order {} uporder {} x0 0} $args [list items $items]]
 }
 
 # Branch units, the replica's units and the VEND source's units in one row; one group a gate.
@@ -172,9 +172,8 @@ lappend items $dummy
 row branches $items ring 1 strip p order {IN VSS VB V0 VEND MA C OUT} \
     uporder {VG1 VSS VG2 VEND VG3 VPRE1 VPRE2 VPRE3 V0}
 
-# Sink array: every unit of the ramp's sinks, the comparators' tails and reference sides, the kick
-# sinks and the ITRIM diode; a stack is placed whole, the groups in common centroid, the order cut
-# into rows that run back and forth.
+# Sink array: every unit of the ramp's four sinks, the kick pull-up's bias and the ITRIM diode; a
+# stack is placed whole, the groups in common centroid, the order cut into rows that run back and forth.
 array unset U
 set U(MI) [lrepeat $mirror_n {mos ns ITRIM ITRIM VSS}]
 set U(MK) [list {mos ns KD ITRIM VSS}]
@@ -183,18 +182,6 @@ foreach k {1 2 3 D} p $sink_par n $sink_ser {
     foreach top [list s$k q$k] {
         set U($top) [lrepeat $p [stack ns $top ITRIM VSS $n]]
         lappend groups $top $p
-    }
-}
-foreach k {1 2 3} ks $kick_sink {
-    foreach {top n} [list t$k $tail_ser tq$k $tail_ser qa$k $ref_ser nq$k $ref_ser] {
-        set U($top) [list [stack ns $top ITRIM VSS $n]]
-        lappend groups $top 1
-    }
-    if {$ks} {
-        foreach top [list kn$k kq$k] {
-            set U($top) [lrepeat $ks [list mos ns $top ITRIM VSS]]
-            lappend groups $top $ks
-        }
     }
 }
 proc iwidth {it} {
@@ -225,29 +212,35 @@ foreach it $order i [lsearch -all $order *] {
     }
 }
 
-# Replica and VEND source NMOS; comparators, ramp switches and kick inverters' NMOS
-set nrep {
+# Each comparator with its own tail, reference and kick sinks, its 30 fF and its ramp switch in
+# one row, its PMOS in the next, set over the outputs: qa and pa are fed by tens of nA, so their
+# terminals sit together and their wires stay short.
+foreach k {1 2 3} nb $cmp_b ks $kick_sink {
+    set items [list [list ser ns [list VSS {*}[lrepeat [expr {$ref_ser - 1}] -] qa$k] [lrepeat $ref_ser ITRIM]] \
+        [list mos nsw qa$k SPEED nq$k] [list mos nin kk$k qa$k [expr {$ks ? "kn$k" : "VSS"}]]]
+    set px [tcl::mathfunc::round [tcl::mathfunc::ceil [expr {[::tcl::mathop::+ {*}[lmap it $items {iwidth $it}]] - 3.0}]]]
+    lappend items [list cap cQ qa$k VSS] {*}[lrepeat $nb [list mos n4l2 pa$k V0 z$k]] [list mos n4l2 VDD VG$k z$k] \
+        [list ser nsw [list z$k t$k tq$k] {START SPEED}] [stack ns nq$k ITRIM VSS $ref_ser] \
+        [stack ns t$k ITRIM VSS $tail_ser] [stack ns tq$k ITRIM VSS $tail_ser]
+    if {$ks} {
+        lappend items [list mos nsw kn$k SPEED kq$k] {*}[lrepeat $ks [list mos ns kn$k ITRIM VSS]] \
+            {*}[lrepeat $ks [list mos ns kq$k ITRIM VSS]]
+    }
+    lappend items [list ser nsw [list VG$k - s$k q$k] [list kk$k START SPEED]]
+    row ncmp$k $items strip p order [list qa$k VSS pa$k] uporder [list qa$k]
+    row pcmp$k [list {well VDD} [list mos pip kk$k qa$k VDD] [list mos p1l2 qa$k pa$k VDD] \
+        [list mos p1l2 pa$k pa$k VDD]] order [list qa$k VDD pa$k] uporder [list qa$k pa$k] x0 $px
+}
+
+# Replica and VEND source NMOS, VD's switches
+row nrep {
     {mos n2l4 YC YC VSS} {mos n2l4 XC YC VSS} {mos n8l1 C XC VSS} {mos n2l4 YS YS VSS}
     {mos n2l4 XS YS VSS} {mos n1l2 S XS VSS} {mos n2l2 ND ND VSS} {mos n4l2 D ND VSS}
     {mos n1l2 NE NE VSS} {mos n1l2 PE NE VSS} {mos nfo VDD V0 VEND} {mos nxd VDD K VD}
-}
-set items $nrep
-foreach k {1 2 3} nb $cmp_b ks $kick_sink {
-    lappend items [list ser nsw [list VG$k - s$k q$k] [list kk$k START SPEED]]
-    lappend items [list mos n4l2 VDD VG$k z$k] {*}[lrepeat $nb [list mos n4l2 pa$k V0 z$k]]
-    lappend items [list ser nsw [list z$k t$k tq$k] {START SPEED}]
-    lappend items [list mos nsw qa$k SPEED nq$k]
-    if {$ks} {
-        lappend items [list mos nin kk$k qa$k kn$k] [list mos nsw kn$k SPEED kq$k]
-    } else {
-        lappend items [list mos nin kk$k qa$k VSS]
-    }
-}
-lappend items {ser nsw {VD sD qD} {START SPEED}}
-row nmisc $items strip p
+    {ser nsw {VD sD qD} {START SPEED}}
+} strip p
 
 # PMOS on VDD: the IB mirror and precharge switches, the VEND source's mirror, the kick pull-up
-# and the comparators' loads and kick inverters
 set items {
     {well VDD}
     {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD} {mos p2l2 VA IB VDD}
@@ -259,9 +252,6 @@ set items {
 }
 lappend items {*}[lrepeat $pe_n {mos p1l2 PE PE VDD}] {ser p1l2 {VEND - VDD} {PE PE}}
 lappend items {mos p1l2 KD KD VDD} [list ser p1l2 [list K {*}[lrepeat [expr {$kd_ser - 1}] -] VDD] [lrepeat $kd_ser KD]]
-foreach k {1 2 3} {
-    lappend items [list mos p1l2 pa$k pa$k VDD] [list mos p1l2 qa$k pa$k VDD] [list mos pip kk$k qa$k VDD]
-}
 row pvdd $items
 row pmisc {
     {well TC} {mos p8l2 XC VCMR TC} {mos p8l2 YC MA TC}
@@ -295,8 +285,13 @@ foreach k {1 2 3} nr $cap_r nb $cap_b nk $cap_k {
     row caps$k [lmap g [spread [list VSS $nr OUT $nb kk$k $nk]] {take $g}] order [list VSS OUT kk$k VG$k]
 }
 row caps4 [list {*}[lrepeat $cap_d {cap cu VD VSS}] {cap cu K VSS} {cap cC C XC} {cap cT V0 VSS} \
-    {cap cS S XS} {cap cE VEND VSS} {cap cQ qa1 VSS} {cap cQ qa2 VSS} {cap cQ qa3 VSS}] \
+    {cap cS S XS} {cap cE VEND VSS}] \
     order {VD VSS K C XC V0 S XS VEND}
+
+# Rows from the bottom up: the comparators between the PMOS and the sink array they share ITRIM with
+set rows {caps1 caps2 caps3 rpre branches rfeed caps4 pmisc pvdd nrep pcmp1 ncmp1 pcmp2 ncmp2 pcmp3 ncmp3 \
+    sinks0 sinks1 sinks2}
+if {[lsort $rows] ne [lsort [array names R]]} { error "rows: [lsort $rows] against [lsort [array names R]]" }
 
 # DRAWING A ROW
 # Terminals are {net side x y how level}: how is m1 (a device's metal1, via1 in the pad zone),
@@ -324,12 +319,12 @@ set inner {}
 foreach name $rows {
     set items [dict get $R($name) items]
     set h [tcl::mathfunc::max {*}[lmap it $items {height $it}]]
-    set iscap [string match caps* $name]
+    set iscap [expr {[lsearch -index 0 $items cap] >= 0}]
     set terms {}
     set wells {}
     set sheets {}
     # x placement, terminals with y relative to the row's lower edge
-    set x 0
+    set x [dict get $R($name) x0]
     foreach it $items {
         set kind [lindex $it 1]
         switch [lindex $it 0] {
@@ -496,8 +491,9 @@ foreach name $rows {
 
 # SPINES
 # A net on more than one track gets a metal4 spine: IN and OUT on the right, each just past the
-# rows it serves and away from the ramp nodes; every other net on the left, the ramp nodes with a
-# free slot on each side.
+# rows it serves and away from the ramp nodes; a comparator's outputs just left of their first
+# terminal, over their own two rows; every other net on the left, the ramp nodes with a free slot on
+# each side.
 set kl 0
 set kr 0
 foreach n [lsort [array names tracks]] {
@@ -509,7 +505,10 @@ foreach n [lsort [array names tracks]] {
         continue
     }
     set ramp [expr {$n in {VG1 VG2 VG3 VD}}]
-    if {$n in {IN OUT}} {
+    if {[regexp {^(pa|qa)([123])$} $n -> o k]} {
+        set xs [expr {[tcl::mathfunc::min {*}[lmap t $tracks(qa$k) {lindex $t 1}]] - 0.6}]
+        if {$o eq "pa"} { set xs [expr {min($xs - $pitch, [tcl::mathfunc::min {*}[lmap t $tl {lindex $t 1}]] - 0.6)}] }
+    } elseif {$n in {IN OUT}} {
         set xs [expr {[tcl::mathfunc::max {*}[lmap t $tl {lindex $t 3}]] + 3.0 + 3 * $pitch * $kr}]
         incr kr
     } else {

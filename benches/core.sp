@@ -34,10 +34,9 @@ vhd hvd 0 0
 
 .control
 set num_threads=1
-* A failed operating point falls back on a 1 ms transient: the frozen points' operating point fails
-* with ITRIM at 0, and each held node sits behind 100 MOhm on ~7 pF (0.7 ms); the hold's six
-* corrections take the rest
-optran 1 1 1 1u 1m 0
+* A failed operating point falls back on a 5 ms transient: with ITRIM at 0 the frozen points' operating
+* point often fails, and each held node sits behind 100 MOhm on ~7 pF (0.7 ms, 7 time constants)
+optran 1 1 1 1u 5m 0
 set xp = xdut
 set tstart = 5e-6
 set win = 100

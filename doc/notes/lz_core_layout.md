@@ -1,8 +1,8 @@
 # lz_core layout: failures met while drawing and extracting the core
 
-These were found by the sign-off run of `signoff/luzia_core.toml` (drc, lvs) on the first drawings
-of `layout/lz_core.tcl`, and by the first runs of the core bench. Each is fixed in the script or the
-bench as it stands.
+These were found by the sign-off run of `signoff/luzia_core.toml` (drc, lvs) on the drawings of
+`layout/lz_core.tcl`, first cut and second pass, and by the runs of the core bench. Each is fixed in
+the script or the bench as it stands.
 
 ## Floating bottom plates (lvs)
 
@@ -54,15 +54,62 @@ many rejected steps; the extracted nets of the sinks and switches (small capacit
 by tens of nA) made the edge stiff. It depended on the exact drawing and even on the stop time.
 
 Fix: the bench sets `rshunt=1e12`, 1 TOhm from every node to ground, at most 1 pA against sinks of
-10 to 40 nA. The ff_hot run then takes 33 s.
+10 to 40 nA. The ff_hot run then took 33 s (first cut); the second pass's takes 92 s (signoff run of
+luzia_core.toml).
 
-## Span at ff_hot (open)
+## Dummy units on a net of their own (lvs, second pass)
 
-Seen: span100_db 36.28 dB at ff_hot on the extracted core (core bench, signoff run of
-luzia_core.toml: tt 38.30, ss_cold 38.41, ss_hot 38.53 dB); the schematic core reads 36.12 dB there
-(tt 38.06, ss_cold 38.15, ss_hot 38.33). The frozen points at ff_hot are held to 35 mV (start) and
-11 mV (end) only.
+Seen: lvs counted two NMOS more in the layout than in the schematic, each with a source/drain on an
+unmatched net at the ends of the branch row.
 
-Cause: as in the channel (lz_ramp_window_end.md): the last branch's tail still conducts at the
-window's end at 85 C, and the clamps conduct at the frozen levels. The branch count and end
-levels are being resized in the leaf cells; the core's drawing follows them by its counts.
+Cause: the end dummies were drawn as back-to-back units with their shared middle left inside, so
+each dummy's middle diffusion was a net of its own and the dummies no longer had every terminal on
+VSS, which lvs drops.
+
+Fix: the dummies' middle joints are brought out to VSS like their gates and ends.
+
+## Inner joints of the W=0.3u sink stacks (drc, second pass)
+
+Seen: M1.d (metal1 area 0.09 um2) at the 50 inner joints of the sink stacks; then, with a metal1 tab
+of 0.6 um centred on the joint, M1.b (0.18 um space) at 100 places.
+
+Cause: a stack is drawn as units on shared diffusion, and an inner joint has no wire; on a 0.3 um
+wide unit the contact's own metal1 is under the minimum area. The first tab reached within 0.08 um
+of the gate's metal1 strip, which runs along the top of each 10 um gate.
+
+Fix: the tab runs 0.55 um down from the contact and 0.08 um up, on narrow devices only.
+
+## The kick late on the extracted core (core bench, second pass)
+
+Seen: on the first extracted second pass the trim at tt read 1.203 uA against 0.902 uA on the
+schematic core (core bench, tt), and VG1 ended the window at -67 mV against +263 mV. At 1 uA, VG1
+crossed VEND at t = 47.9 us (START at 5 us), against 33.7 us on the schematic.
+
+Cause: each comparator's output qa and its mirror node pa are fed by tens of nA. With the
+comparators' tails, reference and kick sinks in the common sink array and the comparator rows
+between the PMOS rows and the caps, qa ran on spines of ~400 um beside pa and the other qa, and
+on tracks across whole rows: ~300 fF of wire against the 24 fF of its cap, so each comparator
+slewed and kicked tens of us late. With the extracted capacitances on qa and pa removed, the same
+netlist trimmed at 0.903 uA and VG1 crossed VEND at 33.5 us.
+
+Fix: the sink array holds the four ramp sinks, the kick pull-up's bias and the ITRIM diode only.
+Each comparator has a row of its own with its tail, reference and kick sinks and its 30 fF beside
+its outputs' devices, its PMOS in the next row set over them, and qa and pa on spines just left of
+their first terminal. qa now carries 15 fF of wire and pa 23 to 25 fF (extracted); the trim at tt
+reads 0.932 uA and VG1 crosses VEND at 35.0 us.
+
+## Frozen points not held (core bench, second pass)
+
+Seen: the frozen start at tt sat 184 mV (schematic) and 342 mV (extracted) from its voltage, yet
+span100_db was printed; the bench also warned "vector tstop is not available".
+
+Cause: with ITRIM at 0 the operating point of the second pass's core often fails (gmin and source
+stepping), and ngspice's fallback, a 200 us transient, is short against the holds' 100 MOhm on
+~7 pF (0.7 ms); with the fallback at 1 ms, passes that converged and passes that fell back
+disagreed, and the start point still sat 64 mV off at tt. The figure was printed because the bench
+judged only the second hold, and the transient's check read a stop time kept in the trim's plot,
+out of its sight.
+
+Fix: the bench's fallback is a 5 ms transient (7 time constants), both holds are judged, and the
+stop time is kept in the const plot.
+

@@ -113,3 +113,21 @@ out of its sight.
 Fix: the bench's fallback is a 5 ms transient (7 time constants), both holds are judged, and the
 stop time is kept in the const plot.
 
+## Figures of the second pass
+
+Core bench (benches/core.sp), 100 us window, trimmed at each corner; extracted core from the
+signoff run of luzia_core.toml (drc, lvs and the layout fault passed), schematic core from
+`signoff sim signoff/luzia_core.toml core --schematic`:
+
+| corner | span100_db extracted | schematic | itrim100_ua extracted | schematic |
+|---|---|---|---|---|
+| tt | 40.22 | 40.16 | 0.932 | 0.902 |
+| ss_cold | 40.26 | 40.21 | 0.907 | 0.881 |
+| ss_hot | 40.24 | 40.24 | 1.253 | 1.218 |
+| ff_hot | 39.89 | 39.92 | 1.062 | 1.019 |
+
+The trim reads 3 to 4 % higher on the extracted core: the 15 to 25 fF left on each comparator's qa
+and pa still delay the kicks by ~1 us. The frozen points hold to 0.3 mV or better at tt, ss_cold
+and ss_hot and to 3.1 mV at ff_hot (extracted), but at tt and ss_cold they are reached through
+ngspice's transient fallback, which signoff notes. The drawn core is 371 x 542 um (0.20 mm2); the
+ss_cold run takes 17 minutes of signoff's 30.

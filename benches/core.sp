@@ -16,11 +16,12 @@ vin in cm dc 0
 vout out cm dc 0 ac 1
 
 * BIAS AND LOADS
-* lz_bias sinks 5 uA from the replica; VD drives the two VGAs' degeneration gates and its wire.
-* VD is a port of the core, so its node is named as the snippets reach the other ramp nodes.
+* lz_bias sinks 5 uA from the replica; VD drives the two VGAs' degeneration gates and its wire,
+* VPRED the VGAs' converter gates and its wire
 iib ib 0 dc 5u
 cvd xdut.vd 0 0.7p
-xdut vdd 0 in out start speed itrim vcmr ib xdut.vd lz_core
+cvpred vpred 0 50f
+xdut vdd 0 in out start speed itrim vcmr ib xdut.vd vpred lz_core
 
 * RAMP HOLDS
 rh1 xdut.vg1 hv1 1e15 noisy=0
@@ -34,10 +35,10 @@ vhd hvd 0 0
 
 .control
 set num_threads=1
-* A failed operating point falls back on a 5 ms transient: with ITRIM at 0 the frozen points' operating
-* point often fails, and each held node sits behind 100 MOhm on ~7 pF (0.7 ms, 7 time constants)
-optran 1 1 1 1u 5m 0
+* a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
+optran 1 1 1 1u 200u 0
 set xp = xdut
+set xd = xdut.vd
 set tstart = 5e-6
 set win = 100
 set tw = 100e-6
@@ -58,6 +59,7 @@ setplot const
 let tend = $tstart + $tw
 set tend = $&tend
 let tstop = $tend + 1e-6
+set tstopv = $&tstop
 tran $&tmax $&tstop
 .include $ROOT/benches/lib/tranok.ctl
 meas tran a1 find v(xdut.vg1) at=$tstart

@@ -35,6 +35,8 @@ foreach st 0 1
     let bad = abs(v(xdut.xl.$nd) - nfin) gt 5e-3
     let x = vecmax(bad*time)
     let tl = tl + (x - tl)*(x gt tl)
+    let xu = x*1e6
+    echo "START high=$st: $nd settles at $&xu us"
   end
   let tus = tl*1e6
   let iua = -ifin*1e6

@@ -29,6 +29,8 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
 end
 
 * FROZEN POINTS
+set outl = ( )
+set allok = 1
 .include $ROOT/benches/lib/freeze.ctl
 set k = 0
 foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
@@ -68,17 +70,34 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
     alter @iin[acmag] = 0
     if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
       if $lgok = 1
-        echo "point $pct %"
-        echo "ugf{$at}{$sfx}_mhz = $ugv"
-        echo "pm{$sfx}_deg = $pmv"
+        set outl = ( $outl ugf{$at}{$sfx}_mhz $ugv pm{$sfx}_deg $pmv )
       else
+        set allok = 0
         echo "point $pct % source{$sfx}: the loop gain never falls through 1: no margin"
       end
       if fbw gt 0
-        echo "bw{$sfx}_mhz = $&bwm"
+        set outl = ( $outl bw{$sfx}_mhz $&bwm )
       else
+        set allok = 0
         echo "point $pct % source{$sfx}: no -3 dB point below 1 GHz"
       end
+    else
+      set allok = 0
+      echo "point $pct % source{$sfx}: not held, no figure"
     end
   end
+end
+
+* the rows are judged over all nine points: a run with a point missing prints none
+if $allok = 1
+  set i = 1
+  while $i lt $#outl
+    let j = $i + 1
+    set j = $&j
+    echo "$outl[$i] = $outl[$j]"
+    let i = $i + 2
+    set i = $&i
+  end
+else
+  echo "loop: a point or a figure is missing, so this run prints no figure of the loop rows"
 end

@@ -1,4 +1,4 @@
-* LUZIA startup: settling after power-up of supply current, OUT, the bias lines and the core's levels, START held low and high
+* LUZIA startup: settling after power-up of supply current, OUT and the bias lines, and of the core's levels, START held low and high
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0
@@ -25,8 +25,17 @@ foreach st 0 1
   let bad = abs(v(out) - ofin) gt 5e-3
   let x = vecmax(bad*time)
   let tl = tl + (x - tl)*(x gt tl)
-* with START high the ramp runs from power-up, so its nodes are judged with START low only
-  set nodes = ( ib_in ib_v1 ib_v2 ib_buf ib_rep vpred xcore.v0 xcore.vend )
+  foreach nd ib_in ib_v1 ib_v2 ib_buf ib_rep
+    meas tran nfin avg v(xdut.xl.$nd) from=280u to=300u
+    let bad = abs(v(xdut.xl.$nd) - nfin) gt 5e-3
+    let x = vecmax(bad*time)
+    let tl = tl + (x - tl)*(x gt tl)
+  end
+* THE CORE'S LEVELS
+* shown beside the row: the replica's levels, and with START low the ramp's start levels (with
+* START high the ramp runs from power-up)
+  let tc = 0
+  set nodes = ( vpred xcore.v0 xcore.vend )
   if $st = 0
     set nodes = ( $nodes vd xcore.vg1 xcore.vg2 xcore.vg3 )
   end
@@ -34,10 +43,12 @@ foreach st 0 1
     meas tran nfin avg v(xdut.xl.$nd) from=280u to=300u
     let bad = abs(v(xdut.xl.$nd) - nfin) gt 5e-3
     let x = vecmax(bad*time)
-    let tl = tl + (x - tl)*(x gt tl)
+    let tc = tc + (x - tc)*(x gt tc)
     let xu = x*1e6
     echo "START high=$st: $nd settles at $&xu us"
   end
+  let tcu = tc*1e6
+  echo "levels_settle_us = $&tcu"
   let tus = tl*1e6
   let iua = -ifin*1e6
   echo "START high=$st: idd_ua = $&iua"

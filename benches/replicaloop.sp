@@ -1,8 +1,10 @@
-* LUZIA replicaloop: phase margin of the start servo in lz_replica, START low and START high
+* LUZIA replicaloop: phase margin of the start servo in lz_replica, START low and START high, on the
+* leaf schematics (the loop cannot be broken inside the extracted core)
 vdd vdd 0 {vdd}
-vcm vcmr 0 0.4
+* the channel's own VCM at each corner (headroom bench, START low), told apart by supply and temperature
+bcm vcmr 0 v={vdd} < 1.1 ? (temper < 40 ? 0.385 : 0.343) : ({vdd} > 1.25 ? 0.250 : 0.322)
 vsp speed 0 dc 0
-vio io 0 0.4
+vio io vcmr 0
 vstl stl 0 dc 0
 vsth sth 0 dc {vdd}
 
@@ -13,8 +15,8 @@ itrla 0 itrla dc 1u
 rtrla itrla 0 10meg
 ctrla itrla 0 0.2p
 rstla stl stla 1k
-XRla vdd 0 vcmr ibla v0la p1la p2la p3la pdla lz_replica
-XAla vdd 0 stla speed itrla v0la p1la p2la p3la pdla io g1la g2la g3la vdla lz_ramp
+XRla vdd 0 vcmr ibla v0la p1la p2la p3la pdla vela lz_replica
+XAla vdd 0 stla speed itrla v0la p1la p2la p3la pdla io g1la g2la g3la vdla vela lz_ramp
 XFla io io g1la g2la g3la 0 lz_fbnet
 ijla 0 xrla.s dc 0 ac 1
 
@@ -25,8 +27,8 @@ itrlb 0 itrlb dc 1u
 rtrlb itrlb 0 10meg
 ctrlb itrlb 0 0.2p
 rstlb stl stlb 1k
-XRlb vdd 0 vcmr iblb v0lb p1lb p2lb p3lb pdlb lz_replica
-XAlb vdd 0 stlb speed itrlb v0lb p1lb p2lb p3lb pdlb io g1lb g2lb g3lb vdlb lz_ramp
+XRlb vdd 0 vcmr iblb v0lb p1lb p2lb p3lb pdlb velb lz_replica
+XAlb vdd 0 stlb speed itrlb v0lb p1lb p2lb p3lb pdlb io g1lb g2lb g3lb vdlb velb lz_ramp
 XFlb io io g1lb g2lb g3lb 0 lz_fbnet
 ijlb 0 xrlb.s dc 0 ac 1
 c1lb p1lb 0 1
@@ -39,8 +41,8 @@ itrha 0 itrha dc 1u
 rtrha itrha 0 10meg
 ctrha itrha 0 0.2p
 rstha sth stha 1k
-XRha vdd 0 vcmr ibha v0ha p1ha p2ha p3ha pdha lz_replica
-XAha vdd 0 stha speed itrha v0ha p1ha p2ha p3ha pdha io g1ha g2ha g3ha vdha lz_ramp
+XRha vdd 0 vcmr ibha v0ha p1ha p2ha p3ha pdha veha lz_replica
+XAha vdd 0 stha speed itrha v0ha p1ha p2ha p3ha pdha io g1ha g2ha g3ha vdha veha lz_ramp
 XFha io io g1ha g2ha g3ha 0 lz_fbnet
 ijha 0 xrha.s dc 0 ac 1
 
@@ -50,8 +52,8 @@ itrhb 0 itrhb dc 1u
 rtrhb itrhb 0 10meg
 ctrhb itrhb 0 0.2p
 rsthb sth sthb 1k
-XRhb vdd 0 vcmr ibhb v0hb p1hb p2hb p3hb pdhb lz_replica
-XAhb vdd 0 sthb speed itrhb v0hb p1hb p2hb p3hb pdhb io g1hb g2hb g3hb vdhb lz_ramp
+XRhb vdd 0 vcmr ibhb v0hb p1hb p2hb p3hb pdhb vehb lz_replica
+XAhb vdd 0 sthb speed itrhb v0hb p1hb p2hb p3hb pdhb io g1hb g2hb g3hb vdhb vehb lz_ramp
 XFhb io io g1hb g2hb g3hb 0 lz_fbnet
 ijhb 0 xrhb.s dc 0 ac 1
 c1hb p1hb 0 1

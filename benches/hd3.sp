@@ -51,8 +51,7 @@ foreach pass 1 2 3 4 5
     set t0s = $&t0
     set t1s = $&t1
     tran $&dt $&t1 $&t0 $&dt
-    let tstop = t1
-    set tstopv = $&tstop
+    set tstopv = $t1s
     .include $ROOT/benches/lib/tranok.ctl
     meas tran o1hi max v(xdut.out1) from=$t0s to=$t1s
     meas tran o1lo min v(xdut.out1) from=$t0s to=$t1s

@@ -73,9 +73,8 @@ echo "vga1_tail_room_v = $&vtail"
 * TRIM AT THE CORNER, THEN THE WINDOW'S END (sinks running)
 .include $ROOT/benches/lib/trim.ctl
 let tend = $tstart + $tw - 0.1e-6
+set tstopv = $&tend
 tran $&tmax $&tend
-let tstop = tend
-set tstopv = $&tstop
 .include $ROOT/benches/lib/tranok.ctl
 let worst = 10
 set worstat = none

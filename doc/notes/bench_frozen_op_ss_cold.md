@@ -7,15 +7,24 @@ The first cut's ss_cold runs failed the same way. Where the fallback itself fail
 printed the previous point's figures again.
 
 Cause: the frozen points set ITRIM to 0, so the comparators' mirrors, the kick stages and VEND's
-diodes carried no current and had no level of their own. With ITRIM running, a gate held through
-1 MOhm near its comparator's knee closes a loop of high gain (the kick switch stops the gate's
-sink, which moves the gate through the hold), and an op that starts from the last point's solution
-far away does not find it. Holds of 1 kOhm changed nothing; 10 to 100 GOhm from every node
+diodes carried no current and had no level of their own. With ITRIM running the ops past the start
+still fail in the channel, though not on the core alone; not separated yet. A likely part: a gate
+held through 1 MOhm near its comparator's knee closes a loop of high gain (the kick switch stops
+the gate's sink, which moves the gate through the hold). Holds of 1 kOhm changed nothing; 10 to 100 GOhm from every node
 (`option rshunt`) converged at some points only and moved VEND by 0.18 V; more iterations, gmin or
 source steps did not help (scratch copies of the span deck at ss_cold).
 
-Fix: `freeze.ctl` keeps ITRIM at its trim and holds each node through 1 MOhm (130 times the ramp
-cap's impedance at 3 MHz; the running sink's tens of mV are corrected by `hold.ctl`); `hold.ctl`
-walks the holds from the last point to the next in steps of at most 20 mV, and the span bench
-passes through the ramp's own states (12.5 % apart) on its way from the start to the end; a point
-whose last operating point fails prints no figure (`tests/test_ctl.tcl` case hold-op-failed).
+Attempts that did not help at ss_cold (scratch copies and single-corner runs, recorded for the
+pending row): walking the holds from the last point to the next in 8 steps, then in steps of at
+most 20 mV, and passing the span bench through the ramp's own states 12.5 % apart: the ops on the
+way failed as well, each falling back to a 200 us transient, at about 4 minutes a loop point at
+ss_cold.
+
+Fix, in part: `freeze.ctl` keeps ITRIM at its trim and holds each node through 1 MOhm (130 times the
+ramp cap's impedance at 3 MHz; the running sink's tens of mV are corrected by `hold.ctl`). With it
+every frozen point converges at tt, ss_hot and ff_hot, on the core alone at every corner (core
+bench, extracted: 0.003 mV at ss_cold), and at ss_cold in the channel at the ramp's start. Past the
+start at ss_cold the channel's operating point still fails; `hold.ctl` no longer falls back to a
+transient there, so such a point prints no figure at once (`tests/test_ctl.tcl` case
+hold-op-failed), and the loop bench prints its rows' figures only when all nine points gave them.
+Open: span, noise and the loop rows have no figure at ss_cold (`signoff/pending`).

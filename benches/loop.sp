@@ -41,6 +41,7 @@ set win = 100
 let vs = @vvdd[dc]
 set vsup = $&vs
 
+set pcts = ( 0 12.5 25 37.5 50 62.5 75 87.5 100 )
 set sources = ( 0 )
 .include $ROOT/benches/lib/looppoints.ctl
 .endc

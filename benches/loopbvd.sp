@@ -47,6 +47,7 @@ let qm = 2*pi*fres*127e-6/1.2e3
 let k2 = 22.1/(22.1 + 22)
 echo "element: series resonance $&fres Hz, Q $&qm, k2 $&k2"
 
+set pcts = ( 0 12.5 25 37.5 50 62.5 75 87.5 100 )
 set sources = ( 1 )
 .include $ROOT/benches/lib/looppoints.ctl
 .endc

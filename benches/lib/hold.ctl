@@ -2,7 +2,7 @@
 * Before: freeze.ctl has run; $t1 $t2 $t3 $td are the voltages found on VG1..3 and VD at the instant
 * frozen; $xp is the gates' hierarchical prefix (the core), $xd VD's node. Each node is held
 * through its 1 MOhm at the voltage found: the running sink and the gates' leakage pull it tens of mV
-* off, so each hold source is corrected by the node's error at the operating point, six times.
+* off, so each hold source is corrected by the node's error at the operating point, up to six times.
 * After: $holdok (1 when every op converged and every node sits within 5 mV of its voltage),
 * hold_mv printed.
 * a failed op is not replaced by a transient one here: the point is voided instead (at ss_cold the
@@ -14,8 +14,9 @@ alter vh3 dc = $t3
 alter vhd dc = $td
 set opok = 1
 set opfail = 0
+set go = 1
 foreach pass 0 1 2 3 4 5 6
-  if $opok = 1
+  if $go = 1
     set opbefore = $curplot
     op
     strcmp opnew $curplot $opbefore
@@ -40,7 +41,14 @@ foreach pass 0 1 2 3 4 5 6
         set opok = 1
       end
     end
+* corrections stop once every node is within 0.5 mV
+    set go = 0
     if ($opok = 1) and ($pass lt 6)
+      if $emv ge 0.5
+        set go = 1
+      end
+    end
+    if $go = 1
       let n1 = @vh1[dc] + $t1 - v({$xp}.vg1)
       let n2 = @vh2[dc] + $t2 - v({$xp}.vg2)
       let n3 = @vh3[dc] + $t3 - v({$xp}.vg3)

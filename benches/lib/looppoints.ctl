@@ -1,7 +1,7 @@
-* LUZIA loop at nine frozen ramp points (control snippet; signoff inlines it where a deck .includes
+* LUZIA loop at frozen ramp points (control snippet; signoff inlines it where a deck .includes
 * it). Before: the deck's circuit (luzia_loop as xdut, the loop break vinj/iinj, the resonant element
-* rbvd lbvd cbvd cbvd0 off, the ramp holds), $tstart $tw $win $xp $vsup, and $sources: 0 for the
-* resistive source, 1 for the resonant element. After: per point, ugf[_start][_bvd]_mhz,
+* rbvd lbvd cbvd cbvd0 off, the ramp holds), $tstart $tw $win $xp $xd $vsup, $pcts (the points, % of
+* the window) and $sources: 0 for the resistive source, 1 for the resonant element. After: per point, ugf[_start][_bvd]_mhz,
 * pm[_bvd]_deg and bw[_bvd]_mhz printed.
 * TRIM AT THE CORNER
 .include $ROOT/benches/lib/trim.ctl
@@ -16,7 +16,7 @@ set l1 = ( )
 set l2 = ( )
 set l3 = ( )
 set ld = ( )
-foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
+foreach pct $pcts
   let tk = $tstart + $pct*$tw/100
   meas tran h1 find v(xdut.xcore.vg1) at=$&tk
   meas tran h2 find v(xdut.xcore.vg2) at=$&tk
@@ -33,7 +33,7 @@ set outl = ( )
 set allok = 1
 .include $ROOT/benches/lib/freeze.ctl
 set k = 0
-foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
+foreach pct $pcts
   let kk = $k + 1
   set k = $&kk
   set t1 = $l1[$k]
@@ -88,7 +88,7 @@ foreach pct 0 12.5 25 37.5 50 62.5 75 87.5 100
   end
 end
 
-* the rows are judged over all nine points: a run with a point missing prints none
+* the rows are judged over all the points: a run with a point missing prints none
 if $allok = 1
   set i = 1
   while $i lt $#outl

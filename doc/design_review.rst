@@ -96,7 +96,8 @@ Findings of the review of the plan
      - blocks replica loop PM
      - Precharge from PMOS source followers, never from the servo node.
      - Row ``replica_loop_pm``: 73.9 to 81.6 deg over the four corners, START low and high.
-       Planted fault ``replica_miller_to_vss`` (the servo's Miller cap on VSS) is caught by it.
+       Planted fault ``replica_miller_small`` (the servo's Miller cap typed 8 um a side for 26 um) is
+       caught by it (TBD_FAULT).
    * - R10
      - Power-up with START high: no DC path from OUT to IN.
      - blocks startup
@@ -166,9 +167,8 @@ Second round, after the first transistor cut
      - blocks every frozen-point row at ff_hot
      - No clamps on VG1..3; sink units W=0.3u L=10u (3 % of their current at ITRIM = 0 at
        ff_hot); kicked gates rest above VSS (doc/notes/lz_ramp_frozen_leakage.md). The frozen
-       points keep ITRIM at its trim and hold each node through 1 MOhm, walking the holds from
-       point to point (F14); ``hold.ctl`` corrects each hold six times and a point more than 5 mV
-       off prints no figure.
+       points keep ITRIM at its trim and hold each node through 1 MOhm (F14); ``hold.ctl``
+       corrects each hold up to six times and a point more than 5 mV off prints no figure.
      - Every frozen-point bench prints ``hold_mv``: TBD_S1. ``tests/test_ctl.tcl`` case
        hold-unholdable.
    * - S2
@@ -347,7 +347,7 @@ Faults met while building
      - Frozen points at ss_cold found no operating point (the comparators, kick stages and VEND
        unbiased at ITRIM = 0), and the transient fallback landed in a state with OUT at the rail.
      - blocks every frozen-point row at ss_cold
-     - Frozen points keep ITRIM at its trim with 1 MOhm holds; the holds walk from point to point
-       in steps of 20 mV and the span bench through the ramp's own states; a failed operating
-       point voids the point (doc/notes/bench_frozen_op_ss_cold.md).
+     - Frozen points keep ITRIM at its trim with 1 MOhm holds; a failed operating point voids the
+       point at once, with no transient fallback (doc/notes/bench_frozen_op_ss_cold.md). Walks of
+       the holds between points did not help. Open past the ramp's start at ss_cold.
      - ``tests/test_ctl.tcl`` case hold-op-failed; TBD_F14.

@@ -50,7 +50,7 @@ TBD_TABLE
   bench prints its trim.
 - A frozen ramp point is the circuit with START high, ITRIM at its trim and each ramp node (VG1..3,
   VD) held through 1 MOhm at the voltage the trimmed transient had at that instant; each hold is
-  corrected six times for the running sink and leakage, and a point where any node sits more than
+  corrected up to six times for the running sink and leakage, and a point where any node sits more than
   5 mV off prints no figure (`benches/lib/freeze.ctl`, `hold.ctl`). The loop rows take nine points
   (0 to 100 % of the 100 us window), span and noise the ends.
 - The echo transient (`tgc`) runs the channel with a 3 MHz echo of 100 uA at nominal and at trimmed

@@ -351,3 +351,12 @@ Faults met while building
        point at once, with no transient fallback (doc/notes/bench_frozen_op_ss_cold.md). Walks of
        the holds between points did not help. Open past the ramp's start at ss_cold.
      - ``tests/test_ctl.tcl`` case hold-op-failed; TBD_F14.
+   * - F15
+     - On the first extraction of the drawn core the trim read 1.203 uA against 0.902 uA on the
+       schematic: each comparator output (fed by tens of nA) ran on ~300 fF of wire and kicked
+       tens of us late.
+     - blocks span, gain law on the drawn core
+     - Each comparator has a row of its own with its sinks and 30 fF beside its outputs, its PMOS
+       over them: 15 to 25 fF of wire left. This departs from the plan's single sink array: the
+       array holds the four ramp sinks and the ITRIM diode only (doc/notes/lz_core_layout.md).
+     - Core bench on the extracted core: TBD_F15.

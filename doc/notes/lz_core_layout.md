@@ -110,8 +110,12 @@ disagreed, and the start point still sat 64 mV off at tt. The figure was printed
 judged only the second hold, and the transient's check read a stop time kept in the trim's plot,
 out of its sight.
 
-Fix: the bench's fallback is a 5 ms transient (7 time constants), both holds are judged, and the
-stop time is kept in the const plot.
+Fix: both holds are judged and the stop time is kept in a variable every plot sees
+(`tranok.ctl`). The frozen points then moved to the channel benches' snippets as they stand
+(doc/notes/bench_frozen_op_ss_cold.md): ITRIM kept at its trim, holds of 1 MOhm, no transient
+fallback inside the hold. With them the core bench holds every point directly (single-corner runs
+of the core bench, extracted: span100_db 40.22 dB at tt, 40.26 at ss_cold, 40.24 at ss_hot, 39.96
+at ff_hot; holds within 0.004 mV).
 
 ## Figures of the second pass
 
@@ -127,7 +131,5 @@ signoff run of luzia_core.toml (drc, lvs and the layout fault passed), schematic
 | ff_hot | 39.89 | 39.92 | 1.062 | 1.019 |
 
 The trim reads 3 to 4 % higher on the extracted core: the 15 to 25 fF left on each comparator's qa
-and pa still delay the kicks by ~1 us. The frozen points hold to 0.3 mV or better at tt, ss_cold
-and ss_hot and to 3.1 mV at ff_hot (extracted), but at tt and ss_cold they are reached through
-ngspice's transient fallback, which signoff notes. The drawn core is 371 x 542 um (0.20 mm2); the
-ss_cold run takes 17 minutes of signoff's 30.
+and pa still delay the kicks by ~1 us. These figures were taken with the earlier frozen points
+(ITRIM at 0, a 5 ms transient fallback). The drawn core is 371 x 542 um (0.20 mm2).

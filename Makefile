@@ -1,5 +1,5 @@
 # LUZIA receive channel: build and checks.
-#   make run    netlists the leaf cells and runs the main job: the echo transient at tt
+#   make run    netlists the leaf cells, draws lz_core and runs the main job: the echo transient at tt
 #   make layout draws lz_core in Magic (layout/lz_core.tcl) into build/gds/lz_core.gds
 #   make layout-png  redraws doc/lz_core_layout.png from it (committed)
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
@@ -62,8 +62,8 @@ build/gds/lz_core.gds: layout/lz_core.tcl
 layout-png: layout
 	klayout -zz -r layout/lz_core_png.py
 
-# The main job: the echo transient at the typical corner (schematic), its figures printed.
-run: netlists
+# The main job: the echo transient at the typical corner (lz_core extracted), its figures printed.
+run: netlists layout
 	signoff sim $(CONFIG) tgc --corner tt
 
 # Each block's shortest bench once at ss 1.08 V 0 C, ff 1.08 V 85 C and with passives against

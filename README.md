@@ -69,7 +69,7 @@ results.
 
 ## Use
 
-    make run     # netlists the leaf cells and runs the main job: the echo transient at tt
+    make run     # netlists the cells, draws lz_core and runs the main job: the echo transient at tt
     make test    # what CI runs: the measurement scripts' tests, then the whole sign-off run
 
 `make run` prints the echo transient's figures at the typical corner: the envelope ripple at

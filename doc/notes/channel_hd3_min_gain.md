@@ -20,3 +20,9 @@ Fix: not done. A start level that tracks the VGA's source node and MD's threshol
 of MD from a replica of the pair's source) would let the start sit at a fixed distance below MD's
 threshold at every corner; then the loop gain at 3 MHz can be raised at the start safely. VPRED
 stays at 0.61 V (robust start), so the row stays pending.
+
+Second pass: the input stage's start gain is taken away by VGA #1's control current (GSI,
+lz_input_start_gain.md, lz_vga_start_spread.md) and the network's units are L = 1 um with their
+bootstrap (lz_fbnet_hd3_short_unit.md). Whole sign-off run of the second pass (make test; lz_core extracted, the other blocks schematic): HD3 -56.5 dBc at tt, -52.3 at ss_cold, -59.5 at
+ss_hot, -57.8 at ff_hot; HD2 -30.3 dBc at tt; OUT1 86 to 132 mVpp, IN 20 to 29 mVpp, the start's
+loop gain at 3 MHz 15.6 to 18.9 dB. Rows hd3 and hd3_mismatch are met.

@@ -13,3 +13,9 @@ follow: V0 = 0.75 V, the start levels VPRE = 1.01 V, whose PMOS followers' curre
 Fix: not done. The levers: a lower VCM at ss_cold (input devices of lower threshold or deeper weak
 inversion, at the cost of Cin), a VGA #1 input level shifted below VCM, and more branch units so
 the start overdrive V* (and VPRE) falls. Every row at ss_cold stays in signoff/pending.
+
+Second pass: VCM 0.383 V at ss_cold (lz_input_vcmr.md), OUT1 0.339 V, VDD - VPRE1 0.133 V (headroom
+bench); the headroom row (lz_bias, lz_input, lz_vga, lz_buffer) is met at every corner. What is
+left at ss_cold: the start followers' current sources (core_headroom in signoff/pending) and the
+frozen points past the ramp's start, whose operating point the channel does not find
+(bench_frozen_op_ss_cold.md).

@@ -18,3 +18,7 @@ channel reads span100 38.15 dB, span50 38.20 dB, and an envelope ripple of 1.49 
 and 1.83 dB (trimmed). Ending the trim at V0 - 50 mV instead gave 39.8 dB of span but a 4.26 dB
 trimmed ripple (the law is steep in time scale: 5 % of scale moves the middle by 2 dB), so the end
 level stays at V0 and the span margin is small (open as a corner risk).
+
+Second pass: the end level is VEND, about 6 n UT under V0, and each gate is kicked past it by its
+comparator (lz_ramp_end_level_law.md): Whole sign-off run of the second pass (make test; lz_core extracted, the other blocks schematic): span100 40.01 dB at tt, 39.42 at ss_cold, 39.88 at
+ss_hot, 39.97 at ff_hot; 39.30 to 41.10 dB over the 10 samples.

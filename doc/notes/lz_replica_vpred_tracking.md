@@ -22,3 +22,6 @@ channel_ss_cold_headroom.md).
 Open: noise at ff_hot rose from 1.99 pA/rtHz (CI run of the first cut, VPRED from the NMOS
 follower) to 2.28 pA/rtHz (CI runs after this change); VD's end level at ff_hot moved with VPRED,
 but the cause has not been separated yet. The row noise stays pending.
+
+Second pass: with VCM at 0.383 V at ss_cold VPRED reads 0.592 V there (headroom bench); the ff_hot
+noise rise came from the gain at the window's end, not from VPRED (channel_noise_ff_hot.md).

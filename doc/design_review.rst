@@ -35,75 +35,77 @@ Findings of the review of the plan
      - Each gate node bootstrapped from OUT by a MIM cap equal to its ramp cap (the gate follows
        0.497 of OUT); precharge through a PMOS switch and about 210 kOhm of rppd.
      - Block bench ``benches/blocks/lz_fbnet_hd3.sp`` (network alone, OUT driven 100 mV at
-       3 MHz, IN held; plain ngspice at tt): HD3 -79 dBc, HD2 -35 dBc with the bootstrap,
-       -56.6 dBc and -17.5 dBc without it, so its loss shows as HD2 more than HD3. The
-       channel's row ``hd3`` is missed for another cause (F1).
+       3 MHz, IN held; first cut at tt): HD3 -79 dBc, HD2 -35 dBc with the bootstrap, -56.6 dBc
+       and -17.5 dBc without it. Second pass at the crossing runs: HD3 -71 to -81 dBc
+       (doc/crossings.rst). Row ``hd3`` met: -52.3 dBc worst (ss_cold).
    * - R2
      - Ramp sink headroom: one ramp falling 0.75 V stalls the sinks at 72 to 87 % of the window.
      - blocks span, function
      - One cap_cmim node and one cascoded sink per branch and for VD, ratioed from one ITRIM
        mirror. The plan's "every node >= 0.5 V" is replaced by the condition it stood for: each
        sink keeps its cascode saturated at the node's lowest point (F5).
-     - ``tgc`` prints each ramp node's lowest voltage: at tt VG1 0.456 V, VG2 0.561 V,
-       VG3 0.583 V, VD 0.439 V; at ff_hot 0.351, 0.424, 0.444, 0.404 V.
+     - ``tgc`` prints each ramp node's lowest voltage (nominal ITRIM): at tt VG1 0.211 V, VG2
+       0.174 V, VG3 0.188 V, VD 0.299 V; the kicked gates rest below their sinks' saturation,
+       which is meant: a kicked branch's sink is stopped by its kick switch.
    * - R3
      - Gain law: a common start with halving slopes is +-3.2 dB off dB-linear.
      - blocks gain error, function
-     - Per-branch slopes, branch 1 fastest (17 units, 8.5 mV/us at ITRIM = 1 uA), branch 2
-       (8 units, 3.3 mV/us), branch 3 slowest and last off (3 units, 2.96 mV/us); R_END 50 kOhm
-       rppd; the weak-inversion tails bend each segment. The start levels came out equal
-       (ck = 1, F7).
-     - Row ``function_typical``: 1.54 dB at tt (nominal trim). Row ``function`` (trimmed):
-       1.87 dB tt, 2.10 ss_hot, 3.52 ff_hot; missed at ss_cold (4.64, F10). The model's
-       gain-error rows are not built (pending).
+     - Per-branch slopes (first cut: 17, 8 and 3 units; second pass: 8, 9 and 7 units, slopes
+       3 : 1.1 : 1, each gate kicked past VEND at its knee, doc/notes/lz_ramp_end_level_law.md);
+       R_END 50.5 kOhm of rppd. The start levels are equal (ck = 1, F7).
+     - Row ``function_typical``: 3.36 dB at tt (nominal trim), missed. Row ``function``
+       (trimmed): 1.07 dB tt, 1.19 ss_cold; ss_hot and ff_hot took past 30 minutes in the
+       whole run. The model's gain-error rows are not built (pending).
    * - R4
      - Temperature: a start level held by the replica alone leaves branch 3 conducting at
        ss_hot: span <= 32.3 dB.
      - blocks span
      - Start servo against an rppd reference 100 x below R_END (the span is a ratio); trim at
        the corner.
-     - Row ``span_100``: 38.07 dB tt, 38.15 dB ss_hot; 35.18 dB at ff_hot (F8) and nothing at
-       ss_cold (F10).
+     - Row ``span_100`` met at every corner: 40.01 dB tt, 39.42 ss_cold, 39.88 ss_hot, 39.97
+       ff_hot.
    * - R5
      - VGA tracking: a linear triode law on VD cannot hold the loop gain; PM about -24 deg.
      - blocks phase margin
      - PMOS degeneration near weak inversion, exponential in VD; VD falls linearly (about
        -94 mV per decade of Rf) from a start level that follows the degeneration device's
        threshold (F9).
-     - Rows ``phase_margin`` and ``bandwidth`` (nine points): 87.8 to 99.8 deg and 8.9 to
-       11.2 MHz at tt; 87.3 to 94.0 deg at ss_hot; 68.7 to 96.2 deg at ff_hot; not measured at
-       ss_cold (F10).
+     - Rows ``phase_margin`` and ``bandwidth`` (nine points): 69.9 to 87.7 deg and 8.7 to
+       35.3 MHz at ss_hot, 54.5 to 78.7 deg and 15.6 to 53.2 MHz at ff_hot; no figure at tt and
+       ss_cold (F14, pending).
    * - R6
      - Pole budget: four non-dominant poles at 3 x UGF leave 16 deg.
      - blocks phase margin
-     - Crossover 9 to 14 MHz at tt, Miller compensation in the buffer (8 pF with a 1.07 kOhm
-       zero resistor), no shunt cap at OUT1 (its pole is 305 MHz with 0.3 pF of load).
+     - Crossover near 10 to 20 MHz, Miller compensation in the buffer (6.5 pF with its zero
+       resistor), no shunt cap at OUT1 (its pole is 305 MHz with 0.3 pF of load).
      - Same rows as R5.
    * - R7
      - Noise: the REF1 replica and a dominant pole at OUT1 would give 4.5 pA/rtHz.
      - blocks noise
      - REF1 through an NMOS pseudo-resistor of about 2.5 MOhm and 5 pF; A_in = 14 at 3 MHz,
        broadband; cascoded input devices. The VGA chain's own noise needed a redesign (F2).
-     - Row ``noise``: 1.67 pA/rtHz at tt, 1.71 at ss_hot; missed at ff_hot (2.28) and ss_cold.
+     - Row ``noise``: 1.62 pA/rtHz at tt, 1.70 at ss_hot, 1.74 at ff_hot; no figure at
+       ss_cold (F14, pending).
    * - R8
      - Source return to a fixed level pulls DC through Rf.
      - blocks noise, span, PM
      - The bench fixture (``benches/lib/fixture.inc``) returns the 1.2 kOhm through 1 nF; the
        loop alone sets VCM.
-     - Every bench includes the fixture; VCM = 0.394 V at tt.
+     - Every bench includes the fixture; VCM 0.322 V at tt, 0.383 V at ss_cold (headroom bench).
    * - R9
      - Replica servo load changes about 40 x at the START edge.
      - blocks replica loop PM
      - Precharge from PMOS source followers, never from the servo node.
-     - Row ``replica_loop_pm``: 73.9 to 81.6 deg over the four corners, START low and high.
-       Planted fault ``replica_miller_small`` (the servo's Miller cap typed 8 um a side for 26 um) is
-       caught by it (TBD_FAULT).
+     - Row ``replica_loop_pm`` (leaf schematics): 70.5 to 82.4 deg over the four corners, START
+       low and high. Planted fault ``replica_miller_small`` (the servo's Miller cap typed 8 um a
+       side for 26 um) is caught by it (38.3 deg at ss_cold and 48.9 at tt with the slip).
    * - R10
      - Power-up with START high: no DC path from OUT to IN.
      - blocks startup
      - R_END always in the network.
-     - Row ``startup`` (START low / high): 11.9 / 24.2 us at tt, 16.3 / 41.3 us at ss_cold,
-       13.7 / 31.6 us at ss_hot, 37.8 / 37.8 us at ff_hot.
+     - Row ``startup`` (START low / high): 24.1 / 35.5 us at tt, 43.7 / 52.8 us at ss_cold,
+       55.0 us worst at ss_hot, 38.0 us at ff_hot; the core's VEND settles later at ss_cold
+       (``vend_settling`` in ``signoff/pending``).
 
 Cases of the second reading
 --------------------------
@@ -169,7 +171,7 @@ Second round, after the first transistor cut
        ff_hot); kicked gates rest above VSS (doc/notes/lz_ramp_frozen_leakage.md). The frozen
        points keep ITRIM at its trim and hold each node through 1 MOhm (F14); ``hold.ctl``
        corrects each hold up to six times and a point more than 5 mV off prints no figure.
-     - Every frozen-point bench prints ``hold_mv``: TBD_S1. ``tests/test_ctl.tcl`` case
+     - Every frozen-point bench prints ``hold_mv``: 0.5 mV or less at every held point at ff_hot (loop, span, noise); points past the start at ss_cold and single points elsewhere are not held (F14, ``signoff/pending``). ``tests/test_ctl.tcl`` case
        hold-unholdable.
    * - S2
      - OUT1 at the ramp's start: 0.75 Vpp at OUT1 on the first cut, HD3 -31 dBc and HD2 -16 dBc
@@ -178,7 +180,7 @@ Second round, after the first transistor cut
      - Gain redistributed at the start: VGA #1's control current takes the input stage's start
        gain away through GSI (doc/notes/lz_input_start_gain.md, lz_vga_start_spread.md); the
        network's units at L = 1 um with their bootstrap (doc/notes/lz_fbnet_hd3_short_unit.md).
-     - ``hd3`` prints out1_mvpp, in_mvpp and the start's loop gain at 3 MHz: TBD_S2.
+     - ``hd3`` prints out1_mvpp, in_mvpp and the start's loop gain at 3 MHz: OUT1 108 mVpp at tt (86 to 132 over the corners), IN 24 mVpp (20 to 29), T(3 MHz) 17.1 dB (15.6 to 18.9); row ``hd3`` met, -52.3 dBc worst.
    * - S3
      - Start levels at ss_hot: VPRE near the supply, branch 1 starting short.
      - blocks span at ss_hot, headroom
@@ -186,7 +188,7 @@ Second round, after the first transistor cut
        -34 to -40 dBc in the channel), so V* is larger than the plan's 38 units give. VDD - VPRE
        reads 0.115 V at ss, 1.08 V, 0 C (crossing runs), under the 0.12 V bound, and the start
        followers' current sources lose saturation at ss (doc/notes/lz_replica_follower_headroom.md).
-     - Row ``headroom`` (lz_bias, lz_input, lz_vga, lz_buffer: TBD_S3); the core's margins from
+     - Row ``headroom`` (lz_bias, lz_input, lz_vga, lz_buffer: 52.8 mV worst, at ss_cold, met; VDD - VPRE1 0.133 V at ss_cold); the core's margins from
        ``benches/blocks/lz_replica_dc.sp`` and the crossing runs; listed in ``signoff/pending``.
    * - S4
      - End level: the clamp 3 n UT under V0 left tails of 7 to 22 % of 1/R_END.
@@ -194,7 +196,7 @@ Second round, after the first transistor cut
      - VEND from the replica, about 6 n UT under V0 (3 n UT at ff_hot, where it rests on VCM);
        each gate ramps to a knee near V0 and a comparator kicks it past VEND
        (doc/notes/lz_ramp_end_level_law.md, lz_replica_vend_source.md).
-     - ``span`` prints gend{100,50}_pct: TBD_S4.
+     - ``span`` prints gend{100,50}_pct: 0.04 to 0.33 % of 1/R_END at the end at tt, ss_cold and ss_hot, 2.6 % at ff_hot, where VEND rests on VCM; span_100 met at every corner (39.42 dB worst), span_mismatch met (39.30 dB worst).
    * - S5
      - Uniform gain losses (rppd spread, the loop's droop, a feedback time constant) that a
        time-only trim cannot remove.
@@ -202,40 +204,40 @@ Second round, after the first transistor cut
      - R_END from 25 rppd segments, its start reference from two of the same; the tgc post script
        prints the envelope's worst deviation from 50 mV, nominal and trimmed. The law's own
        error (comparators' knees) is open (doc/notes/lz_ramp_end_level_law.md).
-     - ``tgc``: TBD_S5. The model rows are not built (``signoff/pending``).
+     - ``tgc``: envelope against 50 mV with the trim: 0.58 dB at tt, 1.48 dB at ss_cold; 3.18 and 3.50 dB at nominal ITRIM. The model rows are not built (``signoff/pending``).
    * - S6
      - The loop bench's element had 22.1 fF for 22.1 pF and a coupling no element has.
      - blocks phase_margin_bvd
      - The element is 1.2 kOhm, 127 uH, 22.1 pF in series and 22 pF across (3 MHz); one recorded
        compensation attempt, a fixed 0.5 pF across R_END (doc/notes/loop_resonant_source.md).
-     - Project rows ``phase_margin_bvd``, ``bandwidth_bvd``: TBD_S6.
+     - Project rows ``phase_margin_bvd``, ``bandwidth_bvd``: 4.6 deg at ss_hot and 1.6 deg at ff_hot, worst point; pending.
    * - S7
      - HD2 -15.9 dBc at tt and -12.4 dBc at ff_hot at 200 mVpp.
      - major
      - As S2.
-     - ``hd3`` prints hd2_dbc: TBD_S7.
+     - ``hd3`` prints hd2_dbc: -30.3 dBc at tt, -27.2 at ss_cold, -31.8 at ss_hot, -35.4 at ff_hot.
    * - S8
      - Crossover 9 to 75 MHz over the corners.
      - blocks phase_margin_bvd; noise risk
      - VPRED follows the degeneration device's threshold (F9); the start gain set through GSI.
-     - Project rows ``crossover`` (8 to 25 MHz) and ``crossover_start`` (8 to 30 MHz): TBD_S8.
+     - Project rows ``crossover`` (8 to 25 MHz) and ``crossover_start`` (8 to 30 MHz): 6.4 to 18.4 MHz at ss_hot and 10.6 to 26.5 at ff_hot, missed at both ends; no figure at tt and ss_cold (F14); pending.
    * - S9
      - The hd3 bench drove 176 mVpp at ff_hot.
      - blocks hd3 at ff_hot
      - The drive is scaled up to five times until the output is within 1 % of 200 mVpp; otherwise
        no figure; a transient that stops short gives no figure either (F13).
-     - ``hd3`` prints each pass: TBD_S9.
+     - ``hd3`` prints each pass: every corner and sample within 1 % (198.7 to 200.0 mVpp).
    * - S10
      - The trim needed 1.29 uA at ss_hot, near the pin's 1.4 uA.
      - major
      - The ITRIM diode of 24 units (trims 0.88 to 1.22 uA, doc/notes/lz_ramp_trim_range.md).
-     - Every trimmed bench prints its trim: TBD_S10.
+     - Every trimmed bench prints its trim: 0.5 mV or less at every held point at ff_hot (loop, span, noise); points past the start at ss_cold and single points elsewhere are not held (F14, ``signoff/pending``)0.
    * - S11
      - CI time: the first cut's whole run took 32 minutes against a 30-minute aim, before the
        drawn core's configuration joined it.
      - CI budget
      - Mismatch samples run only where a row asks for them; nothing else was shortened.
-     - The README's CI time: TBD_S11.
+     - The README's CI time: 0.5 mV or less at every held point at ff_hot (loop, span, noise); points past the start at ss_cold and single points elsewhere are not held (F14, ``signoff/pending``)1.
 
 Faults met while building
 -------------------------
@@ -254,10 +256,10 @@ Faults met while building
        at the ramp's start, so IN carries about 38 mVpp for 200 mVpp at OUT; the weak-inversion
        input pair (HD3 ~ (v/nUt)^2/24) and OUT1's 0.75 Vpp on a diode load distort.
      - blocks hd3
-     - Open. More loop gain at 3 MHz at the start (a lower VD start: -43.4 dBc at tt in a
-       scratch run) is the lever, once the start's crossover no longer spreads 3 x over the
-       corners (doc/notes/channel_hd3_min_gain.md).
-     - Row ``hd3``: -30.7 dBc at tt, -35.1 at ss_hot, -27.5 at ff_hot, -21.2 at ss_cold.
+     - The input stage's start gain taken away through GSI by VGA #1, and the network's units at
+       L = 1 um (S2; doc/notes/channel_hd3_min_gain.md).
+     - Row ``hd3``: -56.5 dBc at tt, -52.3 at ss_cold, -59.5 at ss_hot, -57.8 at ff_hot; met,
+       and ``hd3_mismatch`` met (-53.7 dBc worst).
    * - F2
      - Noise at maximum gain: with a split tail each tail source's noise reaches the VGA output
        differentially unless the degeneration is near a short; VGA #1 gave 7.2e-8 of the
@@ -265,7 +267,7 @@ Faults met while building
      - blocks noise
      - VGA gain range moved up 1.6 x (MD 120u/0.5u, R0 2 x 8.6k), tails in strong inversion,
        buffer Miller 8 pF (doc/notes/lz_vga_noise_range.md).
-     - Row ``noise``: 1.67 pA/rtHz at tt.
+     - Row ``noise``: 1.62 pA/rtHz at tt.
    * - F3
      - Start-up: the input PMOS gate's MOhm x pF network and the filters settled in about 210 us.
      - blocks startup
@@ -300,33 +302,34 @@ Faults met while building
        at the window's end is about 42 kOhm at tt (law model); |Zt| there reads 37.4 kOhm at tt
        and 24.5 kOhm at ff_hot.
      - blocks span
-     - Partly: branches of 17, 8, 3 units and a faster middle branch
-       (doc/notes/lz_ramp_window_end.md). The ff_hot figure also carries a hold error of up to
-       57 mV; the two causes are not separated yet.
-       A later end level widened the span but broke the law's middle (4.26 dB trimmed ripple).
-     - Rows ``span_100``/``span_50``: met at tt and ss_hot, missed at ff_hot; ``span_mismatch``
-       missed.
+     - Second pass: the end level VEND about 6 n UT under V0 with each gate kicked past it (S4;
+       doc/notes/lz_ramp_window_end.md, lz_ramp_end_level_law.md).
+     - Rows ``span_100`` and ``span_mismatch`` met (39.42 and 39.30 dB worst); ``span_50`` met
+       where measured, no figure at ss_hot (F14).
    * - F9
      - The VD start level (NMOS-referred) did not follow the PMOS degeneration device's
        threshold: at 85 C each VGA started about 3 x hotter; crossover 40 to 130 MHz.
      - blocks loop
      - VPRED from a replica of the VGA's source node and a diode-connected copy of MD, plus a
        PTAT step (doc/notes/lz_replica_vpred_tracking.md).
-     - Rows ``phase_margin``, ``bandwidth`` at ss_hot and ff_hot (R5). Noise at ff_hot rose
-       from 1.99 to 2.28 pA/rtHz with this change (cause not separated yet; pending).
+     - Rows ``phase_margin``, ``bandwidth`` at ss_hot and ff_hot (R5). The first cut's noise rise
+       at ff_hot came from the gain at the window's end (doc/notes/channel_noise_ff_hot.md):
+       1.74 pA/rtHz now.
    * - F10
      - ss_cold (1.08 V, 0 C): VCM = 0.46 V leaves VGA #1's tails 0.15 V and the replica's start
        levels (1.01 V) at the supply; operating points fall back to a transient and the channel
        does not work there.
      - blocks every row at ss_cold
-     - Open (doc/notes/channel_ss_cold_headroom.md).
-     - Every row at ss_cold is in ``signoff/pending``.
+     - VCM 0.383 V and OUT1 0.339 V at ss_cold (lz_input), VDD - VPRE1 0.133 V
+       (doc/notes/channel_ss_cold_headroom.md).
+     - Row ``headroom`` met at ss_cold (52.8 mV); hd3, span_100, span_50, startup and function
+       give figures at ss_cold; the frozen points past the start do not (F14).
    * - F11
      - Frozen points held through 100 MOhm sat up to 40 mV off: the gates leak about 0.4 nA.
      - blocks span, loop, noise
      - ``benches/lib/hold.ctl`` corrects each hold source by the node's error
        (doc/notes/bench_hold_leakage.md); tested in ``tests/test_ctl.tcl``.
-     - The benches print the largest hold error (a few mV or less at tt).
+     - The benches print the largest hold error (0.5 mV or less where held).
    * - F12
      - The trim snippet passed over a gate that never reached its end level (its crossing
        measure failed and the latest of the others was used), so a ramp too slow for the pin's
@@ -350,7 +353,7 @@ Faults met while building
      - Frozen points keep ITRIM at its trim with 1 MOhm holds; a failed operating point voids the
        point at once, with no transient fallback (doc/notes/bench_frozen_op_ss_cold.md). Walks of
        the holds between points did not help. Open past the ramp's start at ss_cold.
-     - ``tests/test_ctl.tcl`` case hold-op-failed; TBD_F14.
+     - ``tests/test_ctl.tcl`` case hold-op-failed; noise, span and the loop rows at ss_cold and single points elsewhere in ``signoff/pending``.
    * - F15
      - On the first extraction of the drawn core the trim read 1.203 uA against 0.902 uA on the
        schematic: each comparator output (fed by tens of nA) ran on ~300 fF of wire and kicked
@@ -359,4 +362,4 @@ Faults met while building
      - Each comparator has a row of its own with its sinks and 30 fF beside its outputs, its PMOS
        over them: 15 to 25 fF of wire left. This departs from the plan's single sink array: the
        array holds the four ramp sinks and the ITRIM diode only (doc/notes/lz_core_layout.md).
-     - Core bench on the extracted core: TBD_F15.
+     - Core bench on the extracted core: span100 met at every corner, trims 3 to 4 % above the schematic's (doc/notes/lz_core_layout.md).

@@ -41,7 +41,52 @@ schematics (with estimated wire loads) and lz_core as its extracted layout (capa
 each figure is marked sch+ext. "Worst" is the worst value over the corners or samples the row is
 judged at; "met" means met at every one of them. Nothing is signed off yet: see `signoff/pending`.
 
-TBD_TABLE
+All figures: .ci/run on a clean clone of this tree (4600 s of make test), sch+ext.
+
+| row | limit | worst | where | other corners or samples | status |
+|---|---|---|---|---|---|
+| noise | <= 2.0 pA/rtHz | 1.74 | ff_hot | tt 1.62, ss_hot 1.70; ss_cold no figure | pending |
+| noise_stretch (stretch) | <= 1.2 pA/rtHz | 1.62 | tt | | unmet, gates nothing |
+| span_100 | >= 38 dB | 39.42 | ss_cold | tt 40.01, ss_hot 39.88, ff_hot 39.97 | met |
+| span_50 | >= 38 dB | 39.50 | ss_cold | tt 40.02, ff_hot 39.97; ss_hot no figure | pending |
+| span_mismatch | >= 38 dB | 39.30 | tt, 10 samples | 39.30 to 41.10 | met |
+| phase_margin | >= 50 deg | 54.5 | ff_hot | ss_hot 69.9 (lowest of nine points); tt and ss_cold no figure | pending |
+| bandwidth | >= 5 MHz | 8.7 | ss_hot | ff_hot 15.6; tt and ss_cold no figure | pending |
+| hd3 | <= -40 dBc | -52.3 | ss_cold | tt -56.5, ss_hot -59.5, ff_hot -57.8 (HD2 -30.3 dBc at tt) | met |
+| hd3_mismatch | <= -40 dBc | -53.7 | tt, 10 samples | -58.0 at best | met |
+| power | <= 2.5 mW | 1.58 | tt | (ff_hot 2.54, ss_cold 1.10, ss_hot 1.55: not judged) | met |
+| gain_error_100, _50, _mismatch | within 1.5 dB | model not built | | tgc, trimmed, against 50 mV: 0.58 dB at tt, 1.48 at ss_cold | pending |
+| gain_error stretch rows | within 0.75 dB | model not built | | | gates nothing |
+| model_match | <= 0.5 dB | model not built | | | pending |
+| function_typical | <= 3.0 dB | 3.36 | tt | (nominal ITRIM) | pending |
+| function | <= 4.0 dB | 1.19 | ss_cold | tt 1.07; ss_hot, ff_hot past 30 minutes in this run | pending |
+| bias_loop_pm | >= 50 deg | 80.2 | ff_hot | tt 82.2, ss_cold 83.4, ss_hot 82.6 | met |
+| replica_loop_pm | >= 50 deg | 70.5 | ss_cold | tt 77.6, ss_hot 81.3, ff_hot 80.9 (leaf schematics) | met |
+| startup | <= 100 us | 55.0 | ss_hot | tt 35.5, ss_cold 52.8, ff_hot 38.0 | met |
+
+The project's own rows: a resonant transducer in the loop bench, mismatch samples on the loop,
+the crossover and the headroom.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (ss_hot 4.6; tt and ss_cold no figure) |
+| bandwidth_bvd | >= 5 MHz | 9.2 | ss_hot | pending (ff_hot 11.9; tt and ss_cold no figure) |
+| phase_margin_mismatch | >= 50 deg | 65.2 | tt, 10 samples x 3 points | met |
+| bandwidth_mismatch | >= 5 MHz | 8.58 | tt, 10 samples x 3 points | met |
+| crossover | 8 to 25 MHz | 6.4 / 26.5 | ss_hot / ff_hot | pending (tt, ss_cold no figure) |
+| crossover_start | 8 to 30 MHz | 17.9 to 23.6 | ss_hot, ff_hot | pending (tt, ss_cold no figure) |
+| headroom | >= 50 mV | 52.8 | ss_cold | met (ff_hot 60.1; lz_bias, lz_input, lz_vga, lz_buffer) |
+
+The drawn core (`signoff run signoff/luzia_core.toml`, extracted): zero DRC errors, LVS match,
+span_100 met at every corner (core bench), the layout fault caught: SIGNOFF PASS. Area
+0.201 mm2 (371 x 542 um).
+
+Frozen ramp points are the weak spot of this pass: past the ramp's start at ss_cold, and at single
+points elsewhere, the channel's operating point is not found or not held, so the loop, span and
+noise rows lose those figures (`doc/notes/bench_frozen_op_ss_cold.md`); the core alone holds at
+every corner. The planted circuit fault (`tests/faults/replica_miller_small.patch`: the replica
+servo's Miller cap typed 8 um a side for 26 um) is caught by `replica_loop_pm` (38.3 deg at
+ss_cold).
 
 ### Measurement conventions
 
@@ -94,7 +139,12 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-TBD_CITIME
+One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running)
+took 4600 s for `make test` (77 minutes) against an aim of 30: the extracted core is slower to
+simulate than its schematic, and the channel's mismatch samples (span, hd3 and the loop at three
+points) run ten times each. The echo transients took past signoff's 30 minutes at two corners in
+that run; the loop and echo benches are now allowed 60 (`minutes` in `signoff/luzia.toml`), so
+the next run is longer still.
 
 ## Layout of the repository
 

@@ -108,7 +108,7 @@ Findings of the review of the plan
        (``vend_settling`` in ``signoff/pending``).
 
 Cases of the second reading
---------------------------
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,7 @@ Faults met while building
      - ``benches/blocks/lz_replica_dc.sp``.
    * - F8
      - Span margin: where the last gate reaches V0 its weak-inversion tail still conducts, so R
-       at the window's end is about 42 kOhm at tt (law model); |Zt| there reads 37.4 kOhm at tt
+       at the window's end is about 42 kOhm at tt (law model); the magnitude of Zt there reads 37.4 kOhm at tt
        and 24.5 kOhm at ff_hot.
      - blocks span
      - Second pass: the end level VEND about 6 n UT under V0 with each gate kicked past it (S4;

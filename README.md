@@ -41,7 +41,8 @@ schematics (with estimated wire loads) and lz_core as its extracted layout (capa
 each figure is marked sch+ext. "Worst" is the worst value over the corners or samples the row is
 judged at; "met" means met at every one of them. Nothing is signed off yet: see `signoff/pending`.
 
-All figures: .ci/run on a clean clone of this tree (4600 s of make test), sch+ext.
+All figures: `.ci/run` on a clean clone at commit 04bd8e9 (4600 s of make test; the cells and
+benches of this tree, when the loop and echo benches still had signoff's 30 minutes), sch+ext.
 
 | row | limit | worst | where | other corners or samples | status |
 |---|---|---|---|---|---|
@@ -97,7 +98,8 @@ ss_cold).
   VD) held through 1 MOhm at the voltage the trimmed transient had at that instant; each hold is
   corrected up to six times for the running sink and leakage, and a point where any node sits more than
   5 mV off prints no figure (`benches/lib/freeze.ctl`, `hold.ctl`). The loop rows take nine points
-  (0 to 100 % of the 100 us window), span and noise the ends.
+  (0 to 100 % of the 100 us window), their mismatch rows three (0, 50, 100 %), span and noise
+  the ends.
 - The echo transient (`tgc`) runs the channel with a 3 MHz echo of 100 uA at nominal and at trimmed
   ITRIM and judges the envelope against 100 uA x |Zt|, with the ideal line from 0.5 to 50 kOhm.
 - HD2 and HD3 are taken at the ramp's start (START low), 3 MHz, with the drive scaled until the

@@ -56,11 +56,11 @@ benches of this tree, when the loop and echo benches still had signoff's 30 minu
 | hd3 | <= -40 dBc | -52.3 | ss_cold | tt -56.5, ss_hot -59.5, ff_hot -57.8 (HD2 -30.3 dBc at tt) | met |
 | hd3_mismatch | <= -40 dBc | -53.7 | tt, 10 samples | -58.0 at best | met |
 | power | <= 2.5 mW | 1.58 | tt | (ff_hot 2.54, ss_cold 1.10, ss_hot 1.55: not judged) | met |
-| gain_error_100, _50, _mismatch | within 1.5 dB | model not built | | tgc, trimmed, against 50 mV: 0.58 dB at tt, 1.48 at ss_cold | pending |
+| gain_error_100, _50, _mismatch | within 1.5 dB | model not built | | tgc, trimmed, envelope against 50 mV: 0.58 dB at tt, 1.48 at ss_cold, 0.76 at ss_hot, -2.95 at ff_hot | pending |
 | gain_error stretch rows | within 0.75 dB | model not built | | | gates nothing |
 | model_match | <= 0.5 dB | model not built | | | pending |
 | function_typical | <= 3.0 dB | 3.36 | tt | (nominal ITRIM) | pending |
-| function | <= 4.0 dB | 1.19 | ss_cold | tt 1.07; ss_hot, ff_hot past 30 minutes in this run | pending |
+| function | <= 4.0 dB | 1.71 | ff_hot | tt 1.07, ss_cold 1.19, ss_hot 1.42 (ss_hot and ff_hot past 30 minutes in the whole run; from `signoff sim signoff/luzia.toml tgc` at those corners with 60 minutes) | met (under the pending row of function_typical) |
 | bias_loop_pm | >= 50 deg | 80.2 | ff_hot | tt 82.2, ss_cold 83.4, ss_hot 82.6 | met |
 | replica_loop_pm | >= 50 deg | 70.5 | ss_cold | tt 77.6, ss_hot 81.3, ff_hot 80.9 (leaf schematics) | met |
 | startup | <= 100 us | 55.0 | ss_hot | tt 35.5, ss_cold 52.8, ff_hot 38.0 | met |

@@ -55,7 +55,8 @@ Findings of the review of the plan
        R_END 50.5 kOhm of rppd. The start levels are equal (ck = 1, F7).
      - Row ``function_typical``: 3.36 dB at tt (nominal trim), missed. Row ``function``
        (trimmed): 1.07 dB tt, 1.19 ss_cold; ss_hot and ff_hot took past 30 minutes in the
-       whole run. The model's gain-error rows are not built (pending).
+       whole run, and read 1.42 and 1.71 dB in single-corner runs (signoff sim tgc, 60 minutes).
+       The model's gain-error rows are not built (pending).
    * - R4
      - Temperature: a start level held by the replica alone leaves branch 3 conducting at
        ss_hot: span <= 32.3 dB.
@@ -204,7 +205,7 @@ Second round, after the first transistor cut
      - R_END from 25 rppd segments, its start reference from two of the same; the tgc post script
        prints the envelope's worst deviation from 50 mV, nominal and trimmed. The law's own
        error (comparators' knees) is open (doc/notes/lz_ramp_end_level_law.md).
-     - ``tgc``: envelope against 50 mV with the trim: 0.58 dB at tt, 1.48 dB at ss_cold; 3.18 and 3.50 dB at nominal ITRIM. The model rows are not built (``signoff/pending``).
+     - ``tgc``: envelope against 50 mV with the trim: 0.58 dB at tt, 1.48 dB at ss_cold, and 0.76 dB at ss_hot and -2.95 dB at ff_hot in single-corner runs; 3.18 and 3.50 dB at tt and ss_cold at nominal ITRIM. Open: the uniform loss at ff_hot. The model rows are not built (``signoff/pending``).
    * - S6
      - The loop bench's element had 22.1 fF for 22.1 pF and a coupling no element has.
      - blocks phase_margin_bvd

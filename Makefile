@@ -2,9 +2,10 @@
 #   make run    netlists the leaf cells, draws lz_core and runs the main job: the echo transient at tt
 #   make layout draws lz_core in Magic (layout/lz_core.tcl) into build/gds/lz_core.gds
 #   make layout-png  redraws doc/lz_core_layout.png from it (committed)
+#   make model  compiles the Verilog-A model (model/luzia_tgc.va) with OpenVAF
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
 #   make crossings  each block's shortest bench at four crossings, outside CI (doc/crossings.rst)
-# Needs xschem, ngspice, tclsh, magic, klayout's Python module and signoff on PATH and PDK_ROOT
+# Needs xschem, ngspice, tclsh, magic, openvaf, klayout's Python module and signoff on PATH and PDK_ROOT
 # set to the kit folder (/opt/pdk here); .ci/run checks for each.
 
 SHELL := /bin/bash
@@ -16,9 +17,9 @@ CONFIG := signoff/luzia.toml
 CORE_CONFIG := signoff/luzia_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png run test unit signoff crossings clean
+.PHONY: all netlists layout layout-png model run test unit signoff crossings clean
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS) build/netlist/lz_core.spice
 
@@ -59,6 +60,15 @@ build/gds/lz_core.gds: layout/lz_core.tcl
 	    || { tail -20 lz_core.magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/lz_core.magic.log; echo "$@: not written"; exit 1; }
 
+# The Verilog-A model of gain against time, for the model bench (benches/model.tcl).
+model: build/osdi/luzia_tgc.osdi
+
+build/osdi/luzia_tgc.osdi: model/luzia_tgc.va
+	@mkdir -p build/osdi
+	@echo "openvaf: $< -> $@"
+	@openvaf $< -o $@ > build/osdi/luzia_tgc.openvaf.log 2>&1 || { cat build/osdi/luzia_tgc.openvaf.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
 layout-png: layout
 	klayout -zz -r layout/lz_core_png.py
 
@@ -79,7 +89,7 @@ unit:
 	tclsh tests/test_ctl.tcl
 
 # Both configurations run whatever the first one gives; the make fails if either fails.
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 test: unit signoff

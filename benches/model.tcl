@@ -1,0 +1,211 @@
+# usage: tclsh benches/model.tcl (a signoff command bench: SIGNOFF_DIR, _HEADER, _NETLIST, _VDD,
+# _TEMP and _SEED set; started in the project's root)
+set root [pwd]
+source [file join $root benches lib lzmeas.tcl]
+source [file join $root model fit.tcl]
+source [file join $root scripts gainerr.tcl]
+
+proc fail {msg} {
+    puts "model: $msg"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+}
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set temp $env(SIGNOFF_TEMP)
+set sample [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set osdi [file join $root build osdi luzia_tgc.osdi]
+if {![file exists $osdi]} { fail "$osdi is missing (make model)" }
+
+# RUN FOLDER
+# the decks include header.spice and cells.spice beside them; the kit's and the model's OSDI load
+# from .spiceinit there
+file copy -force $env(SIGNOFF_HEADER) [file join $dir header.spice]
+file copy -force $env(SIGNOFF_NETLIST) [file join $dir cells.spice]
+set f [open [file join $dir .spiceinit] w]
+puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+foreach lib {mosvar psp103 psp103_nqs r3_cmc} {
+    puts $f "osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi $lib.osdi]"
+}
+puts $f "osdi $osdi"
+close $f
+
+# a deck's control snippets (.include $ROOT/...ctl) are inlined, as signoff does for its decks
+proc inline {path} {
+    global root
+    set f [open $path]; set text [read $f]; close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+\$ROOT/(\S+)} $line -> rel]} {
+            if {[string match *.ctl $rel]} {
+                lappend out [inline [file join $root $rel]]
+                continue
+            }
+            set line ".include [file join $root $rel]"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+proc ngspice {deck log args} {
+    global dir root
+    set f [open [file join $dir $deck] w]
+    puts $f [inline [file join $root benches $deck]]
+    close $f
+    set cmd [list ngspice -b {*}$args $deck]
+    if {[catch {exec sh -c "cd [list $dir] && exec [join $cmd] > [list $log] 2>&1"} msg]} {
+        fail "ngspice $deck failed: $msg (see $log)"
+    }
+    set f [open [file join $dir $log]]; set text [read $f]; close $f
+    if {[regexp -line {^(Error|ERROR).*$} $text line]} { fail "ngspice $deck: $line" }
+    return $text
+}
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> v] || ![string is double -strict $v]} {
+        fail "no figure $name in the log"
+    }
+    return $v
+}
+
+proc wave {name} {
+    global dir
+    return [lzmeas::read_wave [file join $dir $name.dat]]
+}
+
+# CORE PARAMETERS
+set core [ngspice model_core.sp model_core.log]
+set vcm [figure $core core_vcm]
+set tstart 5e-6
+set ut [expr {1.380649e-23*($temp + 273.15)/1.602176634e-19}]
+set p [dict create vdd $vdd]
+foreach k {1 2 3} {
+    set isink [figure $core core_isink$k]
+    lassign [wave r100_vg$k] tv vg
+    lassign [wave r100_kk$k] tk kk
+    set r100 [fit::ramp $tv $vg $kk $tstart 100e-6 $vdd]
+    lassign [wave r50_vg$k] tv vg
+    lassign [wave r50_kk$k] tk kk
+    set r50 [fit::ramp $tv $vg $kk $tstart 50e-6 $vdd]
+    set c [expr {$isink/[dict get $r100 rate]}]
+    dict set p vs$k [dict get $r100 vs]
+    dict set p c$k $c
+    dict set p i$k $isink
+    dict set p m$k [expr {[dict get $r50 rate]/[dict get $r100 rate] - 1}]
+    dict set p vk$k [dict get $r100 vk]
+    dict set p vp$k [dict get $r100 vp]
+    dict set p tk$k [dict get $r100 tk]
+    puts [format "model: ramp %d: start %.4f V, %.2f nA into %.2f pF (%.3f mV/us), knee %.4f V at %.2f us, kick to %.4f V in %.2f us; SPEED high x%.3f" \
+        $k [dict get $r100 vs] [expr {$isink*1e9}] [expr {$c*1e12}] [expr {[dict get $r100 rate]*1e-3}] \
+        [dict get $r100 vk] [expr {[dict get $r100 tknee]*1e6}] [dict get $r100 vp] [expr {[dict get $r100 tk]*1e6}] \
+        [expr {1 + [dict get $p m$k]}]]
+}
+
+# BRANCH LAW
+# each branch's conductance over its gate's swing (0.40 V to the start level), less R_END's
+lassign [wave sweep_g1] vs gs
+set gend [lindex $gs 0]
+if {$gend <= 0} { fail "R_END's conductance reads $gend S" }
+dict set p gend $gend
+puts [format "model: R_END %.3f kOhm with every branch at 0 V, VCM %.3f V" [expr {1e-3/$gend}] $vcm]
+foreach k {1 2 3} {
+    lassign [wave sweep_g$k] vs gs
+    set fv {}; set fg {}
+    foreach v $vs g $gs {
+        if {$v >= 0.40 && $v <= [dict get $p vs$k] + 0.02} {
+            lappend fv $v; lappend fg [expr {$g - $gend}]
+        }
+    }
+    lassign [fit::branch $fv $fg $ut] g0 vt n th worst
+    dict set p g0$k $g0
+    dict set p vt$k $vt
+    dict set p n$k $n
+    dict set p th$k $th
+    puts [format "model: branch %d: g0 %.2f uS, vt %.4f V, n %.3f, theta %.3f /V, law within %.2f dB of the sweep" \
+        $k [expr {$g0*1e6}] $vt $n $th $worst]
+}
+
+set f [open [file join $dir model_params.inc] w]
+puts $f ".temp $temp"
+puts $f ".param vdd=$vdd spd=0"
+set line ".model tgc luzia_tgc"
+dict for {k v} $p { append line " $k=$v" }
+puts $f $line
+close $f
+
+# TRIM SEARCH ON THE MODEL
+# worst gain error over the window's middle 90 % against ITRIM, 0.70 to 1.40 uA by 10 nA, then by
+# 1 nA around the best
+proc grid {tag tw spd ilo istep icount} {
+    global dir tstart
+    set f [open [file join $dir model_params.inc]]; set text [read $f]; close $f
+    regsub {spd=\S+} $text "spd=$spd" text
+    set f [open [file join $dir model_params.inc] w]; puts -nonewline $f $text; close $f
+    ngspice model_tgc.sp model_$tag.log -D ilo=$ilo -D istep=$istep -D icount=$icount \
+        -D tstop=[expr {$tstart + $tw}] -D tag=$tag
+    set errs {}
+    for {set k 0} {$k < $icount} {incr k} {
+        lassign [wave ${tag}_$k] t zt
+        set z [lmap v $zt {expr {$v*1e3}}]
+        lappend errs [lindex [gainerr::worst_db $t $z $tstart $tw] 0]
+    }
+    return $errs
+}
+
+proc best {errs} {
+    set kbest 0
+    for {set k 1} {$k < [llength $errs]} {incr k} {
+        if {abs([lindex $errs $k]) < abs([lindex $errs $kbest])} { set kbest $k }
+    }
+    return $kbest
+}
+
+foreach win {100 50} spd [list 0 $vdd] {
+    set tw [expr {$win*1e-6}]
+    set e0 [lindex [grid nom$win $tw $spd 1e-6 0 1] 0]
+    set errs [grid coarse$win $tw $spd 0.70e-6 10e-9 71]
+    set kb [best $errs]
+    set ic [expr {0.70e-6 + $kb*10e-9}]
+    set lo [expr {max(0.70e-6, $ic - 10e-9)}]
+    set hi [expr {min(1.40e-6, $ic + 10e-9)}]
+    set n [expr {int(round(($hi - $lo)/1e-9)) + 1}]
+    set errs [grid fine$win $tw $spd $lo 1e-9 $n]
+    set kb [best $errs]
+    set itrim [expr {$lo + $kb*1e-9}]
+    set e1 [lindex $errs $kb]
+    file copy -force [file join $dir fine${win}_$kb.dat] [file join $dir zt$win.dat]
+    puts [format "model: %d us window, ITRIM %.3f uA" $win [expr {$itrim*1e6}]]
+    puts "err${win}_nominal_db = [format %.3f [expr {abs($e0)}]]"
+    puts "err${win}_db = [format %.3f [expr {abs($e1)}]]"
+    puts "itrim${win}_model_ua = [format %.4f [expr {$itrim*1e6}]]"
+}
+
+# MODEL AGAINST TRANSISTORS
+# the channel's |Zt| at 3 MHz at the five frozen points of its own trimmed 100 us window, and the
+# model's at the same ITRIM; taken at the corners, not for the mismatch samples
+if {$sample ne ""} {
+    puts "model: mismatch sample $sample: the comparison with the channel (match_db) is taken at the corners only"
+    exit 0
+}
+set text [ngspice model_points.sp model_points.log]
+set itrim [expr {[figure $text model_itrim_ua]*1e-6}]
+if {[catch {ramppoints::frozen_zt [file join $dir model_points.log]} zts]} {
+    puts "model: not every frozen point of the channel held ($zts): no match_db"
+    exit 0
+}
+grid match 100e-6 0 $itrim 0 1
+lassign [wave match_0] t zt
+set instants [ramppoints::instants $tstart 100e-6]
+set worst 0.0
+foreach share {0 25 50 75 100} zm [ramppoints::sample $t $zt $instants] {
+    set zc [dict get $zts $share]
+    set d [expr {20*log10($zm/$zc)}]
+    if {abs($d) > abs($worst)} { set worst $d }
+    puts [format "model: %3d %% point, model %.3f kOhm, transistors %.3f kOhm, %+.2f dB" $share $zm $zc $d]
+}
+puts "match_db = [format %.3f [expr {abs($worst)}]]"

@@ -1,0 +1,113 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module luzia_tgc(start, speed, itrim, vg1, vg2, vg3, zt, vss);
+inout start, speed, itrim, vg1, vg2, vg3, zt, vss;
+electrical start, speed, itrim, vg1, vg2, vg3, zt, vss;
+
+// SUPPLY AND PINS
+parameter real vdd = 1.2;             // V, supply
+parameter real rtrim = 1e6;           // Ohm, ITRIM pin's sense, 1 V per uA
+parameter real itrim_ref = 1e-6;      // A, ITRIM at which the sink currents are given
+parameter real wstep = 2e-3;          // V, width of the smooth steps on the gates
+parameter real gpre = 1e-6;           // S, precharge while START is low
+
+// RAMP 1
+parameter real vs1 = 0.84;            // V, start level after the release
+parameter real c1 = 7.5e-12;          // F, gate node to fixed nodes
+parameter real i1 = 87e-9;            // A, sink at itrim_ref, SPEED low
+parameter real m1 = 1.0;              // sink's added share with SPEED high
+parameter real vk1 = 0.50;            // V, comparator knee
+parameter real vp1 = 0.26;            // V, gate after the kick
+parameter real tk1 = 0.5e-6;          // s, kick at itrim_ref
+
+// RAMP 2
+parameter real vs2 = 0.85;
+parameter real c2 = 6.9e-12;
+parameter real i2 = 43.6e-9;
+parameter real m2 = 1.0;
+parameter real vk2 = 0.47;
+parameter real vp2 = 0.215;
+parameter real tk2 = 0.5e-6;
+
+// RAMP 3
+parameter real vs3 = 0.85;
+parameter real c3 = 7.7e-12;
+parameter real i3 = 28.6e-9;
+parameter real m3 = 1.0;
+parameter real vk3 = 0.54;
+parameter real vp3 = 0.213;
+parameter real tk3 = 11e-6;
+
+// BRANCH LAW
+parameter real g01 = 1e-5;            // S, branch 1 scale
+parameter real vt1 = 0.55;            // V, branch 1 threshold with its source at VCM
+parameter real n1 = 1.3;              // branch 1 slope factor
+parameter real th1 = 0.5;             // 1/V, branch 1 mobility reduction
+parameter real g02 = 1e-5;
+parameter real vt2 = 0.55;
+parameter real n2 = 1.3;
+parameter real th2 = 0.5;
+parameter real g03 = 1e-5;
+parameter real vt3 = 0.55;
+parameter real n3 = 1.3;
+parameter real th3 = 0.5;
+parameter real gend = 20e-6;          // S, R_END with every branch off
+
+// LOOP
+parameter real f0 = 3e6;              // Hz, echo frequency
+parameter real fc = 12e6;             // Hz, loop crossover
+
+real srel, sspd, itr, g1, g2, g3, rf;
+
+analog function real step;
+  input z;
+  real z;
+  step = 0.5*(1 + tanh(z));
+endfunction
+
+// EKV conductance of a triode branch at zero VDS, weak to strong inversion
+analog function real ekv;
+  input vg, g0, vt, n, th, ut;
+  real vg, g0, vt, n, th, ut, x, l;
+  begin
+    x = (vg - vt)/(n*ut);
+    l = (x > 80) ? x/2 : ln(1 + exp(x/2));
+    ekv = g0*l*(1 - exp(-l))/(1 + th*2*n*ut*l);
+  end
+endfunction
+
+// sink, then the kick from the knee to the post-kick level
+analog function real ramp;
+  input v, i0, c, vk, vp, tk, w;
+  real v, i0, c, vk, vp, tk, w, sk;
+  begin
+    sk = 0.5*(1 + tanh((vk - v)/w));
+    ramp = i0*(1 - sk) + c*(vk - vp)/tk*sk*0.5*(1 + tanh((v - vp)/w));
+  end
+endfunction
+
+analog begin
+  // PINS
+  I(itrim, vss) <+ V(itrim, vss)/rtrim;
+  srel = step((V(start, vss) - vdd/2)/0.05);
+  sspd = step((V(speed, vss) - vdd/2)/0.05);
+  itr = V(itrim, vss)/(rtrim*itrim_ref);
+
+  // RAMPS: a current into a capacitance, released by START
+  I(vg1, vss) <+ ddt(c1*V(vg1, vss)) + gpre*(V(vg1, vss) - vs1)*(1 - srel)
+                 + srel*itr*(1 + m1*sspd)*ramp(V(vg1, vss), i1, c1, vk1, vp1, tk1, wstep);
+  I(vg2, vss) <+ ddt(c2*V(vg2, vss)) + gpre*(V(vg2, vss) - vs2)*(1 - srel)
+                 + srel*itr*(1 + m2*sspd)*ramp(V(vg2, vss), i2, c2, vk2, vp2, tk2, wstep);
+  I(vg3, vss) <+ ddt(c3*V(vg3, vss)) + gpre*(V(vg3, vss) - vs3)*(1 - srel)
+                 + srel*itr*(1 + m3*sspd)*ramp(V(vg3, vss), i3, c3, vk3, vp3, tk3, wstep);
+
+  // NETWORK AND LOOP
+  g1 = ekv(V(vg1, vss), g01, vt1, n1, th1, $vt);
+  g2 = ekv(V(vg2, vss), g02, vt2, n2, th2, $vt);
+  g3 = ekv(V(vg3, vss), g03, vt3, n3, th3, $vt);
+  rf = 1/(gend + g1 + g2 + g3);
+  V(zt, vss) <+ 1e-3*rf/sqrt(1 + pow(f0/fc, 2));
+end
+
+endmodule

@@ -77,6 +77,7 @@ unit:
 	tclsh tests/test_lzmeas.tcl
 	tclsh tests/test_check_netlist.tcl
 	tclsh tests/test_ctl.tcl
+	tclsh tests/test_scripts.tcl
 
 # Both configurations run whatever the first one gives; the make fails if either fails.
 signoff: netlists layout

@@ -4,6 +4,7 @@
 #   make layout-png  redraws doc/lz_core_layout.png from it (committed)
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
 #   make crossings  each block's shortest bench at four crossings, outside CI (doc/crossings.rst)
+#   make drift  the window's drift at a fixed trim from 0 to 85 C, outside CI (doc/drift.rst)
 # Needs xschem, ngspice, tclsh, magic, klayout's Python module and signoff on PATH and PDK_ROOT
 # set to the kit folder (/opt/pdk here); .ci/run checks for each.
 
@@ -16,7 +17,7 @@ CONFIG := signoff/luzia.toml
 CORE_CONFIG := signoff/luzia_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png run test unit signoff crossings clean
+.PHONY: all netlists layout layout-png run test unit signoff crossings drift clean
 
 all: netlists layout
 
@@ -72,6 +73,29 @@ CROSS_BENCHES := $(addprefix benches/blocks/,lz_bias_dc.sp lz_input_ac.sp lz_vga
     lz_buffer_ol.sp lz_fbnet_hd3.sp lz_replica_dc.sp lz_core_startup.sp)
 crossings: netlists
 	tclsh tools/crossings.tcl build/crossings $(CROSS_BENCHES)
+
+# The core's ramp trimmed at 27 C and run at 0, 27 and 85 C (schematic), outside CI. DRIFT_CORNER is
+# tt (1.2 V), ss (1.08 V, res and cap wcs) or ff (1.32 V, res and cap bcs); tt logs to
+# build/drift/drift.log, the others to build/drift/drift_CORNER.log.
+DRIFT_CORNER ?= tt
+DRIFT_SET_tt := tt typ 1.2
+DRIFT_SET_ss := ss wcs 1.08
+DRIFT_SET_ff := ff bcs 1.32
+DRIFT_LOG := build/drift/drift$(if $(filter tt,$(DRIFT_CORNER)),,_$(DRIFT_CORNER)).log
+drift: build/netlist/lz_core.spice
+	@test -n "$(DRIFT_SET_$(DRIFT_CORNER))" || { echo "DRIFT_CORNER: tt, ss or ff"; exit 1; }
+	@set -- $(DRIFT_SET_$(DRIFT_CORNER)); dir=build/drift/$(DRIFT_CORNER); mkdir -p $$dir; \
+	    models=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models; \
+	    printf '%s\n' ".lib $$models/cornerMOSlv.lib mos_$$1" ".lib $$models/cornerRES.lib res_$$2" \
+	        ".lib $$models/cornerCAP.lib cap_$$2" ".temp 27" ".param vdd=$$3" \
+	        ".include $(CURDIR)/build/netlist/lz_core.spice" > $$dir/corner.inc; \
+	    cp benches/blocks/.spiceinit $$dir; \
+	    echo "ngspice: benches/drift.sp at $(DRIFT_CORNER) -> $(DRIFT_LOG)"; \
+	    (cd $$dir && PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/benches/drift.sp) > $(DRIFT_LOG) 2>&1 \
+	    || { tail -20 $(DRIFT_LOG); exit 1; }
+	@grep -E '^(itrim|window|drift|gain)' $(DRIFT_LOG)
+	@for w in 100 50; do for t in 0 27 85; do grep -q "^window$${w}_t$${t}_us = " $(DRIFT_LOG) \
+	    || { echo "$(DRIFT_LOG): no window$${w}_t$${t}_us"; exit 1; }; done; done
 
 unit:
 	tclsh tests/test_lzmeas.tcl

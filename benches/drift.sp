@@ -70,9 +70,10 @@ foreach win 100 50
         set ref = $&wus
       else
         if $ref > 0
-* a window shorter by x % reaches the end level x % early: 40 dB x x/100 above the line there
+* a shorter window reaches the end level early, 40 dB x its shortfall above the line there; a longer
+* one falls short of the end level at the window's end by 40 dB x (1 - w27/w)
           let pct = 100*($&wus - $ref)/$ref
-          let gdb = -0.4*pct
+          let gdb = -0.4*pct/(1 + (pct gt 0)*pct/100)
           echo "drift{$win}_t{$deg}_pct = $&pct"
           echo "gain{$win}_t{$deg}_db = $&gdb"
         end

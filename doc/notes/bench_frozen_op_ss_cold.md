@@ -28,3 +28,27 @@ start at ss_cold the channel's operating point still fails; `hold.ctl` no longer
 transient there, so such a point prints no figure at once (`tests/test_ctl.tcl` case
 hold-op-failed), and the loop bench prints its rows' figures only when all nine points gave them.
 Open: span, noise and the loop rows have no figure at ss_cold (`signoff/pending`).
+
+Attempt: nodesets of every node from the transient (scratch, two ngspice passes, not adopted).
+The reference failure is the noise bench at ss_cold (`signoff sim signoff/luzia.toml noise --corner
+ss_cold`, extracted core, trim 0.933 uA). The hold's first op converged by dynamic gmin stepping,
+the corrected one failed gmin and source stepping, and the 1 ns transient op left a ramp node
+338.7 mV off, so no `in_pa` was printed. Pass one was a copy of that deck whose trimmed transient
+stopped at 55 and 105 us (`stop when time = ...`). At each stop `wrnodev` wrote every node's
+voltage as `.ic` lines, which were turned into 577 `.nodeset` lines (the hold sources' own nodes
+left out). Pass two was the same netlist with those nodesets, ITRIM at the trim, and `freeze.ctl`
+and `hold.ctl` as they stand:
+
+- 100 %: both ops converged (dynamic gmin), the hold sat within 0.14 mV, |Zt| read 49.44 kOhm and
+  the input noise 1.55 pA/rtHz.
+- 50 %: three ops converged at the first Newton run, 0.0005 mV, |Zt| 5.84 kOhm. The bench's own hold
+  at 50 % also held in pass one (0.0005 mV), so this point failed in earlier runs but not in this
+  one, and only the 100 % point shows the effect of the nodesets.
+- The same copy of the span deck on the schematic core (ss_cold, one pass, no nodesets) held at
+  50 % and 100 % (0.0075 and 0.096 mV; 5.22 and 48.26 kOhm). The failure needs the extracted core.
+
+Nodesets are netlist lines. ngspice's control language cannot set them on a loaded circuit, and
+`wrnodev` writes only from a paused transient. One deck would therefore have to reload its circuit
+at each point (`source` of a deck written with the nodesets, with every `alter` applied again), or
+the bench would have to run as two ngspice passes. Neither is a small change to `hold.ctl` or
+`freeze.ctl`. Both are left as they are, and the span bench was not rerun.

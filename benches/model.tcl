@@ -93,15 +93,16 @@ foreach k {1 2 3} {
     lassign [wave r50_kk$k] tk kk
     set r50 [fit::ramp $tv $vg $kk $tstart 50e-6 $vdd]
     set c [expr {$isink/[dict get $r100 rate]}]
-    dict set p vs$k [dict get $r100 vs]
+    dict set p vs$k [dict get $r100 vpre]
+    dict set p vr$k [expr {[dict get $r100 vpre] - [dict get $r100 vs]}]
     dict set p c$k $c
     dict set p i$k $isink
     dict set p m$k [expr {[dict get $r50 rate]/[dict get $r100 rate] - 1}]
     dict set p vk$k [dict get $r100 vk]
     dict set p vp$k [dict get $r100 vp]
     dict set p tk$k [dict get $r100 tk]
-    puts [format "model: ramp %d: start %.4f V, %.2f nA into %.2f pF (%.3f mV/us), knee %.4f V at %.2f us, kick to %.4f V in %.2f us; SPEED high x%.3f" \
-        $k [dict get $r100 vs] [expr {$isink*1e9}] [expr {$c*1e12}] [expr {[dict get $r100 rate]*1e-3}] \
+    puts [format "model: ramp %d: precharge %.4f V, %.4f V after the release, %.2f nA into %.2f pF (%.3f mV/us), knee %.4f V at %.2f us, kick to %.4f V in %.2f us; SPEED high x%.3f" \
+        $k [dict get $r100 vpre] [dict get $r100 vs] [expr {$isink*1e9}] [expr {$c*1e12}] [expr {[dict get $r100 rate]*1e-3}] \
         [dict get $r100 vk] [expr {[dict get $r100 tknee]*1e6}] [dict get $r100 vp] [expr {[dict get $r100 tk]*1e6}] \
         [expr {1 + [dict get $p m$k]}]]
 }
@@ -194,10 +195,15 @@ if {$sample ne ""} {
 }
 set text [ngspice model_points.sp model_points.log]
 set itrim [expr {[figure $text model_itrim_ua]*1e-6}]
-if {[catch {ramppoints::frozen_zt [file join $dir model_points.log]} zts]} {
-    puts "model: not every frozen point of the channel held ($zts): no match_db"
+set missing [lmap share {0 25 50 75 100} {
+    if {[regexp -line "^zt_p${share}_kohm = " $text]} continue
+    set share
+}]
+if {[llength $missing]} {
+    puts "model: the channel's frozen points at [join $missing {, }] % did not hold: no match_db"
     exit 0
 }
+set zts [ramppoints::frozen_zt [file join $dir model_points.log]]
 grid match 100e-6 0 $itrim 0 1
 lassign [wave match_0] t zt
 set instants [ramppoints::instants $tstart 100e-6]

@@ -79,6 +79,9 @@ foreach pct 0 25 50 75 100
   set t3 = $l3[$k]
   set td = $ld[$k]
 .include $ROOT/benches/lib/hold.ctl
+  let vin_mv = v(in)*1e3
+  let vout_mv = v(out)*1e3
+  echo "model: $pct % point: VG1..3 $t1 $t2 $t3 V, IN $&vin_mv mV, OUT $&vout_mv mV"
   ac lin 1 3e6 3e6
   let zk = abs(v(out))/1e3
   if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)

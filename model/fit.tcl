@@ -130,15 +130,17 @@ proc fit::line {times values ta tb t0} {
     return [list $slope [expr {($sv - $slope*$st)/$n}]]
 }
 
-# ramp of one gate at ITRIM's reference: start level, rate, knee, post-kick level, kick time.
-# The knee is where the comparator's output kk has fallen 5 % of the supply, the kick ends where
-# it is within 2 % of VSS; the line is fitted from 2 % of the window after the release to 2 % of
+# ramp of one gate at ITRIM's reference: precharge level, start level after the release, rate,
+# knee, post-kick level, kick time. The knee is where the comparator's output kk has fallen 5 % of
+# the supply, taken on the line (the kick has begun to pull the gate by then); the kick ends where
+# kk is within 2 % of VSS. The line is fitted from 2 % of the window after the release to 2 % of
 # the window before the knee.
 proc fit::ramp {times vg kk tstart tw vdd} {
     set tk [fit::fall_time $times $kk $tstart [expr {0.95*$vdd}]]
     set tp [fit::fall_time $times $kk $tk [expr {0.02*$vdd}]]
     lassign [fit::line $times $vg [expr {$tstart + 0.02*$tw}] [expr {$tk - 0.02*$tw}] $tstart] slope vs
     if {$slope >= 0} { error "fit::ramp: the gate does not fall ($slope V/s)" }
-    return [dict create vs $vs rate [expr {-$slope}] vk [fit::value_at $times $vg $tk] \
-        vp [fit::value_at $times $vg $tp] tk [expr {$tp - $tk}] tknee [expr {$tk - $tstart}]]
+    return [dict create vpre [lindex $vg 0] vs $vs rate [expr {-$slope}] \
+        vk [expr {$vs + $slope*($tk - $tstart)}] vp [fit::value_at $times $vg $tp] \
+        tk [expr {$tp - $tk}] tknee [expr {$tk - $tstart}]]
 }

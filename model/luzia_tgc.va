@@ -13,7 +13,8 @@ parameter real wstep = 2e-3;          // V, width of the smooth steps on the gat
 parameter real gpre = 1e-6;           // S, precharge while START is low
 
 // RAMP 1
-parameter real vs1 = 0.84;            // V, start level after the release
+parameter real vs1 = 0.855;           // V, precharge level (START low)
+parameter real vr1 = 0.016;           // V, drop at the release (START's switches)
 parameter real c1 = 7.5e-12;          // F, gate node to fixed nodes
 parameter real i1 = 87e-9;            // A, sink at itrim_ref, SPEED low
 parameter real m1 = 1.0;              // sink's added share with SPEED high
@@ -22,7 +23,8 @@ parameter real vp1 = 0.26;            // V, gate after the kick
 parameter real tk1 = 0.5e-6;          // s, kick at itrim_ref
 
 // RAMP 2
-parameter real vs2 = 0.85;
+parameter real vs2 = 0.855;
+parameter real vr2 = 0.008;
 parameter real c2 = 6.9e-12;
 parameter real i2 = 43.6e-9;
 parameter real m2 = 1.0;
@@ -31,7 +33,8 @@ parameter real vp2 = 0.215;
 parameter real tk2 = 0.5e-6;
 
 // RAMP 3
-parameter real vs3 = 0.85;
+parameter real vs3 = 0.855;
+parameter real vr3 = 0.008;
 parameter real c3 = 7.7e-12;
 parameter real i3 = 28.6e-9;
 parameter real m3 = 1.0;
@@ -96,11 +99,14 @@ analog begin
 
   // RAMPS: a current into a capacitance, released by START
   I(vg1, vss) <+ ddt(c1*V(vg1, vss)) + gpre*(V(vg1, vss) - vs1)*(1 - srel)
-                 + srel*itr*(1 + m1*sspd)*ramp(V(vg1, vss), i1, c1, vk1, vp1, tk1, wstep);
+                 + srel*itr*(1 + m1*sspd)*ramp(V(vg1, vss), i1, c1, vk1, vp1, tk1, wstep)
+                 + c1*vr1/vdd*ddt(V(start, vss));
   I(vg2, vss) <+ ddt(c2*V(vg2, vss)) + gpre*(V(vg2, vss) - vs2)*(1 - srel)
-                 + srel*itr*(1 + m2*sspd)*ramp(V(vg2, vss), i2, c2, vk2, vp2, tk2, wstep);
+                 + srel*itr*(1 + m2*sspd)*ramp(V(vg2, vss), i2, c2, vk2, vp2, tk2, wstep)
+                 + c2*vr2/vdd*ddt(V(start, vss));
   I(vg3, vss) <+ ddt(c3*V(vg3, vss)) + gpre*(V(vg3, vss) - vs3)*(1 - srel)
-                 + srel*itr*(1 + m3*sspd)*ramp(V(vg3, vss), i3, c3, vk3, vp3, tk3, wstep);
+                 + srel*itr*(1 + m3*sspd)*ramp(V(vg3, vss), i3, c3, vk3, vp3, tk3, wstep)
+                 + c3*vr3/vdd*ddt(V(start, vss));
 
   // NETWORK AND LOOP
   g1 = ekv(V(vg1, vss), g01, vt1, n1, th1, $vt);

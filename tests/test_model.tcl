@@ -85,9 +85,9 @@ test ramp-known {a gate of known start, rate, knee and kick gives them back} -bo
     lassign [gate 5e-6 0.84 11.5e3 0.495 0.23 1e-6] t vg kk
     set r [fit::ramp $t $vg $kk 5e-6 100e-6 1.2]
     list [near [dict get $r vs] 0.84 1e-4] [near [dict get $r rate] 11.5e3 10] \
-        [near [dict get $r vk] [expr {0.495 - 0.23*0.05}] 2e-3] [near [dict get $r vp] [expr {0.495 - 0.23*0.98}] 2e-3] \
+        [near [dict get $r vk] [expr {0.495 - 11.5e3*0.05e-6}] 2e-3] [near [dict get $r vpre] 0.84 1e-6] [near [dict get $r vp] [expr {0.495 - 0.23*0.98}] 2e-3] \
         [near [dict get $r tk] [expr {0.93e-6}] 0.02e-6] [near [dict get $r tknee] [expr {(0.84 - 0.495)/11.5e3 + 0.05e-6}] 0.02e-6]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test ramp-double-rate {twice the rate reads twice, and the knee comes at half the time} -body {
     lassign [gate 5e-6 0.84 23e3 0.495 0.23 1e-6] t vg kk

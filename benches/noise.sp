@@ -66,5 +66,17 @@ write noise_contrib.raw
 if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
   echo "in_pa = $&inpa"
 end
+
+* SPECTRUM FOR THE DATASHEET, after the figure
+noise v(out) iin dec 10 1e5 3.2e7 0
+setplot previous
+let fsp = frequency
+let nsp = length(fsp)
+let f0sp = fsp[0]
+let f1sp = fsp[nsp-1]
+echo "spectrum: $&nsp points, $&f0sp to $&f1sp Hz"
+if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
+  wrdata noise_spectrum.dat inoise_spectrum
+end
 .endc
 .end

@@ -1,7 +1,10 @@
-* LUZIA hd3: harmonics at 200 mVpp output, 3 MHz, minimum gain
+* LUZIA hd3: harmonics at a set output level, 200 mVpp unless swept, 3 MHz, minimum gain
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0
+* OUTPUT LEVEL, MVPP
+.param vopp_mv=200
+.csparam vopp_mv={vopp_mv}
 .option method=gear reltol=1e-4
 vvdd vdd 0 {vdd}
 * START held low: every ramp node at its start level, the bootstrap working
@@ -18,6 +21,9 @@ set num_threads=1
 optran 1 1 1 1u 200u 0
 set f0 = 3e6
 set npp = 200
+let vamp = vopp_mv/2000
+let vtol = vopp_mv/100
+echo "target at OUT: $&vopp_mv mVpp, amplitude $&vamp V, within $&vtol mV"
 
 * LOOP GAIN AT THE START
 .include $ROOT/benches/lib/loopgain.ctl
@@ -35,11 +41,11 @@ ac lin 1 3e6 3e6
 let zt = abs(v(out))
 let ztk = zt/1e3
 echo "zt_kohm = $&ztk"
-let ia = 0.1/zt
+let ia = vamp/zt
 set ia = $&ia
 alter @iin[acmag] = 0
 
-* DRIVE SCALED UNTIL THE OUTPUT IS 200 MVPP WITHIN 1 %
+* DRIVE SCALED UNTIL THE OUTPUT IS AT THE TARGET WITHIN 1 %
 set levelok = 0
 foreach pass 1 2 3 4 5
   if $levelok = 0
@@ -64,10 +70,10 @@ foreach pass 1 2 3 4 5
 .include $ROOT/benches/lib/dft.ctl
     let vpp = 2*a1*1e3
     echo "pass $pass: drive $ia A, output $&vpp mVpp"
-    if (abs(vpp - 200) lt 2) and ($tranok = 1)
+    if (abs(vpp - vopp_mv) lt vtol) and ($tranok = 1)
       set levelok = 1
     else
-      let ianew = $ia*0.1/a1
+      let ianew = $ia*vamp/a1
       set ia = $&ianew
     end
   end
@@ -85,7 +91,7 @@ if $levelok = 1
     echo "tstart3_db = $tg3s"
   end
 else
-  echo "hd3: the output did not come within 1 % of 200 mVpp in five passes: no figure"
+  echo "hd3: the output did not come within 1 % of $&vopp_mv mVpp in five passes: no figure"
 end
 .endc
 .end

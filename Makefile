@@ -4,6 +4,7 @@
 #   make layout-png  redraws doc/lz_core_layout.png from it (committed)
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
 #   make crossings  each block's shortest bench at four crossings, outside CI (doc/crossings.rst)
+#   make plots  the datasheet's plots (doc/plots/*.png) from runs at tt, outside CI
 # Needs xschem, ngspice, tclsh, magic, klayout's Python module and signoff on PATH and PDK_ROOT
 # set to the kit folder (/opt/pdk here); .ci/run checks for each.
 
@@ -16,7 +17,7 @@ CONFIG := signoff/luzia.toml
 CORE_CONFIG := signoff/luzia_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png run test unit signoff crossings clean
+.PHONY: all netlists layout layout-png run test unit signoff crossings plots clean
 
 all: netlists layout
 
@@ -72,6 +73,20 @@ CROSS_BENCHES := $(addprefix benches/blocks/,lz_bias_dc.sp lz_input_ac.sp lz_vga
     lz_buffer_ol.sp lz_fbnet_hd3.sp lz_replica_dc.sp lz_core_startup.sp)
 crossings: netlists
 	tclsh tools/crossings.tcl build/crossings $(CROSS_BENCHES)
+
+# The datasheet's plots, outside CI: noise spectrum and harmonics against level from runs at tt,
+# the loop over the corners from the last whole run (make signoff) where there is one, |Zt| once
+# the model bench exists. HD_LEVELS are output levels at OUT in mVpp. A run that misses a row
+# does not stop the plots: signoff sim exits 1 then, and HD3 past 200 mVpp may miss.
+HD_LEVELS := 50,100,200,300
+plots: netlists layout
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	-signoff sim $(CONFIG) noise --corner tt --samples 0
+	-signoff sim $(CONFIG) hd3 --corner tt --samples 0 -j 2 --at vopp_mv=$(HD_LEVELS)
+	-@if grep -q '^name = "model"' $(CONFIG); then \
+	    signoff sim $(CONFIG) model --corner tt --samples 0; fi
+	tclsh tools/plots.tcl
 
 unit:
 	tclsh tests/test_lzmeas.tcl

@@ -6,6 +6,7 @@
 #   make test   what CI runs: the measurement scripts' tests, then the whole sign-off run
 #   make crossings  each block's shortest bench at four crossings, outside CI (doc/crossings.rst)
 #   make drift  the window's drift at a fixed trim from 0 to 85 C, outside CI (doc/drift.rst)
+#   make plots  the datasheet's plots (doc/plots/*.png) from runs at tt, outside CI
 # Needs xschem, ngspice, tclsh, magic, openvaf, klayout's Python module and signoff on PATH and PDK_ROOT
 # set to the kit folder (/opt/pdk here); .ci/run checks for each.
 
@@ -18,7 +19,7 @@ CONFIG := signoff/luzia.toml
 CORE_CONFIG := signoff/luzia_core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-png model run test unit signoff crossings drift clean
+.PHONY: all netlists layout layout-png model run test unit signoff crossings drift plots clean
 
 all: netlists layout model
 
@@ -106,6 +107,19 @@ drift: build/netlist/lz_core.spice
 	@grep -E '^(itrim|window|drift|gain)' $(DRIFT_LOG)
 	@for w in 100 50; do for t in 0 27 85; do grep -q "^window$${w}_t$${t}_us = " $(DRIFT_LOG) \
 	    || { echo "$(DRIFT_LOG): no window$${w}_t$${t}_us"; exit 1; }; done; done
+
+# The datasheet's plots, outside CI: noise spectrum and harmonics against level from runs at tt,
+# the loop over the corners from the last whole run (make signoff) where there is one, |Zt|
+# from the model bench at tt. HD_LEVELS are output levels at OUT in mVpp. A run that misses a row
+# does not stop the plots: signoff sim exits 1 then, and HD3 past 200 mVpp may miss.
+HD_LEVELS := 50,100,200,300
+plots: netlists layout model
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	-signoff sim $(CONFIG) noise --corner tt --samples 0
+	-signoff sim $(CONFIG) hd3 --corner tt --samples 0 -j 2 --at vopp_mv=$(HD_LEVELS)
+	-signoff sim $(CONFIG) model --corner tt --samples 0
+	tclsh tools/plots.tcl
 
 unit:
 	tclsh tests/test_lzmeas.tcl

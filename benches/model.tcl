@@ -16,7 +16,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEM
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set temp $env(SIGNOFF_TEMP)
-set sample [expr {[info exists env(SIGNOFF_SEED)] ? $env(SIGNOFF_SEED) : ""}]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set osdi [file join $root build osdi luzia_tgc.osdi]
 if {![file exists $osdi]} { fail "$osdi is missing (make model)" }
@@ -107,6 +106,21 @@ foreach k {1 2 3} {
         [expr {1 + [dict get $p m$k]}]]
 }
 
+lassign [wave r100_vd] tv vd
+set rd100 [fit::ramp_vd $tv $vd $tstart 100e-6]
+lassign [wave r50_vd] tv vd
+set rd50 [fit::ramp_vd $tv $vd $tstart 50e-6]
+set isink [figure $core core_isinkd]
+dict set p vsd [dict get $rd100 vpre]
+dict set p vrd [expr {[dict get $rd100 vpre] - [dict get $rd100 vs]}]
+dict set p cd [expr {$isink/[dict get $rd100 rate]}]
+dict set p id $isink
+dict set p md [expr {[dict get $rd50 rate]/[dict get $rd100 rate] - 1}]
+dict set p vfd [dict get $rd100 vfloor]
+puts [format "model: VD: precharge %.4f V, %.4f V after the release, %.2f nA into %.2f pF (%.3f mV/us), clamp %.4f V; SPEED high x%.3f" \
+    [dict get $rd100 vpre] [dict get $rd100 vs] [expr {$isink*1e9}] [expr {[dict get $p cd]*1e12}] \
+    [expr {[dict get $rd100 rate]*1e-3}] [dict get $rd100 vfloor] [expr {1 + [dict get $p md]}]]
+
 # BRANCH LAW
 # each branch's conductance over its gate's swing (0.40 V to the start level), less R_END's
 lassign [wave sweep_g1] vs gs
@@ -130,6 +144,67 @@ foreach k {1 2 3} {
     puts [format "model: branch %d: g0 %.2f uS, vt %.4f V, n %.3f, theta %.3f /V, law within %.2f dB of the sweep" \
         $k [expr {$g0*1e6}] $vt $n $th $worst]
 }
+
+proc law {p v1 v2 v3} {
+    global ut
+    set g [dict get $p gend]
+    foreach k {1 2 3} v [list $v1 $v2 $v3] {
+        set g [expr {$g + [fit::ekv $v [dict get $p g0$k] [dict get $p vt$k] [dict get $p n$k] [dict get $p th$k] $ut]}]
+    }
+    return $g
+}
+
+# THE CHANNEL: FIVE FROZEN POINTS AND THE LOOP
+set text [ngspice model_points.sp model_points.log]
+set itrim_ch [expr {[figure $text model_itrim_ua]*1e-6}]
+foreach share {0 100} {
+    if {![regexp -line "^model: $share % point: VG1..3 (\\S+) (\\S+) (\\S+) V" $text -> a b c]} {
+        fail "the channel's $share % point gave no gate levels"
+    }
+    set gates($share) [list $a $b $c]
+}
+set goff [law $p {*}$gates(100)]
+set gon [law $p {*}$gates(0)]
+
+# 1/Zt = -(u G + w) at each VD from the network off and on
+set vds {}
+foreach line [regexp -all -line -inline {^model: loop off \S+ \S+ \S+$} $text] {
+    lassign $line - - - vd zr zi
+    if {![regexp -line "^model: loop on $vd (\\S+) (\\S+)$" $text -> onr oni]} continue
+    set d1 [expr {$zr*$zr + $zi*$zi}]
+    set d2 [expr {$onr*$onr + $oni*$oni}]
+    set yoffr [expr {$zr/$d1}]; set yoffi [expr {-$zi/$d1}]
+    set yonr [expr {$onr/$d2}]; set yoni [expr {-$oni/$d2}]
+    set ur [expr {-($yonr - $yoffr)/($gon - $goff)}]
+    set ui [expr {-($yoni - $yoffi)/($gon - $goff)}]
+    lappend vds $vd
+    lappend lur $ur
+    lappend lui $ui
+    lappend lwr [expr {-$yoffr - $ur*$goff}]
+    lappend lwi [expr {-$yoffi - $ui*$goff}]
+}
+if {[llength $vds] < 6} { fail "the loop's law needs six levels of VD, the channel gave [llength $vds]" }
+set vdc [expr {([tcl::mathfunc::max {*}$vds] + [tcl::mathfunc::min {*}$vds])/2}]
+set xs [lmap v $vds {expr {$v - $vdc}}]
+dict set p vdc $vdc
+foreach name {ur ui wr wi} {
+    set c [fit::poly $xs [set l$name] 3]
+    foreach i {0 1 2 3} { dict set p $name$i [lindex $c $i] }
+}
+set worst 0.0
+foreach x $xs ur $lur ui $lui wr $lwr wi $lwi {
+    foreach g [list $goff $gon] {
+        set a [expr {$ur*$g + $wr}]; set b [expr {$ui*$g + $wi}]
+        set am [expr {[fit::poly_value [list [dict get $p ur0] [dict get $p ur1] [dict get $p ur2] [dict get $p ur3]] $x]*$g \
+            + [fit::poly_value [list [dict get $p wr0] [dict get $p wr1] [dict get $p wr2] [dict get $p wr3]] $x]}]
+        set bm [expr {[fit::poly_value [list [dict get $p ui0] [dict get $p ui1] [dict get $p ui2] [dict get $p ui3]] $x]*$g \
+            + [fit::poly_value [list [dict get $p wi0] [dict get $p wi1] [dict get $p wi2] [dict get $p wi3]] $x]}]
+        set e [expr {10*log10(($a*$a + $b*$b)/($am*$am + $bm*$bm))}]
+        if {abs($e) > abs($worst)} { set worst $e }
+    }
+}
+puts [format "model: loop law from %d levels of VD (%.3f to %.3f V), network %.2f and %.4f kOhm: cubics within %.3f dB" \
+    [llength $vds] [tcl::mathfunc::min {*}$vds] [tcl::mathfunc::max {*}$vds] [expr {1e-3/$goff}] [expr {1e-3/$gon}] [expr {abs($worst)}]]
 
 set f [open [file join $dir model_params.inc] w]
 puts $f ".temp $temp"
@@ -179,7 +254,10 @@ foreach win {100 50} spd [list 0 $vdd] {
     set kb [best $errs]
     set itrim [expr {$lo + $kb*1e-9}]
     set e1 [lindex $errs $kb]
-    file copy -force [file join $dir fine${win}_$kb.dat] [file join $dir zt$win.dat]
+    lassign [wave fine${win}_$kb] t zt
+    set f [open [file join $dir zt$win.dat] w]
+    foreach tt $t z $zt { puts $f [format "%.4f %.5g" [expr {($tt - $tstart)*1e6}] $z] }
+    close $f
     puts [format "model: %d us window, ITRIM %.3f uA" $win [expr {$itrim*1e6}]]
     puts "err${win}_nominal_db = [format %.3f [expr {abs($e0)}]]"
     puts "err${win}_db = [format %.3f [expr {abs($e1)}]]"
@@ -188,13 +266,7 @@ foreach win {100 50} spd [list 0 $vdd] {
 
 # MODEL AGAINST TRANSISTORS
 # the channel's |Zt| at 3 MHz at the five frozen points of its own trimmed 100 us window, and the
-# model's at the same ITRIM; taken at the corners, not for the mismatch samples
-if {$sample ne ""} {
-    puts "model: mismatch sample $sample: the comparison with the channel (match_db) is taken at the corners only"
-    exit 0
-}
-set text [ngspice model_points.sp model_points.log]
-set itrim [expr {[figure $text model_itrim_ua]*1e-6}]
+# model's at the same ITRIM
 set missing [lmap share {0 25 50 75 100} {
     if {[regexp -line "^zt_p${share}_kohm = " $text]} continue
     set share
@@ -204,14 +276,18 @@ if {[llength $missing]} {
     exit 0
 }
 set zts [ramppoints::frozen_zt [file join $dir model_points.log]]
-grid match 100e-6 0 $itrim 0 1
+grid match 100e-6 0 $itrim_ch 0 1
 lassign [wave match_0] t zt
 set instants [ramppoints::instants $tstart 100e-6]
 set worst 0.0
+set f [open [file join $dir points.dat] w]
+puts $f "# window_us share_pct model_kohm transistor_kohm"
 foreach share {0 25 50 75 100} zm [ramppoints::sample $t $zt $instants] {
     set zc [dict get $zts $share]
     set d [expr {20*log10($zm/$zc)}]
     if {abs($d) > abs($worst)} { set worst $d }
+    puts $f "100 $share $zm $zc"
     puts [format "model: %3d %% point, model %.3f kOhm, transistors %.3f kOhm, %+.2f dB" $share $zm $zc $d]
 }
+close $f
 puts "match_db = [format %.3f [expr {abs($worst)}]]"

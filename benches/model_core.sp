@@ -25,9 +25,11 @@ xdut vdd 0 in out start speed itrim vcmr ib xdut.vd vpred lz_core
 rf1 xdut.vg1 f1 1e15
 rf2 xdut.vg2 f2 1e15
 rf3 xdut.vg3 f3 1e15
+rfd xdut.vd fd 1e15
 vf1 f1 0 0
 vf2 f2 0 0
 vf3 f3 0 0
+vfd fd 0 0
 
 .control
 set num_threads=1
@@ -54,6 +56,7 @@ wrdata r100_vg3.dat v(xdut.vg3)
 wrdata r100_kk1.dat v(xdut.xramp_kk1)
 wrdata r100_kk2.dat v(xdut.xramp_kk2)
 wrdata r100_kk3.dat v(xdut.xramp_kk3)
+wrdata r100_vd.dat v(xdut.vd)
 alter vspeed dc = $vsup
 tran 0.05u 87.5u
 wrdata r50_vg1.dat v(xdut.vg1)
@@ -62,24 +65,30 @@ wrdata r50_vg3.dat v(xdut.vg3)
 wrdata r50_kk1.dat v(xdut.xramp_kk1)
 wrdata r50_kk2.dat v(xdut.xramp_kk2)
 wrdata r50_kk3.dat v(xdut.xramp_kk3)
+wrdata r50_vd.dat v(xdut.vd)
 
 * SINK CURRENTS
-* START high, every gate forced to 0.70 V (above each knee, so each sink runs)
+* START high, every gate forced to 0.70 V (above each knee, so each sink runs), VD to 0.45 V
 alter vspeed dc = 0
 alter @vstart[pulse] = [ $vsup $vsup 0 2n 2n 1 2 ]
 alter rf1 = 1
 alter rf2 = 1
 alter rf3 = 1
+alter rfd = 1
 alter vf1 dc = 0.7
 alter vf2 dc = 0.7
 alter vf3 dc = 0.7
+alter vfd dc = 0.45
 op
 let is1 = -i(vf1)
 let is2 = -i(vf2)
 let is3 = -i(vf3)
+let isd = -i(vfd)
 echo "core_isink1 = $&is1"
 echo "core_isink2 = $&is2"
 echo "core_isink3 = $&is3"
+echo "core_isinkd = $&isd"
+alter rfd = 1e15
 
 * BRANCH CONDUCTANCES
 * START low, OUT 2 mV above IN; each gate swept with the other two at 0 V

@@ -81,12 +81,47 @@ foreach pct 0 25 50 75 100
 .include $ROOT/benches/lib/hold.ctl
   let vin_mv = v(in)*1e3
   let vout_mv = v(out)*1e3
-  echo "model: $pct % point: VG1..3 $t1 $t2 $t3 V, IN $&vin_mv mV, OUT $&vout_mv mV"
+  echo "model: $pct % point: VG1..3 $t1 $t2 $t3 V, VD $td V, IN $&vin_mv mV, OUT $&vout_mv mV"
   ac lin 1 3e6 3e6
   let zk = abs(v(out))/1e3
   if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
     echo "zt_p{$pct}_kohm = $&zk"
   end
+end
+
+* THE LOOP AGAINST VD
+* At the window's end, VD held at nine levels over its swing, the gates held twice: at their end
+* levels (every branch off) and at their start levels. The two |Zt| at 3 MHz give the loop's law at
+* that VD, 1/Zt = -(u G + w) for a network of conductance G.
+let vdhi = $ld[1] + 0.01
+let vdlo = $ld[5] - 0.02
+let vdstep = (vdhi - vdlo)/8
+set vdlo = $&vdlo
+set vdstep = $&vdstep
+set n = 0
+while $n < 9
+  let vdk = $vdlo + $n*$vdstep
+  set td = $&vdk
+  foreach state off on
+    if $state = off
+      set t1 = $l1[5]
+      set t2 = $l2[5]
+      set t3 = $l3[5]
+    else
+      set t1 = $l1[1]
+      set t2 = $l2[1]
+      set t3 = $l3[1]
+    end
+.include $ROOT/benches/lib/hold.ctl
+    ac lin 1 3e6 3e6
+    let zr = real(v(out))
+    let zi = imag(v(out))
+    if $holdok = 1
+      echo "model: loop $state $td $&zr $&zi"
+    end
+  end
+  let nn = $n + 1
+  set n = $&nn
 end
 .endc
 .end

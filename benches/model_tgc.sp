@@ -3,7 +3,7 @@
 vstart start 0 pulse(0 {vdd} 5u 2n 2n 1 2)
 vspeed speed 0 {spd}
 iitrim 0 itrim dc 1u
-nm start speed itrim vg1 vg2 vg3 zt 0 tgc
+nm start speed itrim vg1 vg2 vg3 vd zt 0 tgc
 
 .control
 set num_threads=1

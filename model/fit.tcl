@@ -144,3 +144,57 @@ proc fit::ramp {times vg kk tstart tw vdd} {
         vk [expr {$vs + $slope*($tk - $tstart)}] vp [fit::value_at $times $vg $tp] \
         tk [expr {$tp - $tk}] tknee [expr {$tk - $tstart}]]
 }
+
+# VD's ramp, which has no comparator: precharge level, start level after the release, rate, and the
+# level it settles to (the clamp) at the end of the run
+proc fit::ramp_vd {times vd tstart tw} {
+    lassign [fit::line $times $vd [expr {$tstart + 0.02*$tw}] [expr {$tstart + 0.9*$tw}] $tstart] slope vs
+    if {$slope >= 0} { error "fit::ramp_vd: VD does not fall ($slope V/s)" }
+    return [dict create vpre [lindex $vd 0] vs $vs rate [expr {-$slope}] vfloor [lindex $vd end]]
+}
+
+# least-squares polynomial of a degree through (x, y): coefficients from the constant up
+proc fit::poly {xs ys degree} {
+    set m [expr {$degree + 1}]
+    if {[llength $xs] != [llength $ys] || [llength $xs] < $m} {
+        error "fit::poly: [llength $xs] abscissae and [llength $ys] values for degree $degree"
+    }
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} { error "fit::poly: '$x $y' is not a pair of numbers" }
+    }
+    # normal equations, solved by Gauss-Jordan with partial pivoting
+    for {set i 0} {$i < $m} {incr i} {
+        set row {}
+        for {set j 0} {$j < $m} {incr j} {
+            set s 0.0
+            foreach x $xs { set s [expr {$s + pow($x, $i + $j)}] }
+            lappend row $s
+        }
+        set s 0.0
+        foreach x $xs y $ys { set s [expr {$s + $y*pow($x, $i)}] }
+        lappend row $s
+        lappend a $row
+    }
+    for {set c 0} {$c < $m} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < $m} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $p $c])} { set p $r }
+        }
+        if {abs([lindex $a $p $c]) < 1e-300} { error "fit::poly: the abscissae do not fix a degree-$degree polynomial" }
+        set tmp [lindex $a $c]; lset a $c [lindex $a $p]; lset a $p $tmp
+        set piv [lindex $a $c $c]
+        lset a $c [lmap v [lindex $a $c] {expr {$v/$piv}}]
+        for {set r 0} {$r < $m} {incr r} {
+            if {$r == $c} continue
+            set f [lindex $a $r $c]
+            lset a $r [lmap v [lindex $a $r] w [lindex $a $c] {expr {$v - $f*$w}}]
+        }
+    }
+    return [lmap row $a {lindex $row end}]
+}
+
+proc fit::poly_value {coeffs x} {
+    set y 0.0
+    foreach c [lreverse $coeffs] { set y [expr {$y*$x + $c}] }
+    return $y
+}

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module luzia_tgc(start, speed, itrim, vg1, vg2, vg3, zt, vss);
-inout start, speed, itrim, vg1, vg2, vg3, zt, vss;
-electrical start, speed, itrim, vg1, vg2, vg3, zt, vss;
+module luzia_tgc(start, speed, itrim, vg1, vg2, vg3, vd, zt, vss);
+inout start, speed, itrim, vg1, vg2, vg3, vd, zt, vss;
+electrical start, speed, itrim, vg1, vg2, vg3, vd, zt, vss;
 
 // SUPPLY AND PINS
 parameter real vdd = 1.2;             // V, supply
@@ -42,6 +42,14 @@ parameter real vk3 = 0.54;
 parameter real vp3 = 0.213;
 parameter real tk3 = 11e-6;
 
+// VD RAMP (the VGAs' control)
+parameter real vsd = 0.565;           // V, precharge level
+parameter real vrd = 0.005;           // V, drop at the release
+parameter real cd = 1.5e-12;          // F
+parameter real id = 3.5e-9;           // A, sink at itrim_ref, SPEED low
+parameter real md = 1.0;
+parameter real vfd = 0.21;            // V, clamp
+
 // BRANCH LAW
 parameter real g01 = 1e-5;            // S, branch 1 scale
 parameter real vt1 = 0.55;            // V, branch 1 threshold with its source at VCM
@@ -57,11 +65,27 @@ parameter real n3 = 1.3;
 parameter real th3 = 0.5;
 parameter real gend = 20e-6;          // S, R_END with every branch off
 
-// LOOP
-parameter real f0 = 3e6;              // Hz, echo frequency
-parameter real fc = 12e6;             // Hz, loop crossover
+// LOOP AT 3 MHZ
+// 1/Zt = -(u G + w) for a network of conductance G; u and w are cubics in VD - vdc
+parameter real vdc = 0.45;            // V, centre of the cubics
+parameter real ur0 = -1.0;            // 1
+parameter real ur1 = 0.0;             // 1/V
+parameter real ur2 = 0.0;             // 1/V^2
+parameter real ur3 = 0.0;             // 1/V^3
+parameter real ui0 = 0.0;
+parameter real ui1 = 0.0;
+parameter real ui2 = 0.0;
+parameter real ui3 = 0.0;
+parameter real wr0 = 0.0;             // S
+parameter real wr1 = 0.0;             // S/V
+parameter real wr2 = 0.0;             // S/V^2
+parameter real wr3 = 0.0;             // S/V^3
+parameter real wi0 = 0.0;
+parameter real wi1 = 0.0;
+parameter real wi2 = 0.0;
+parameter real wi3 = 0.0;
 
-real srel, sspd, itr, g1, g2, g3, rf;
+real srel, sspd, itr, g1, g2, g3, g, x, ur, ui, wr, wi;
 
 analog function real step;
   input z;
@@ -108,12 +132,21 @@ analog begin
                  + srel*itr*(1 + m3*sspd)*ramp(V(vg3, vss), i3, c3, vk3, vp3, tk3, wstep)
                  + c3*vr3/vdd*ddt(V(start, vss));
 
+  I(vd, vss) <+ ddt(cd*V(vd, vss)) + gpre*(V(vd, vss) - vsd)*(1 - srel)
+                + srel*itr*(1 + md*sspd)*id*step((V(vd, vss) - vfd)/wstep)
+                + cd*vrd/vdd*ddt(V(start, vss));
+
   // NETWORK AND LOOP
   g1 = ekv(V(vg1, vss), g01, vt1, n1, th1, $vt);
   g2 = ekv(V(vg2, vss), g02, vt2, n2, th2, $vt);
   g3 = ekv(V(vg3, vss), g03, vt3, n3, th3, $vt);
-  rf = 1/(gend + g1 + g2 + g3);
-  V(zt, vss) <+ 1e-3*rf/sqrt(1 + pow(f0/fc, 2));
+  g = gend + g1 + g2 + g3;
+  x = V(vd, vss) - vdc;
+  ur = ur0 + x*(ur1 + x*(ur2 + x*ur3));
+  ui = ui0 + x*(ui1 + x*(ui2 + x*ui3));
+  wr = wr0 + x*(wr1 + x*(wr2 + x*wr3));
+  wi = wi0 + x*(wi1 + x*(wi2 + x*wi3));
+  V(zt, vss) <+ 1e-3/sqrt(pow(ur*g + wr, 2) + pow(ui*g + wi, 2));
 end
 
 endmodule

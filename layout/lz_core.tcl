@@ -6,7 +6,7 @@ set unit_w 2                   ;# each half of a unit, um
 set unit_l 1
 set sink_w 0.3                 ;# sink, ITRIM diode and kick sink unit
 set sink_l 10
-set mirror_n 24                ;# ITRIM diode units
+set mirror_n 25                ;# ITRIM diode units
 set sink_par {4 2 2 1}         ;# stacks in each half of the sinks of VG1, VG2, VG3, VD (SPEED doubles each)
 set sink_ser {2 2 3 4}         ;# units in series in each stack
 set tail_ser 2                 ;# comparator tail stack, each half

@@ -64,12 +64,6 @@ end
 
 * FROZEN POINTS
 .include $ROOT/benches/lib/freeze.ctl
-* holds of 100 kOhm: at tt's 25 % point VG1 sits 7 mV above its comparator's DC threshold, whose
-* sink switch then pulls the gate (up to 80 nA, 80 mV through 1 MOhm) and defeats the correction
-alter rh1 = 1e5
-alter rh2 = 1e5
-alter rh3 = 1e5
-alter rhd = 1e5
 set k = 0
 foreach pct 0 25 50 75 100
   let kn = $k + 1

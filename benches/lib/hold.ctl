@@ -1,7 +1,7 @@
 * LUZIA hold of a frozen ramp point (control snippet; signoff inlines it where a deck .includes it).
 * Before: freeze.ctl has run; $t1 $t2 $t3 $td are the voltages found on VG1..3 and VD at the instant
 * frozen; $xp is the gates' hierarchical prefix (the core), $xd VD's node. Each node is held
-* through its 1 MOhm at the voltage found: the running sink and the gates' leakage pull it tens of mV
+* through its 100 kOhm at the voltage found: the running sink and the gates' leakage pull it a few mV
 * off, so each hold source is corrected by the node's error at the operating point, up to six times.
 * After: $holdok (1 when every op converged and every node sits within 5 mV of its voltage),
 * hold_mv printed.
@@ -31,8 +31,8 @@ foreach pass 0 1 2 3 4 5 6
     set emv = 1000
     let emax_mv = emax*1e3
     set emv = $&emax_mv
-* an op that failed leaves no plot, or the nodes far from any hold (0.2 V is twice the largest
-* pull of a running sink through 1 MOhm)
+* an op that failed leaves no plot, or the nodes far from any hold (0.2 V is twenty times the
+* largest pull of a running sink through 100 kOhm)
     set opok = 0
     if $opnew = 0
       set opfail = 1

@@ -236,7 +236,7 @@ foreach k {1 2 3} nb $cmp_b ks $kick_sink {
 row nrep {
     {mos n2l4 YC YC VSS} {mos n2l4 XC YC VSS} {mos n8l1 C XC VSS} {mos n2l4 YS YS VSS}
     {mos n2l4 XS YS VSS} {mos n1l2 S XS VSS} {mos n2l2 ND ND VSS} {mos n4l2 D ND VSS}
-    {mos n1l2 NE NE VSS} {mos n1l2 PE NE VSS} {mos nfo VDD V0 VEND} {mos nxd VDD K VD}
+    {mos n2l2 FB ND VSS} {mos n1l2 NE NE VSS} {mos n1l2 PE NE VSS} {mos nfo VDD V0 VEND} {mos nxd VDD K VD}
     {ser nsw {VD sD qD} {START SPEED}}
 } strip p
 
@@ -245,8 +245,7 @@ set items {
     {well VDD}
     {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD} {mos p2l2 VA IB VDD}
     {mos p2l2 VB IB VDD} {mos p2l2 IB IB VDD} {mos p2l2 VA IB VDD} {mos p2l2 VB IB VDD}
-    {mos p2l2 TC IB VDD} {mos p2l2 TS IB VDD} {mos p2l2 VPRE1 IB VDD} {mos p2l2 VPRE2 IB VDD}
-    {mos p2l2 VPRE3 IB VDD} {mos p2l2 SAR IB VDD} {mos p1l2 S IB VDD} {mos p1l2 ND IB VDD}
+    {mos p2l2 TC IB VDD} {mos p2l2 TS IB VDD} {mos p2l2 SAR IB VDD} {mos p1l2 S IB VDD} {mos p1l2 ND IB VDD}
     {mos p1l2 VPRED IB VDD} {mos pvt V0 IB VDD} {mos pvt NE IB VDD}
     {mos psw p1 START VPRE1} {mos psw p2 START VPRE2} {mos psw p3 START VPRE3} {mos psw pD START VPRED}
 }
@@ -261,6 +260,9 @@ row pmisc {
     {well VPRE3} {mos p4l1 VSS S VPRE3}
     {well SAR} {mos psf VSS VCMR SAR} {mos pmd D D SAR}
     {well K} {mos p16l1 VSS VEND K}
+    {well VDD} {mos p16l1 VPRE1 FB VDD} {mos p16l1 VPRE2 FB VDD} {mos p16l1 VPRE3 FB VDD}
+    {mos p16l1 FB FB VDD} {mos p16l1 FB FB VDD}
+    {mos p16l1 VPRE3 FB VDD} {mos p16l1 VPRE2 FB VDD} {mos p16l1 VPRE1 FB VDD}
 }
 
 # R_END and the replica's reference from one segment

@@ -460,21 +460,21 @@ C {sg13g2_pr/cap_cmim.sym} 2000 3000 0 0 {name=CS1 model=cap_cmim w=26e-6 l=26e-
 C {devices/lab_pin.sym} 2000 2970 0 0 {name=l331 lab=S}
 C {devices/lab_pin.sym} 2000 3030 0 0 {name=l332 lab=XS}
 T {servo Miller 1 pF: loop UGF well under the follower and mirror poles} 2040 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=MF1s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 3000 0 0 {name=MF1s l=1u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 3030 0 1 {name=l333 lab=VPRE1}
-C {devices/lab_pin.sym} 2380 3000 0 0 {name=l334 lab=IB}
+C {devices/lab_pin.sym} 2380 3000 0 0 {name=l334 lab=FB}
 C {devices/lab_pin.sym} 2420 2970 0 1 {name=l335 lab=VDD}
 C {devices/lab_pin.sym} 2420 3000 0 1 {name=l336 lab=VDD}
-T {follower bias 2.5 uA; VPRE <= 0.948 V at ss_cold and ss_hot, so >= 0.13 V across it} 2440 3040 0 0 0.15 0.15 {}
+T {follower source: 2 x W=16u L=1u from the FB diode, 1.5 to 1.9 uA: moderate inversion, vdss 0.13 V at ss_hot where VDD - VPRE is 0.132 V (a W=2u L=2u unit on IB needed 0.25 V). Two devices: the kit's model gives one of W=32u a higher VSG than W=16u at the same current} 2440 3040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 3000 0 0 {name=MF1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2820 3030 0 1 {name=l337 lab=VSS}
 C {devices/lab_pin.sym} 2780 3000 0 0 {name=l338 lab=S}
 C {devices/lab_pin.sym} 2820 2970 0 1 {name=l339 lab=VPRE1}
 C {devices/lab_pin.sym} 2820 3000 0 1 {name=l340 lab=VPRE1}
 T {PMOS source follower (own well): precharge current never from the servo node S} 2840 3040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MF2s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=MF2s l=1u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l341 lab=VPRE2}
-C {devices/lab_pin.sym} -20 3300 0 0 {name=l342 lab=IB}
+C {devices/lab_pin.sym} -20 3300 0 0 {name=l342 lab=FB}
 C {devices/lab_pin.sym} 20 3270 0 1 {name=l343 lab=VDD}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l344 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3300 0 0 {name=MF2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -482,9 +482,9 @@ C {devices/lab_pin.sym} 420 3330 0 1 {name=l345 lab=VSS}
 C {devices/lab_pin.sym} 380 3300 0 0 {name=l346 lab=S}
 C {devices/lab_pin.sym} 420 3270 0 1 {name=l347 lab=VPRE2}
 C {devices/lab_pin.sym} 420 3300 0 1 {name=l348 lab=VPRE2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=MF3s l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=MF3s l=1u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 3330 0 1 {name=l349 lab=VPRE3}
-C {devices/lab_pin.sym} 780 3300 0 0 {name=l350 lab=IB}
+C {devices/lab_pin.sym} 780 3300 0 0 {name=l350 lab=FB}
 C {devices/lab_pin.sym} 820 3270 0 1 {name=l351 lab=VDD}
 C {devices/lab_pin.sym} 820 3300 0 1 {name=l352 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3300 0 0 {name=MF3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -537,3 +537,15 @@ C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=RS w=0.5e-6 l=400e-6 model=rppd body=
 C {devices/lab_pin.sym} 1200 3570 0 0 {name=l385 lab=VPRED}
 C {devices/lab_pin.sym} 1200 3630 0 0 {name=l386 lab=D}
 T {RS ~0.21 MOhm: VPRED = D + 1.25 uA x RS, ~0.26 V at tt, so MD starts ~0.16 V of gate drive below the replica's (VPRED 0.63 V at tt); the constant-gm current makes the step PTAT, against MD's n UT; VPRED is a 0.2 MOhm node, which only the VD precharge path loads} 1240 3640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3900 0 0 {name=MFB l=1u w=16u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3930 0 1 {name=l387 lab=FB}
+C {devices/lab_pin.sym} 1580 3900 0 0 {name=l388 lab=FB}
+C {devices/lab_pin.sym} 1620 3870 0 1 {name=l389 lab=VDD}
+C {devices/lab_pin.sym} 1620 3900 0 1 {name=l390 lab=VDD}
+T {follower sources' diode, same device} 1640 3940 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3900 0 0 {name=MFN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 3870 0 1 {name=l391 lab=FB}
+C {devices/lab_pin.sym} 1980 3900 0 0 {name=l392 lab=ND}
+C {devices/lab_pin.sym} 2020 3930 0 1 {name=l393 lab=VSS}
+C {devices/lab_pin.sym} 2020 3900 0 1 {name=l394 lab=VSS}
+T {copy of MD3: 1.5 to 1.9 uA into the diode} 2040 3940 0 0 0.15 0.15 {}

@@ -56,12 +56,16 @@ proc ngspice {deck log args} {
     set f [open [file join $dir $deck] w]
     puts $f [inline [file join $root benches $deck]]
     close $f
+    # stderr apart, so that its notes do not break the printed lines
     set cmd [list ngspice -b {*}$args $deck]
-    if {[catch {exec sh -c "cd [list $dir] && exec [join $cmd] > [list $log] 2>&1"} msg]} {
-        fail "ngspice $deck failed: $msg (see $log)"
+    if {[catch {exec sh -c "cd [list $dir] && exec [join $cmd] > [list $log] 2> [list $log.err]"} msg]} {
+        fail "ngspice $deck failed: $msg (see $log and $log.err)"
     }
     set f [open [file join $dir $log]]; set text [read $f]; close $f
-    if {[regexp -line {^(Error|ERROR).*$} $text line]} { fail "ngspice $deck: $line" }
+    set f [open [file join $dir $log.err]]; set err [read $f]; close $f
+    foreach t [list $text $err] {
+        if {[regexp -line {^(Error|ERROR).*$} $t line]} { fail "ngspice $deck: $line" }
+    }
     return $text
 }
 
@@ -154,57 +158,55 @@ proc law {p v1 v2 v3} {
     return $g
 }
 
-# THE CHANNEL: FIVE FROZEN POINTS AND THE LOOP
-set text [ngspice model_points.sp model_points.log]
-set itrim_ch [expr {[figure $text model_itrim_ua]*1e-6}]
-foreach share {0 100} {
-    if {![regexp -line "^model: $share % point: VG1..3 (\\S+) (\\S+) (\\S+) V" $text -> a b c]} {
-        fail "the channel's $share % point gave no gate levels"
-    }
-    set gates($share) [list $a $b $c]
+# THE CHANNEL'S LOOP
+# START high, every gate held off (its post-kick level) and on (its precharge level), VD held at eight
+# levels from 5 mV over its precharge level to 30 mV under its level at the window's end
+set vdhi [expr {[dict get $p vsd] + 0.005}]
+set vdlo [expr {[dict get $rd100 vs] - [dict get $rd100 rate]*100e-6 - 0.03}]
+set defs [list -D vdlo=$vdlo -D vdstep=[expr {($vdhi - $vdlo)/7}]]
+foreach k {1 2 3} {
+    lappend defs -D voff$k=[dict get $p vp$k] -D von$k=[dict get $p vs$k]
 }
-set goff [law $p {*}$gates(100)]
-set gon [law $p {*}$gates(0)]
+set text [ngspice model_loop.sp model_loop.log {*}$defs]
 
-# 1/Zt = -(u G + w) at each VD from the network off and on
+# 1/Zt = -(u G + w) at each VD from the network off and on, G from the law at the levels each state
+# held
 set vds {}
-foreach line [regexp -all -line -inline {^model: loop off \S+ \S+ \S+$} $text] {
-    lassign $line - - - vd zr zi
-    if {![regexp -line "^model: loop on $vd (\\S+) (\\S+)$" $text -> onr oni]} continue
+set lines [regexp -all -line -inline {^model: loop [01] .*$} $text]
+foreach off [lrange $lines 0 end-1] on [lrange $lines 1 end] {
+    lassign $off - - s0 vd0 a1 a2 a3 zr zi
+    lassign $on - - s1 vd1 b1 b2 b3 onr oni
+    if {$s0 ne "0" || $s1 ne "1"} continue
+    foreach v [list $vd0 $a1 $a2 $a3 $zr $zi $vd1 $b1 $b2 $b3 $onr $oni] {
+        if {![string is double -strict $v]} { fail "the loop's line '$off' or '$on' is garbled" }
+    }
+    set goff [law $p $a1 $a2 $a3]
+    set gon [law $p $b1 $b2 $b3]
     set d1 [expr {$zr*$zr + $zi*$zi}]
     set d2 [expr {$onr*$onr + $oni*$oni}]
     set yoffr [expr {$zr/$d1}]; set yoffi [expr {-$zi/$d1}]
     set yonr [expr {$onr/$d2}]; set yoni [expr {-$oni/$d2}]
     set ur [expr {-($yonr - $yoffr)/($gon - $goff)}]
     set ui [expr {-($yoni - $yoffi)/($gon - $goff)}]
-    lappend vds $vd
+    lappend vds [expr {($vd0 + $vd1)/2}]
+    lappend lzoff [expr {sqrt($d1)}]
+    lappend lzon [expr {sqrt($d2)}]
     lappend lur $ur
     lappend lui $ui
     lappend lwr [expr {-$yoffr - $ur*$goff}]
     lappend lwi [expr {-$yoffi - $ui*$goff}]
 }
-if {[llength $vds] < 6} { fail "the loop's law needs six levels of VD, the channel gave [llength $vds]" }
-set vdc [expr {([tcl::mathfunc::max {*}$vds] + [tcl::mathfunc::min {*}$vds])/2}]
-set xs [lmap v $vds {expr {$v - $vdc}}]
-dict set p vdc $vdc
-foreach name {ur ui wr wi} {
-    set c [fit::poly $xs [set l$name] 3]
-    foreach i {0 1 2 3} { dict set p $name$i [lindex $c $i] }
+if {[llength $vds] != 8} { fail "the loop's law needs eight levels of VD, the channel gave [llength $vds]" }
+foreach k {0 1 2 3 4 5 6 7} vd $vds ur $lur ui $lui wr $lwr wi $lwi {
+    dict set p vl$k $vd
+    dict set p ur$k $ur
+    dict set p ui$k $ui
+    dict set p wr$k $wr
+    dict set p wi$k $wi
 }
-set worst 0.0
-foreach x $xs ur $lur ui $lui wr $lwr wi $lwi {
-    foreach g [list $goff $gon] {
-        set a [expr {$ur*$g + $wr}]; set b [expr {$ui*$g + $wi}]
-        set am [expr {[fit::poly_value [list [dict get $p ur0] [dict get $p ur1] [dict get $p ur2] [dict get $p ur3]] $x]*$g \
-            + [fit::poly_value [list [dict get $p wr0] [dict get $p wr1] [dict get $p wr2] [dict get $p wr3]] $x]}]
-        set bm [expr {[fit::poly_value [list [dict get $p ui0] [dict get $p ui1] [dict get $p ui2] [dict get $p ui3]] $x]*$g \
-            + [fit::poly_value [list [dict get $p wi0] [dict get $p wi1] [dict get $p wi2] [dict get $p wi3]] $x]}]
-        set e [expr {10*log10(($a*$a + $b*$b)/($am*$am + $bm*$bm))}]
-        if {abs($e) > abs($worst)} { set worst $e }
-    }
-}
-puts [format "model: loop law from %d levels of VD (%.3f to %.3f V), network %.2f and %.4f kOhm: cubics within %.3f dB" \
-    [llength $vds] [tcl::mathfunc::min {*}$vds] [tcl::mathfunc::max {*}$vds] [expr {1e-3/$goff}] [expr {1e-3/$gon}] [expr {abs($worst)}]]
+puts [format "model: loop law at eight levels of VD, %.3f to %.3f V: |Zt| %.2f to %.2f kOhm with the network off, %.3f to %.3f kOhm on" \
+    [lindex $vds 0] [lindex $vds end] [expr {1e-3*[lindex $lzoff 0]}] [expr {1e-3*[lindex $lzoff end]}] \
+    [expr {1e-3*[lindex $lzon 0]}] [expr {1e-3*[lindex $lzon end]}]]
 
 set f [open [file join $dir model_params.inc] w]
 puts $f ".temp $temp"
@@ -266,7 +268,13 @@ foreach win {100 50} spd [list 0 $vdd] {
 
 # MODEL AGAINST TRANSISTORS
 # the channel's |Zt| at 3 MHz at the five frozen points of its own trimmed 100 us window, and the
-# model's at the same ITRIM
+# model's at the same ITRIM; taken at the corners, not for the mismatch samples
+if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+    puts "model: mismatch sample $env(SIGNOFF_SEED): the comparison with the channel (match_db) is taken at the corners only"
+    exit 0
+}
+set text [ngspice model_points.sp model_points.log]
+set itrim_ch [expr {[figure $text model_itrim_ua]*1e-6}]
 set missing [lmap share {0 25 50 75 100} {
     if {[regexp -line "^zt_p${share}_kohm = " $text]} continue
     set share

@@ -83,39 +83,5 @@ foreach pct 0 25 50 75 100
   end
 end
 
-* THE LOOP AGAINST VD
-* At the window's end, VD held at nine levels over its swing, the gates held twice: at their end
-* levels (every branch off) and at their start levels. The two |Zt| at 3 MHz give the loop's law at
-* that VD, 1/Zt = -(u G + w) for a network of conductance G.
-let vdhi = $ld[1] + 0.01
-let vdlo = $ld[5] - 0.02
-let vdstep = (vdhi - vdlo)/8
-set vdlo = $&vdlo
-set vdstep = $&vdstep
-set n = 0
-while $n < 9
-  let vdk = $vdlo + $n*$vdstep
-  set td = $&vdk
-  foreach state off on
-    if $state = off
-      set t1 = $l1[5]
-      set t2 = $l2[5]
-      set t3 = $l3[5]
-    else
-      set t1 = $l1[1]
-      set t2 = $l2[1]
-      set t3 = $l3[1]
-    end
-.include $ROOT/benches/lib/hold.ctl
-    ac lin 1 3e6 3e6
-    let zr = real(v(out))
-    let zi = imag(v(out))
-    if $holdok = 1
-      echo "model: loop $state $td $&zr $&zi"
-    end
-  end
-  let nn = $n + 1
-  set n = $&nn
-end
 .endc
 .end

@@ -9,8 +9,9 @@ S11) after the first transistor cut. The tables below keep, for each finding and
 met while building (F1 onward), the failing case, its severity, the fix or the reason for none,
 and the row, test or run that covers it with its result here.
 
-Every figure below comes from the whole sign-off run of the second pass (``make test``, the run
-the README's table quotes): lz_bias, lz_input, lz_vga and lz_buffer as xschem schematics with
+Every figure below comes from the whole sign-off run of the second pass (``.ci/run`` on a clean
+clone at commit 04bd8e9), unless another run is named; F16 onward quote the whole run of the third
+pass, the run the README's table quotes. In both, lz_bias, lz_input, lz_vga and lz_buffer as xschem schematics with
 estimated wire loads, lz_core as its extracted layout (capacitance only), unless another run is
 named. Corner names are those of ``signoff/luzia.limits.toml``: tt (1.2 V, 27 C), ss_cold
 (1.08 V, 0 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C). ``signoff/pending`` lists what is
@@ -232,13 +233,15 @@ Second round, after the first transistor cut
      - The trim needed 1.29 uA at ss_hot, near the pin's 1.4 uA.
      - major
      - The ITRIM diode of 24 units (trims 0.88 to 1.22 uA, doc/notes/lz_ramp_trim_range.md).
-     - Every trimmed bench prints its trim: 0.5 mV or less at every held point at ff_hot (loop, span, noise); points past the start at ss_cold and single points elsewhere are not held (F14, ``signoff/pending``)0.
+     - Every trimmed bench prints its trim. The span bench read 0.932 uA at tt, 0.933 at ss_cold,
+       1.245 at ss_hot and 1.033 at ff_hot (100 us window); the ITRIM diode is now 25 units (F18).
    * - S11
      - CI time: the first cut's whole run took 32 minutes against a 30-minute aim, before the
        drawn core's configuration joined it.
      - CI budget
      - Mismatch samples run only where a row asks for them; nothing else was shortened.
-     - The README's CI time: 0.5 mV or less at every held point at ff_hot (loop, span, noise); points past the start at ss_cold and single points elsewhere are not held (F14, ``signoff/pending``)1.
+     - The README's CI time: 4600 s of ``make test`` (77 minutes) at 04bd8e9; listed in
+       ``signoff/pending`` (ci_time).
 
 Faults met while building
 -------------------------

@@ -66,31 +66,72 @@ parameter real th3 = 0.5;
 parameter real gend = 20e-6;          // S, R_END with every branch off
 
 // LOOP AT 3 MHZ
-// 1/Zt = -(u G + w) for a network of conductance G; u and w are cubics in VD - vdc
-parameter real vdc = 0.45;            // V, centre of the cubics
-parameter real ur0 = -1.0;            // 1
-parameter real ur1 = 0.0;             // 1/V
-parameter real ur2 = 0.0;             // 1/V^2
-parameter real ur3 = 0.0;             // 1/V^3
-parameter real ui0 = 0.0;
+// 1/Zt = -(u G + w) for a network of conductance G; u and w are taken at eight levels of VD,
+// vl0 (lowest) to vl7, and run linearly between them
+parameter real vl0 = 0.30;           // V
+parameter real vl1 = 0.34;
+parameter real vl2 = 0.38;
+parameter real vl3 = 0.42;
+parameter real vl4 = 0.46;
+parameter real vl5 = 0.50;
+parameter real vl6 = 0.54;
+parameter real vl7 = 0.58;
+parameter real ur0 = -1.0;               // 1
+parameter real ur1 = -1.0;
+parameter real ur2 = -1.0;
+parameter real ur3 = -1.0;
+parameter real ur4 = -1.0;
+parameter real ur5 = -1.0;
+parameter real ur6 = -1.0;
+parameter real ur7 = -1.0;
+parameter real ui0 = 0.0;                // 1
 parameter real ui1 = 0.0;
 parameter real ui2 = 0.0;
 parameter real ui3 = 0.0;
-parameter real wr0 = 0.0;             // S
-parameter real wr1 = 0.0;             // S/V
-parameter real wr2 = 0.0;             // S/V^2
-parameter real wr3 = 0.0;             // S/V^3
-parameter real wi0 = 0.0;
+parameter real ui4 = 0.0;
+parameter real ui5 = 0.0;
+parameter real ui6 = 0.0;
+parameter real ui7 = 0.0;
+parameter real wr0 = 0.0;                // S
+parameter real wr1 = 0.0;
+parameter real wr2 = 0.0;
+parameter real wr3 = 0.0;
+parameter real wr4 = 0.0;
+parameter real wr5 = 0.0;
+parameter real wr6 = 0.0;
+parameter real wr7 = 0.0;
+parameter real wi0 = 0.0;                // S
 parameter real wi1 = 0.0;
 parameter real wi2 = 0.0;
 parameter real wi3 = 0.0;
+parameter real wi4 = 0.0;
+parameter real wi5 = 0.0;
+parameter real wi6 = 0.0;
+parameter real wi7 = 0.0;
 
-real srel, sspd, itr, g1, g2, g3, g, x, ur, ui, wr, wi;
+real srel, sspd, itr, g1, g2, g3, g, vdv, ur, ui, wr, wi;
 
 analog function real step;
   input z;
   real z;
   step = 0.5*(1 + tanh(z));
+endfunction
+
+// linear between eight levels, held past either end
+analog function real pwl8;
+  input x, x0, x1, x2, x3, x4, x5, x6, x7, y0, y1, y2, y3, y4, y5, y6, y7;
+  real x, x0, x1, x2, x3, x4, x5, x6, x7, y0, y1, y2, y3, y4, y5, y6, y7;
+  begin
+    if (x <= x0) pwl8 = y0;
+    else if (x <= x1) pwl8 = y0 + (y1 - y0)*(x - x0)/(x1 - x0);
+    else if (x <= x2) pwl8 = y1 + (y2 - y1)*(x - x1)/(x2 - x1);
+    else if (x <= x3) pwl8 = y2 + (y3 - y2)*(x - x2)/(x3 - x2);
+    else if (x <= x4) pwl8 = y3 + (y4 - y3)*(x - x3)/(x4 - x3);
+    else if (x <= x5) pwl8 = y4 + (y5 - y4)*(x - x4)/(x5 - x4);
+    else if (x <= x6) pwl8 = y5 + (y6 - y5)*(x - x5)/(x6 - x5);
+    else if (x <= x7) pwl8 = y6 + (y7 - y6)*(x - x6)/(x7 - x6);
+    else pwl8 = y7;
+  end
 endfunction
 
 // EKV conductance of a triode branch at zero VDS, weak to strong inversion
@@ -141,11 +182,11 @@ analog begin
   g2 = ekv(V(vg2, vss), g02, vt2, n2, th2, $vt);
   g3 = ekv(V(vg3, vss), g03, vt3, n3, th3, $vt);
   g = gend + g1 + g2 + g3;
-  x = V(vd, vss) - vdc;
-  ur = ur0 + x*(ur1 + x*(ur2 + x*ur3));
-  ui = ui0 + x*(ui1 + x*(ui2 + x*ui3));
-  wr = wr0 + x*(wr1 + x*(wr2 + x*wr3));
-  wi = wi0 + x*(wi1 + x*(wi2 + x*wi3));
+  vdv = V(vd, vss);
+  ur = pwl8(vdv, vl0, vl1, vl2, vl3, vl4, vl5, vl6, vl7, ur0, ur1, ur2, ur3, ur4, ur5, ur6, ur7);
+  ui = pwl8(vdv, vl0, vl1, vl2, vl3, vl4, vl5, vl6, vl7, ui0, ui1, ui2, ui3, ui4, ui5, ui6, ui7);
+  wr = pwl8(vdv, vl0, vl1, vl2, vl3, vl4, vl5, vl6, vl7, wr0, wr1, wr2, wr3, wr4, wr5, wr6, wr7);
+  wi = pwl8(vdv, vl0, vl1, vl2, vl3, vl4, vl5, vl6, vl7, wi0, wi1, wi2, wi3, wi4, wi5, wi6, wi7);
   V(zt, vss) <+ 1e-3/sqrt(pow(ur*g + wr, 2) + pow(ui*g + wi, 2));
 end
 

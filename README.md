@@ -122,17 +122,26 @@ results.
 `make run` prints the echo transient's figures at the typical corner: the envelope ripple at
 nominal and at trimmed ITRIM, the supply power and each ramp node's lowest voltage. Other targets:
 `make layout` draws lz_core in Magic (`layout/lz_core.tcl`) into `build/gds/lz_core.gds`;
-`make layout-png` redraws `doc/lz_core_layout.png` from it; `make crossings` runs the crossing
-runs. One bench at one corner: `signoff sim signoff/luzia.toml BENCH --corner tt --samples 0`.
-The block benches in `benches/blocks/` are plain ngspice decks run by hand in a folder holding the
-netlists (`build/netlist/*.spice`), `benches/blocks/.spiceinit` and, for the core's benches, a
-`corner.inc` with the corner's `.lib`, `.temp` and `.param vdd= vcm=` lines (`tools/crossings.tcl`
-writes one).
+`make layout-png` redraws `doc/lz_core_layout.png` from it; `make model` compiles the Verilog-A
+model (`model/luzia_tgc.va`) with OpenVAF; `make crossings` runs the crossing runs; `make drift`
+records the window's drift at a fixed trim (`doc/drift.rst`); `make plots` redraws the datasheet's
+plots (`doc/plots/`, with gnuplot, which it installs from Debian when missing). One bench at one
+corner: `signoff sim signoff/luzia.toml BENCH --corner tt --samples 0`. The block benches in
+`benches/blocks/` are plain ngspice decks run by hand in a folder holding the netlists
+(`build/netlist/*.spice`), `benches/blocks/.spiceinit` and, for the core's benches, a `corner.inc`
+with the corner's `.lib`, `.temp` and `.param vdd= vcm=` lines (`tools/crossings.tcl` writes one).
 
-Tools the project needs: xschem, ngspice (with the kit's OSDI models), tclsh, make, Magic, netgen,
-KLayout's Python module (for the layout's PNG) and `signoff`, the sign-off command of this machine
-(`signoff help`). The IHP SG13G2 kit is found under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
-installs the Debian packages it uses, checks for the rest, runs `make test` and prints
+The model of gain against time (`model/luzia_tgc.va`) is one Verilog-A module: each ramp a current
+into a capacitance released by START, each branch's conductance by an EKV law, R_END, and the
+loop's law at 3 MHz against VD. Its bench (`benches/model.tcl`, a command bench of
+`signoff/luzia.toml`) takes every parameter from simulations of lz_core and of the channel at the
+same corner, searches the trim on the model, and compares the model with the channel at five
+frozen points (`doc/datasheet.md`).
+
+Tools the project needs: xschem, ngspice (with the kit's OSDI models), OpenVAF, tclsh, make, Magic,
+netgen, KLayout's Python module (for the layout's PNG) and `signoff`, the sign-off command of this
+machine (`signoff help`). The IHP SG13G2 kit is found under `$PDK_ROOT` (default `/opt/pdk`).
+`.ci/run` installs the Debian packages it uses, checks for the rest, runs `make test` and prints
 `signoff/pending`.
 
 `signoff run signoff/luzia.toml` (the channel) and `signoff run signoff/luzia_core.toml` (the drawn
@@ -141,22 +150,4 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-One whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running)
-took 4600 s for `make test` (77 minutes) against an aim of 30: the extracted core is slower to
-simulate than its schematic, and the channel's mismatch samples (span, hd3 and the loop at three
-points) run ten times each. The echo transients took past signoff's 30 minutes at two corners in
-that run; the loop and echo benches are now allowed 60 (`minutes` in `signoff/luzia.toml`), so
-the next run is longer still.
-
-## Layout of the repository
-
-| folder | what |
-|---|---|
-| `xschem/` | the leaf cells (lz_bias, lz_input, lz_vga, lz_buffer, lz_fbnet, lz_replica, lz_ramp) and lz_core over the last three |
-| `layout/` | the Magic script that draws lz_core, and the PNG generator |
-| `spice/` | the channel above the cells |
-| `benches/` | the sign-off benches, plain ngspice decks; `benches/lib/` their fixture, control snippets and Tcl post scripts; `benches/blocks/` block benches used while designing |
-| `signoff/` | the two sign-off configurations, the locked limits' copies and the pending list |
-| `tests/` | tests of the project's own scripts, their cases, and the planted faults |
-| `tools/` | the leaf-cell netlist lint the build runs, and the crossing runs |
-| `doc/` | design review, crossing runs, notes and the layout's PNG |
+CITIME

@@ -52,3 +52,14 @@ Nodesets are netlist lines. ngspice's control language cannot set them on a load
 at each point (`source` of a deck written with the nodesets, with every `alter` applied again), or
 the bench would have to run as two ngspice passes. Neither is a small change to `hold.ctl` or
 `freeze.ctl`. Both are left as they are, and the span bench was not rerun.
+
+Attempt: holds of 100 kOhm (adopted in `freeze.ctl`). The loop bench at tt had printed no figure
+because its 25 % point held to 6.4 mV only. A copy of that point with the hold's passes printed
+(model bench's channel deck, tt, extracted core) showed VG1 stuck 6.5 mV under its hold while the
+hold source rose each pass, with the comparator's output kk1 at 0.26 V: VG1 sat 7 mV above its
+comparator's DC threshold, so the comparator's sink switch XMX1 carried part of the 80 nA sink and
+pulled the gate as hard as the 1 MOhm hold could push (80 mV at most). With 100 kOhm the running
+sink moves a gate 8 mV at most and the correction wins: the same point held within 0.0013 mV, and
+the others within 0.002 mV, |Zt| at the start 0.4905 kOhm against 0.4906 with 1 MOhm. 100 kOhm is
+still 13 times the ramp cap's impedance at 3 MHz. What this does at ss_cold, where the ops
+themselves fail, is in the whole run that the README quotes.

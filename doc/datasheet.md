@@ -64,7 +64,39 @@ RESULTS
 
 GAINERROR
 
-MODEL
+## Model
+
+`model/luzia_tgc.va` is the channel's gain against time and control voltage, one Verilog-A module
+compiled by OpenVAF (`make model`). Its pins are START, SPEED, ITRIM (a current, sensed by 1 MOhm),
+the ramp nodes VG1..VG3 and VD, and ZT, whose voltage is |Zt| at 3 MHz in kOhm.
+
+- Each ramp is a current into a capacitance, released by START:
+  C_k dV_k/dt = -(ITRIM / 1 uA) (1 + m_k SPEED) i_k until the gate reaches its knee vk_k, then a
+  kick takes it to vp_k within tk_k. START's edge takes vr_k off the precharge level vs_k. VD has
+  no knee and stops at its clamp vfd.
+- Each branch conducts by an EKV law from weak to strong inversion, with the source at the
+  channel's common mode: G_k = g0_k l (1 - e^-l) / (1 + 2 th_k n_k U_T l), with
+  l = ln(1 + exp((V_k - vt_k) / (2 n_k U_T))).
+- The network is G = 1 / R_END + G_1 + G_2 + G_3.
+- The closed loop at 3 MHz is 1/Zt = -(u G + w), where u and w (complex) depend on VD alone: the
+  VGAs' gain, the input stage's start gain and its input capacitance all follow VD. They are taken
+  at eight levels of VD and run linearly between them.
+
+The model bench (`benches/model.tcl`) takes every parameter at the corner (and each mismatch
+sample) from simulations of that run:
+
+| parameters | simulation |
+|---|---|
+| vs_k, vr_k, the rate i_k / C_k, vk_k, vp_k, tk_k, m_k; the same for VD | lz_core alone (IN and OUT at the channel's common mode), transients of both windows at ITRIM = 1 uA (`benches/model_core.sp`) |
+| i_k | lz_core alone, START high, each gate forced to 0.70 V (VD to 0.45 V): the sink's current |
+| g0_k, vt_k, n_k, th_k; R_END | lz_core alone, START low, OUT 2 mV above IN, each gate swept 0 to 1 V with the others at 0 V |
+| u, w at eight levels of VD | the channel, START high, VD held at each level, the gates held off and then on: |Zt| at 3 MHz twice (`benches/model_loop.sp`) |
+
+It then runs the model over ITRIM from 0.70 to 1.40 uA (10 nA steps, then 1 nA around the best)
+and keeps the trim with the smallest gain error, prints that error and the error at nominal ITRIM
+(1 uA) for both windows, and, at the corners, compares the model with the channel at the five
+frozen points of the channel's own trimmed window, at the channel's trim less what its 10 MOhm
+source keeps (`benches/model_points.sp`).
 
 PLOTS
 

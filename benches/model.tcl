@@ -126,7 +126,8 @@ puts [format "model: VD: precharge %.4f V, %.4f V after the release, %.2f nA int
     [expr {[dict get $rd100 rate]*1e-3}] [dict get $rd100 vfloor] [expr {1 + [dict get $p md]}]]
 
 # BRANCH LAW
-# each branch's conductance over its gate's swing (0.40 V to the start level), less R_END's
+# each branch's conductance over its gate's swing (0.40 V to the start level) where it is more than
+# 1 % of R_END's, less R_END's
 lassign [wave sweep_g1] vs gs
 set gend [lindex $gs 0]
 if {$gend <= 0} { fail "R_END's conductance reads $gend S" }
@@ -136,7 +137,7 @@ foreach k {1 2 3} {
     lassign [wave sweep_g$k] vs gs
     set fv {}; set fg {}
     foreach v $vs g $gs {
-        if {$v >= 0.40 && $v <= [dict get $p vs$k] + 0.02} {
+        if {$v >= 0.40 && $v <= [dict get $p vs$k] + 0.02 && $g > 1.01*$gend} {
             lappend fv $v; lappend fg [expr {$g - $gend}]
         }
     }

@@ -174,15 +174,32 @@ set text [ngspice model_loop.sp model_loop.log {*}$defs]
 # held
 set vds {}
 set lines [regexp -all -line -inline {^model: loop [01] .*$} $text]
-foreach off [lrange $lines 0 end-1] on [lrange $lines 1 end] {
-    lassign $off - - s0 vd0 a1 a2 a3 zr zi
-    lassign $on - - s1 vd1 b1 b2 b3 onr oni
-    if {$s0 ne "0" || $s1 ne "1"} continue
-    foreach v [list $vd0 $a1 $a2 $a3 $zr $zi $vd1 $b1 $b2 $b3 $onr $oni] {
-        if {![string is double -strict $v]} { fail "the loop's line '$off' or '$on' is garbled" }
+foreach line $lines {
+    if {[llength $line] != 9} { fail "the loop's line '$line' is garbled" }
+    foreach v [lrange $line 3 end] {
+        if {![string is double -strict $v]} { fail "the loop's line '$line' is garbled" }
     }
-    set goff [law $p $a1 $a2 $a3]
-    set gon [law $p $b1 $b2 $b3]
+}
+# each state counts only where its op held every node within 10 mV of its level (an op can land
+# on another solution), and an off state pairs with the on state at the same VD
+set held {}
+foreach line $lines {
+    lassign $line - - state vd g1 g2 g3 zr zi
+    set want [expr {$state ? [list [dict get $p vs1] [dict get $p vs2] [dict get $p vs3]] \
+        : [list [dict get $p vp1] [dict get $p vp2] [dict get $p vp3]]}]
+    set ok 1
+    foreach g [list $g1 $g2 $g3] w $want {
+        if {abs($g - $w) > 0.01} { set ok 0 }
+    }
+    set k [expr {round(($vd - $vdlo)/(($vdhi - $vdlo)/7))}]
+    if {abs($vd - ($vdlo + $k*($vdhi - $vdlo)/7)) > 0.01} { set ok 0 }
+    if {$ok} { dict set held $k $state [list $vd [law $p $g1 $g2 $g3] $zr $zi] }
+}
+set vds {}
+foreach k {0 1 2 3 4 5 6 7} {
+    if {![dict exists $held $k 0] || ![dict exists $held $k 1]} continue
+    lassign [dict get $held $k 0] vd0 goff zr zi
+    lassign [dict get $held $k 1] vd1 gon onr oni
     set d1 [expr {$zr*$zr + $zi*$zi}]
     set d2 [expr {$onr*$onr + $oni*$oni}]
     set yoffr [expr {$zr/$d1}]; set yoffi [expr {-$zi/$d1}]
@@ -197,7 +214,7 @@ foreach off [lrange $lines 0 end-1] on [lrange $lines 1 end] {
     lappend lwr [expr {-$yoffr - $ur*$goff}]
     lappend lwi [expr {-$yoffi - $ui*$goff}]
 }
-if {[llength $vds] != 8} { fail "the loop's law needs eight levels of VD, the channel gave [llength $vds]" }
+if {[llength $vds] != 8} { fail "the loop's law needs both states at eight levels of VD, the channel held [llength $vds]" }
 foreach k {0 1 2 3 4 5 6 7} vd $vds ur $lur ui $lui wr $lwr wi $lwi {
     dict set p vl$k $vd
     dict set p ur$k $ur

@@ -2,8 +2,6 @@
 .include header.spice
 .include cells.spice
 .option method=gear reltol=1e-4 rshunt=1e12
-* KLU: the ops of the extracted channel in half the time (no .noise here)
-.option klu
 vvdd vdd 0 {vdd}
 vstart start 0 pulse(0 {vdd} 5u 2n 2n 1 2)
 vspeed speed 0 0

@@ -5,8 +5,6 @@
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0
 .option method=gear reltol=1e-4
-* KLU: the ops of the extracted channel in half the time (no .noise here)
-.option klu
 vvdd vdd 0 {vdd}
 vstart sdrv 0 {vdd}
 iin tret in dc 0 ac 1

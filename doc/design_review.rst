@@ -367,3 +367,36 @@ Faults met while building
        over them: 15 to 25 fF of wire left. This departs from the plan's single sink array: the
        array holds the four ramp sinks and the ITRIM diode only (doc/notes/lz_core_layout.md).
      - Core bench on the extracted core: span100 met at every corner, trims 3 to 4 % above the schematic's (doc/notes/lz_core_layout.md).
+   * - F16
+     - At tt's 25 % point VG1 sat 7 mV above its comparator's DC threshold: the comparator's sink
+       switch pulled the gate (80 nA) as hard as its 1 MOhm hold could push, the point held to
+       6.4 mV only, and the loop bench printed nothing at tt.
+     - blocks the loop rows at tt
+     - Holds of 100 kOhm (``benches/lib/freeze.ctl``): a running sink moves a held gate 8 mV at
+       most, which the correction removes (doc/notes/bench_frozen_op_ss_cold.md).
+     - ``loop`` at tt: every point held, phase_margin 71.7 deg and bandwidth 9.9 MHz worst.
+   * - F17
+     - The model's first comparison with the channel read 0.81 dB at tt: the release's drop, a
+       late knee on VG3 and a loop droop taken from a fixed 12 MHz crossover, where the
+       crossover at 75 % of the window is near 6 MHz.
+     - blocks model_match
+     - Precharge level and release drop, knee on the ramp's line, and the loop's law measured
+       against VD in the channel (doc/notes/model_first_comparison.md).
+     - ``model`` prints match_db at each corner (README).
+   * - F18
+     - At nominal ITRIM the window ran 7 % short at tt (trim 0.932 uA): function_typical read
+       3.36 dB against 3.
+     - blocks function_typical
+     - ITRIM diode of 25 units (doc/notes/lz_ramp_nominal_trim.md).
+     - ``function_typical`` 2.02 dB at tt; the span bench's 100 us trims 0.975 uA at tt and
+       ss_cold, 1.302 at ss_hot, 1.080 at ff_hot.
+   * - F19
+     - lz_replica's start followers' current sources left saturation at ss (-77 mV at ss_cold,
+       -120 mV at ss_hot).
+     - headroom at ss
+     - Two W=16u L=1u sources each from their own diode: +33 mV at ss_cold and +4.6 mV at ss_hot,
+       not 50 (doc/notes/lz_replica_follower_headroom.md). Since this pass's core changes (this
+       one and F18, not separated) the channel's frozen start at ss_cold lands on another
+       operating point (755 mV off, with 1 MOhm holds too).
+     - ``benches/blocks/lz_replica_dc.sp``; ``replica_loop_pm`` 60.2 deg at ss_cold; span at
+       ss_cold and core_headroom in ``signoff/pending``.

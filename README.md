@@ -33,80 +33,60 @@ fault met since; `doc/notes/` a note for each design failure.
 
 ## Results
 
-Every figure below is from the whole sign-off run of the second pass (`make test`, both
-configurations), at the corners of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C),
-ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), and 10 mismatch samples at tt where a row asks for
-them. The channel's benches simulate lz_bias, lz_input, lz_vga and lz_buffer as their xschem
-schematics (with estimated wire loads) and lz_core as its extracted layout (capacitance only):
-each figure is marked sch+ext. "Worst" is the worst value over the corners or samples the row is
-judged at; "met" means met at every one of them. Nothing is signed off yet: see `signoff/pending`.
+The figures below are from the whole sign-off run of the third pass (`signoff run` on both
+configurations in a clean clone of commit 056a494, with the model bench left out of that run) and,
+for the model's rows, from `signoff sim signoff/luzia.toml model` at each corner (MODELRUN). The
+corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
+85 C), ff_hot (1.32 V, 85 C), with 10 mismatch samples at tt where a row asks for them. The
+channel's benches simulate lz_bias, lz_input, lz_vga and lz_buffer as their xschem schematics (with
+estimated wire loads) and lz_core as its extracted layout (capacitance only): sch+ext. The model's
+rows come from the model, whose parameters come from sch+ext runs of the same corner. "Worst" is the
+worst value over the corners or samples that the row is judged at. `doc/datasheet.md` gives every
+row at every corner. Nothing is signed off yet: see `signoff/pending`.
 
-All figures: `.ci/run` on a clean clone at commit 04bd8e9 (4600 s of make test; the cells and
-benches of this tree, when the loop and echo benches still had signoff's 30 minutes), sch+ext.
-
-| row | limit | worst | where | other corners or samples | status |
+| row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| noise | <= 2.0 pA/rtHz | 1.74 | ff_hot | tt 1.62, ss_hot 1.70; ss_cold no figure | pending |
-| noise_stretch (stretch) | <= 1.2 pA/rtHz | 1.62 | tt | | unmet, gates nothing |
-| span_100 | >= 38 dB | 39.42 | ss_cold | tt 40.01, ss_hot 39.88, ff_hot 39.97 | met |
-| span_50 | >= 38 dB | 39.50 | ss_cold | tt 40.02, ff_hot 39.97; ss_hot no figure | pending |
-| span_mismatch | >= 38 dB | 39.30 | tt, 10 samples | 39.30 to 41.10 | met |
-| phase_margin | >= 50 deg | 54.5 | ff_hot | ss_hot 69.9 (lowest of nine points); tt and ss_cold no figure | pending |
-| bandwidth | >= 5 MHz | 8.7 | ss_hot | ff_hot 15.6; tt and ss_cold no figure | pending |
-| hd3 | <= -40 dBc | -52.3 | ss_cold | tt -56.5, ss_hot -59.5, ff_hot -57.8 (HD2 -30.3 dBc at tt) | met |
-| hd3_mismatch | <= -40 dBc | -53.7 | tt, 10 samples | -58.0 at best | met |
-| power | <= 2.5 mW | 1.58 | tt | (ff_hot 2.54, ss_cold 1.10, ss_hot 1.55: not judged) | met |
-| gain_error_100, _50, _mismatch | within 1.5 dB | model not built | | tgc, trimmed, envelope against 50 mV: 0.58 dB at tt, 1.48 at ss_cold, 0.76 at ss_hot, -2.95 at ff_hot | pending |
-| gain_error stretch rows | within 0.75 dB | model not built | | | gates nothing |
-| model_match | <= 0.5 dB | model not built | | | pending |
-| function_typical | <= 3.0 dB | 3.36 | tt | (nominal ITRIM) | pending |
-| function | <= 4.0 dB | 1.71 | ff_hot | tt 1.07, ss_cold 1.19, ss_hot 1.42 (ss_hot and ff_hot past 30 minutes in the whole run; from `signoff sim signoff/luzia.toml tgc` at those corners with 60 minutes) | met (under the pending row of function_typical) |
-| bias_loop_pm | >= 50 deg | 80.2 | ff_hot | tt 82.2, ss_cold 83.4, ss_hot 82.6 | met |
-| replica_loop_pm | >= 50 deg | 70.5 | ss_cold | tt 77.6, ss_hot 81.3, ff_hot 80.9 (leaf schematics) | met |
-| startup | <= 100 us | 55.0 | ss_hot | tt 35.5, ss_cold 52.8, ff_hot 38.0 | met |
+| noise | <= 2.0 pA/rtHz | 1.74 | ff_hot | sch+ext | pending: no figure at ss_cold |
+| span_100, span_50 | >= 38 dB | 39.89 | ss_hot | sch+ext | pending: no figure at ss_cold |
+| span_mismatch | >= 38 dB | 38.93 | tt, 10 samples | sch+ext | met |
+| phase_margin | >= 50 deg | 54.6 | ff_hot | sch+ext | pending: no figure at ss_cold |
+| bandwidth | >= 5 MHz | 8.6 | ss_hot | sch+ext | pending: no figure at ss_cold |
+| hd3 | <= -40 dBc | -52.2 | ss_cold | sch+ext | met (HD2 -30.3 dBc at tt) |
+| hd3_mismatch | <= -40 dBc | -53.9 | tt, 10 samples | sch+ext | met |
+| power | <= 2.5 mW | 1.58 | tt | sch+ext | met |
+| gain_error_100, _50 | within 1.5 dB | GE_WORST | GE_WHERE | model | pending: GE_STATUS |
+| gain_error_mismatch | within 1.5 dB | GEMM | tt, 10 samples | model | GEMM_STATUS |
+| model_match | <= 0.5 dB | MM_WORST | MM_WHERE | model against sch+ext | pending: MM_STATUS |
+| function_typical | <= 3.0 dB | 2.02 | tt, nominal ITRIM | sch+ext | met |
+| function | <= 4.0 dB | 1.76 | ff_hot | sch+ext | met |
+| bias_loop_pm | >= 50 deg | 80.2 | ff_hot | sch+ext | met |
+| replica_loop_pm | >= 50 deg | 60.2 | ss_cold | sch (leaf schematics) | met |
+| startup | <= 100 us | 55.0 | ss_hot | sch+ext | met |
 
 The project's own rows: a resonant transducer in the loop bench, mismatch samples on the loop,
 the crossover and the headroom.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (ss_hot 4.6; tt and ss_cold no figure) |
-| bandwidth_bvd | >= 5 MHz | 9.2 | ss_hot | pending (ff_hot 11.9; tt and ss_cold no figure) |
-| phase_margin_mismatch | >= 50 deg | 65.2 | tt, 10 samples x 3 points | met |
-| bandwidth_mismatch | >= 5 MHz | 8.58 | tt, 10 samples x 3 points | met |
-| crossover | 8 to 25 MHz | 6.4 / 26.5 | ss_hot / ff_hot | pending (tt, ss_cold no figure) |
-| crossover_start | 8 to 30 MHz | 17.9 to 23.6 | ss_hot, ff_hot | pending (tt, ss_cold no figure) |
-| headroom | >= 50 mV | 52.8 | ss_cold | met (ff_hot 60.1; lz_bias, lz_input, lz_vga, lz_buffer) |
+| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (tt and ss_hot 4.6; ss_cold past 60 minutes) |
+| bandwidth_bvd | >= 5 MHz | 9.2 | ss_hot | pending (ss_cold past 60 minutes) |
+| phase_margin_mismatch | >= 50 deg | 73.5 | tt, 10 samples x 3 points | met |
+| bandwidth_mismatch | >= 5 MHz | 8.6 | tt, 10 samples x 3 points | met |
+| crossover | 8 to 25 MHz | 6.4 / 26.2 | ss_hot / ff_hot | pending (tt 7.2 at the window's end; ss_cold no figure) |
+| crossover_start | 8 to 30 MHz | 17.8 to 23.6 | ss_hot, ff_hot | pending (ss_cold no figure) |
+| headroom | >= 50 mV | 52.8 | ss_cold | met (lz_bias, lz_input, lz_vga, lz_buffer) |
 
-The drawn core (`signoff run signoff/luzia_core.toml`, extracted): zero DRC errors, LVS match,
-span_100 met at every corner (core bench), the layout fault caught: SIGNOFF PASS. Area
-0.201 mm2 (371 x 542 um).
+The drawn core (`signoff run signoff/luzia_core.toml`, extracted): CORERESULT
 
-Frozen ramp points are the weak spot of this pass: past the ramp's start at ss_cold, and at single
-points elsewhere, the channel's operating point is not found or not held, so the loop, span and
-noise rows lose those figures (`doc/notes/bench_frozen_op_ss_cold.md`); the core alone holds at
-every corner. The planted circuit fault (`tests/faults/replica_miller_small.patch`: the replica
-servo's Miller cap typed 8 um a side for 26 um) is caught by `replica_loop_pm` (38.3 deg at
-ss_cold).
+The planted faults: the replica servo's Miller cap typed 8 um a side for 26 um
+(`tests/faults/replica_miller_small.patch`) is caught by `replica_loop_pm`
+(FAULT1); one stack of branch 2's sink left out (`tests/faults/model_sink_stack_missing.patch`)
+is caught by `gain_error_100` (FAULT2); one replica unit's gate on VG3 in the layout
+(`tests/faults/core_replica_gate_on_vg3.patch`) is caught by LVS.
 
-### Measurement conventions
-
-- The ramp is trimmed at each corner before it is measured: ITRIM is scaled so that the latest
-  gate reaches its end level VEND at the window's end (`benches/lib/trim.ctl`); every trimmed
-  bench prints its trim.
-- A frozen ramp point is the circuit with START high, ITRIM at its trim and each ramp node (VG1..3,
-  VD) held through 1 MOhm at the voltage the trimmed transient had at that instant; each hold is
-  corrected up to six times for the running sink and leakage, and a point where any node sits more than
-  5 mV off prints no figure (`benches/lib/freeze.ctl`, `hold.ctl`). The loop rows take nine points
-  (0 to 100 % of the 100 us window), their mismatch rows three (0, 50, 100 %), span and noise
-  the ends.
-- The echo transient (`tgc`) runs the channel with a 3 MHz echo of 100 uA at nominal and at trimmed
-  ITRIM and judges the envelope against 100 uA x |Zt|, with the ideal line from 0.5 to 50 kOhm.
-- HD2 and HD3 are taken at the ramp's start (START low), 3 MHz, with the drive scaled until the
-  output is within 1 % of 200 mVpp.
-- The transducer is a Norton current with 1.2 kOhm in parallel returned through 1 nF, 1 pF at IN
-  and 2 pF of load at OUT (`benches/lib/fixture.inc`); the project's resonant-element rows use a
-  Butterworth-Van Dyke element (1.2 kOhm, 127 uH, 22.1 pF in series, 22 pF across).
+Frozen ramp points remain the weak spot: at ss_cold the channel's frozen operating point is not
+found or not held, so the loop, span, noise and model rows lose their ss_cold figures
+(`doc/notes/bench_frozen_op_ss_cold.md`). The measurement conventions are in `doc/datasheet.md`.
 
 ### Crossings
 

@@ -63,3 +63,10 @@ sink moves a gate 8 mV at most and the correction wins: the same point held with
 the others within 0.002 mV, |Zt| at the start 0.4905 kOhm against 0.4906 with 1 MOhm. 100 kOhm is
 still 13 times the ramp cap's impedance at 3 MHz. What this does at ss_cold, where the ops
 themselves fail, is in the whole run that the README quotes.
+
+Regression in the third pass: the frozen start at ss_cold, which held in the second pass, now lands
+on another operating point 755 mV from the held levels (span bench at ss_cold, whole run of the
+third pass), and a copy of the span bench with 1 MOhm holds reads the same 755 mV: the holds are
+not the cause. The core changed twice in this pass (the ITRIM diode of 25 units, the replica's
+follower sources); a run with the second one reverted was started and stopped for time, so the two
+are not separated. span_100 and span_50 lose their ss_cold figures (`signoff/pending`).

@@ -20,7 +20,8 @@ Results
 
 ``make drift`` (tt, 1.2 V), ``make drift DRIFT_CORNER=ss`` (1.08 V, res and cap wcs) and
 ``DRIFT_CORNER=ff`` (1.32 V, res and cap bcs) at commit 0b3c40e, schematic lz_core; logs in
-``build/drift/``.
+``build/drift/``. The ITRIM diode has 25 units since (24 then); the trims scale with it and the
+drift was not run again.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,7 @@ fault met since; `doc/notes/` a note for each design failure.
 
 The figures below are from the whole sign-off run of the third pass (`signoff run` on both
 configurations in a clean clone of commit 056a494, with the model bench left out of that run) and,
-for the model's rows, from `signoff sim signoff/luzia.toml model` at each corner (MODELRUN). The
+for the model's rows, from `signoff sim signoff/luzia.toml model` at each corner (commit 80e330e). The
 corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
 85 C), ff_hot (1.32 V, 85 C), with 10 mismatch samples at tt where a row asks for them. The
 channel's benches simulate lz_bias, lz_input, lz_vga and lz_buffer as their xschem schematics (with
@@ -54,9 +54,9 @@ row at every corner. Nothing is signed off yet: see `signoff/pending`.
 | hd3 | <= -40 dBc | -52.2 | ss_cold | sch+ext | met (HD2 -30.3 dBc at tt) |
 | hd3_mismatch | <= -40 dBc | -53.9 | tt, 10 samples | sch+ext | met |
 | power | <= 2.5 mW | 1.58 | tt | sch+ext | met |
-| gain_error_100, _50 | within 1.5 dB | GE_WORST | GE_WHERE | model | pending: GE_STATUS |
-| gain_error_mismatch | within 1.5 dB | GEMM | tt, 10 samples | model | GEMM_STATUS |
-| model_match | <= 0.5 dB | MM_WORST | MM_WHERE | model against sch+ext | pending: MM_STATUS |
+| gain_error_100, _50 | within 1.5 dB | 1.71 | ff_hot | model | pending: tt 0.64 and 0.71, ss_hot 0.66 and 0.71; no figure at ss_cold |
+| gain_error_mismatch | within 1.5 dB | not run here | tt, 10 samples | model | pending with the rows above (the samples run in CI) |
+| model_match | <= 0.5 dB | 2.09 | ff_hot (100 % point) | model against sch+ext | pending: tt 0.24, ss_hot 0.37; no figure at ss_cold |
 | function_typical | <= 3.0 dB | 2.02 | tt, nominal ITRIM | sch+ext | met |
 | function | <= 4.0 dB | 1.76 | ff_hot | sch+ext | met |
 | bias_loop_pm | >= 50 deg | 80.2 | ff_hot | sch+ext | met |
@@ -76,12 +76,14 @@ the crossover and the headroom.
 | crossover_start | 8 to 30 MHz | 17.8 to 23.6 | ss_hot, ff_hot | pending (ss_cold no figure) |
 | headroom | >= 50 mV | 52.8 | ss_cold | met (lz_bias, lz_input, lz_vga, lz_buffer) |
 
-The drawn core (`signoff run signoff/luzia_core.toml`, extracted): CORERESULT
+The drawn core (`signoff run signoff/luzia_core.toml`, extracted, before the frozen points' holds went
+to 100 kOhm): zero DRC errors, an LVS match, span_100 39.91 to 40.26 dB over the corners (core
+bench), the layout fault caught: SIGNOFF PASS. Area 0.203 mm2.
 
 The planted faults: the replica servo's Miller cap typed 8 um a side for 26 um
 (`tests/faults/replica_miller_small.patch`) is caught by `replica_loop_pm`
-(FAULT1); one stack of branch 2's sink left out (`tests/faults/model_sink_stack_missing.patch`)
-is caught by `gain_error_100` (FAULT2); one replica unit's gate on VG3 in the layout
+(26.9 deg at ss_cold, whole run of the third pass); one stack of branch 2's sink left out (`tests/faults/model_sink_stack_missing.patch`)
+is caught by `gain_error_100` (`signoff sim` of the patched copy at tt: 2.92 dB after trim); one replica unit's gate on VG3 in the layout
 (`tests/faults/core_replica_gate_on_vg3.patch`) is caught by LVS.
 
 Frozen ramp points remain the weak spot: at ss_cold the channel's frozen operating point is not
@@ -130,4 +132,8 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-CITIME
+The whole run of the third pass (`signoff run` on both configurations, without the model bench)
+took 7049 s for the channel alone (117 minutes) while other simulations shared the machine; the
+second pass's `.ci/run` took 77 minutes. The bench with the resonant element at ss_cold runs into
+its 60 minutes, and the model bench adds a channel transient and 16 operating points a corner, so
+CI runs past its 30-minute aim (`signoff/pending`, ci_time).

@@ -27,3 +27,11 @@ Causes, one for each point that was off:
 
 The 25 % point's -0.34 dB is close to the branch law's own misfit near 0.6 V (the EKV law with
 mobility reduction is within -0.31 to +0.19 dB of the swept conductance between 0.45 and 0.87 V).
+
+Open, ff_hot: with these fixes the model reads within 0.24 dB of the channel at tt and 0.37 dB at
+ss_hot, but 2.09 dB low at ff_hot's window end (35.3 against 44.9 kOhm; the other four points
+within 0.40 dB; `signoff sim signoff/luzia.toml model` at commit 80e330e). At ff_hot VEND rests on
+VCM, so the kicked gates sit close to VCM and the EKV law, fitted where a branch conducts more
+than 1 % of R_END, sets their residual conductance and the network's "off" state of the loop's
+law. Not separated further in this pass. At ss_cold the channel's loop at held levels lands on
+another operating point at all but one level, so the model has no figure there.

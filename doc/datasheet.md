@@ -53,7 +53,7 @@ factor falls 30 dB.
 - HD2 and HD3 are taken at the ramp's start (START low), 3 MHz, with the drive scaled until the
   output is within 1 % of the level asked for (200 mVpp for the rows).
 - Gain error is the deviation of |Zt| at 3 MHz from the ideal line, 0.5 kOhm at the window's start
-  to 50 kOhm at its end in dB-linear steps, over the middle 90 % of the window.
+  to 50 kOhm at its end, straight in dB, over the middle 90 % of the window.
 - The transducer is a Norton current with 1.2 kOhm in parallel, returned through 1 nF, with 1 pF at
   IN and 2 pF of load at OUT (`benches/lib/fixture.inc`). The project's resonant-element rows use a
   Butterworth-Van Dyke element (1.2 kOhm, 127 uH, 22.1 pF in series, 22 pF across).

@@ -30,8 +30,13 @@ mobility reduction is within -0.31 to +0.19 dB of the swept conductance between 
 
 Open, ff_hot: with these fixes the model reads within 0.24 dB of the channel at tt and 0.37 dB at
 ss_hot, but 2.09 dB low at ff_hot's window end (35.3 against 44.9 kOhm; the other four points
-within 0.40 dB; `signoff sim signoff/luzia.toml model` at commit 80e330e). At ff_hot VEND rests on
-VCM, so the kicked gates sit close to VCM and the EKV law, fitted where a branch conducts more
-than 1 % of R_END, sets their residual conductance and the network's "off" state of the loop's
-law. Not separated further in this pass. At ss_cold the channel's loop at held levels lands on
-another operating point at all but one level, so the model has no figure there.
+within 0.40 dB; `signoff sim signoff/luzia.toml model` at commit 80e330e). Cause, read from that
+run's logs: VD. lz_core alone (the model's core deck, like the core bench) takes IB from an ideal
+5 uA, and its VD precharges to 0.458 V at ff_hot, while the channel's VD, biased by lz_bias, starts
+at 0.578 V (tt: 0.565 against 0.567 V; ss_hot: 0.621 against 0.648 V). The model's VD then runs
+120 mV low all along the window, and the loop's law, measured over the core's VD range (0.158 to
+0.462 V), is read at the wrong levels and past its top. Fix for the next pass: the core deck runs
+lz_core from lz_bias as the channel does (or the law's VD range and VD's ramp come from the
+channel's frozen points), so that V0, VEND, VPRE and VPRED sit where the channel has them. At
+ss_cold the channel's loop at held levels lands on another operating point at all but one level,
+so the model has no figure there.

@@ -132,7 +132,9 @@ run's sch+ext simulations):
 
 After trim the model is within the 1.5 dB limit at tt and ss_hot, and within the 0.75 dB stretch
 limit there, but not at ff_hot. At ff_hot R_END reads about 9 % low (rppd at 85 C and bcs), a
-uniform loss that ITRIM, which scales time only, cannot take away. Before trim the window's length
+uniform loss that ITRIM, which scales time only, cannot take away; the model's VD there also runs
+120 mV under the channel's, because its core deck takes an ideal 5 uA for IB, so ff_hot's model
+figures are the least certain (doc/notes/model_first_comparison.md). Before trim the window's length
 is off by the sinks' and the caps' spread: at ss_hot the trim sits at 1.26 uA.
 
 The echo transient (`tgc`) measures the same on transistors, as the envelope's worst deviation from

@@ -55,7 +55,7 @@ row at every corner. Nothing is signed off yet: see `signoff/pending`.
 | hd3_mismatch | <= -40 dBc | -53.9 | tt, 10 samples | sch+ext | met |
 | power | <= 2.5 mW | 1.58 | tt | sch+ext | met |
 | gain_error_100, _50 | within 1.5 dB | 1.71 | ff_hot | model | pending: tt 0.64 and 0.71, ss_hot 0.66 and 0.71; no figure at ss_cold |
-| gain_error_mismatch | within 1.5 dB | not run here | tt, 10 samples | model | pending with the rows above (the samples run in CI) |
+| gain_error_mismatch | within 1.5 dB | 79.6 | tt, sample 5 | model | pending: 0.55 to 1.00 dB in 8 samples, 2.06 in sample 7; sample 5 breaks the model (`.ci/run` of 1920e4f) |
 | model_match | <= 0.5 dB | 2.09 | ff_hot (100 % point) | model against sch+ext | pending: tt 0.24, ss_hot 0.37; no figure at ss_cold |
 | function_typical | <= 3.0 dB | 2.02 | tt, nominal ITRIM | sch+ext | met |
 | function | <= 4.0 dB | 1.76 | ff_hot | sch+ext | met |

@@ -72,8 +72,9 @@ bench on the leaf schematics; "model" the Verilog-A model with its parameters fr
 simulations of the same corner. "no figure" means the bench printed none there
 (`signoff/pending` gives why). The channel's figures come from the whole run of the third pass
 (`signoff run signoff/luzia.toml` in a clean clone of commit 056a494, the model bench left out of
-that run), the model's from `signoff sim signoff/luzia.toml model` at commit 80e330e; the
-gain_error_mismatch samples were not run there.
+that run), the model's from `signoff sim signoff/luzia.toml model` at commit 80e330e, and the
+gain_error_mismatch samples from the model bench of `.ci/run` on a clean clone of 1920e4f (the same
+model code).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | samples | from |
 |---|---|---|---|---|---|---|---|---|
@@ -89,7 +90,7 @@ gain_error_mismatch samples were not run there.
 | power | <= 2.5 | mW | 1.578 |  |  |  |  | sch+ext |
 | gain_error_100 | <= 1.5 | dB | 0.64 | no figure | 0.66 | 1.711 |  | model |
 | gain_error_50 | <= 1.5 | dB | 0.712 | no figure | 0.706 | 1.714 |  | model |
-| gain_error_mismatch | <= 1.5 | dB |  |  |  |  | no figure | model |
+| gain_error_mismatch | <= 1.5 | dB |  |  |  |  | 0.553 to 79.58 (10 of 10; `.ci/run` of 1920e4f) | model |
 | gain_error_100_stretch | <= 0.75 (stretch) | dB | 0.64 | no figure | 0.66 | 1.711 |  | model |
 | gain_error_50_stretch | <= 0.75 (stretch) | dB | 0.712 | no figure | 0.706 | 1.714 |  | model |
 | model_match | <= 0.5 | dB | 0.244 | no figure | 0.367 | 2.093 |  | model |

@@ -40,3 +40,11 @@ lz_core from lz_bias as the channel does (or the law's VD range and VD's ramp co
 channel's frozen points), so that V0, VEND, VPRE and VPRED sit where the channel has them. At
 ss_cold the channel's loop at held levels lands on another operating point at all but one level,
 so the model has no figure there.
+
+Open, mismatch: in the `.ci/run` of 1920e4f eight of the ten samples at tt read 0.55 to 1.00 dB
+after trim, sample 7 2.06 dB and sample 5 79.6 dB; there the trim search ran to 1.4 uA, so the
+model's |Zt| left the line by tens of dB somewhere in the window. Sample 5's ramps, branch law and
+R_END read like the others' and its loop law held all eight levels. The likely cause is the loop
+law's form: u and w, interpolated apart between levels, can nearly cancel in u G + w where the
+network is off (G near 1/R_END), which sends |Zt| up. Interpolating 1/Zt of the off state with u
+instead would keep the law exact at the off state between levels. Not tried in this pass.

@@ -1,4 +1,5 @@
-* LUZIA loop: main-loop phase margin, crossover and closed-loop bandwidth at nine frozen ramp points
+* LUZIA loop: main-loop phase margin, crossover and closed-loop bandwidth at nine frozen ramp points,
+* with the resistive source and then with the resonant transducer
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
@@ -12,7 +13,9 @@ xdut vdd 0 in obuf out start speed itrim luzia_loop
 vinj out obuf dc 0 ac 0
 iinj 0 out dc 0 ac 0
 
-* RESONANT ELEMENT, OFF (benches/loopbvd.sp switches it in)
+* RESONANT ELEMENT
+* Butterworth-Van Dyke: 1.2 kOhm, 127 uH, 22.1 pF in series, C0 = 22 pF across; switched in at
+* each point in place of the fixture's rsrc
 rbvd in m1 1e12 noisy={rsn}
 lbvd m1 m2 127u
 cbvd m2 tret 22.1p
@@ -24,10 +27,14 @@ rh1 xdut.xcore.vg1 hv1 1e15 noisy=0
 rh2 xdut.xcore.vg2 hv2 1e15 noisy=0
 rh3 xdut.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.vd hvd 1e15 noisy=0
-vh1 hv1 0 0
-vh2 hv2 0 0
-vh3 hv3 0 0
-vhd hvd 0 0
+lh1 hv1 hs1 1k
+vh1 hs1 0 0
+lh2 hv2 hs2 1k
+vh2 hs2 0 0
+lh3 hv3 hs3 1k
+vh3 hs3 0 0
+lhd hvd hsd 1k
+vhd hsd 0 0
 
 .control
 set num_threads=1
@@ -41,8 +48,13 @@ set win = 100
 let vs = @vvdd[dc]
 set vsup = $&vs
 
+let fres = 1/(2*pi*sqrt(127e-6*22.1e-12))
+let qm = 2*pi*fres*127e-6/1.2e3
+let k2 = 22.1/(22.1 + 22)
+echo "element: series resonance $&fres Hz, Q $&qm, k2 $&k2"
+
 set pcts = ( 0 12.5 25 37.5 50 62.5 75 87.5 100 )
-set sources = ( 0 )
+set sources = ( 0 1 )
 .include $ROOT/benches/lib/looppoints.ctl
 .endc
 .end

@@ -13,7 +13,7 @@ xdut vdd 0 in obuf out start speed itrim luzia_loop
 vinj out obuf dc 0 ac 0
 iinj 0 out dc 0 ac 0
 
-* RESONANT ELEMENT, OFF (benches/loopbvd.sp switches it in)
+* RESONANT ELEMENT, OFF (benches/loop.sp switches it in)
 rbvd in m1 1e12 noisy={rsn}
 lbvd m1 m2 127u
 cbvd m2 tret 22.1p
@@ -25,10 +25,14 @@ rh1 xdut.xcore.vg1 hv1 1e15 noisy=0
 rh2 xdut.xcore.vg2 hv2 1e15 noisy=0
 rh3 xdut.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.vd hvd 1e15 noisy=0
-vh1 hv1 0 0
-vh2 hv2 0 0
-vh3 hv3 0 0
-vhd hvd 0 0
+lh1 hv1 hs1 1k
+vh1 hs1 0 0
+lh2 hv2 hs2 1k
+vh2 hs2 0 0
+lh3 hv3 hs3 1k
+vh3 hs3 0 0
+lhd hvd hsd 1k
+vhd hsd 0 0
 
 .control
 set num_threads=1

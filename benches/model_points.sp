@@ -15,10 +15,14 @@ rh1 xdut.xl.xcore.vg1 hv1 1e15 noisy=0
 rh2 xdut.xl.xcore.vg2 hv2 1e15 noisy=0
 rh3 xdut.xl.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.xl.vd hvd 1e15 noisy=0
-vh1 hv1 0 0
-vh2 hv2 0 0
-vh3 hv3 0 0
-vhd hvd 0 0
+lh1 hv1 hs1 1k
+vh1 hs1 0 0
+lh2 hv2 hs2 1k
+vh2 hs2 0 0
+lh3 hv3 hs3 1k
+vh3 hs3 0 0
+lhd hvd hsd 1k
+vhd hsd 0 0
 
 .control
 set num_threads=1

@@ -13,10 +13,14 @@ rh1 xdut.xl.xcore.vg1 hv1 1e15 noisy=0
 rh2 xdut.xl.xcore.vg2 hv2 1e15 noisy=0
 rh3 xdut.xl.xcore.vg3 hv3 1e15 noisy=0
 rhd xdut.xl.vd hvd 1e15 noisy=0
-vh1 hv1 0 0
-vh2 hv2 0 0
-vh3 hv3 0 0
-vhd hvd 0 0
+lh1 hv1 hs1 1k
+vh1 hs1 0 0
+lh2 hv2 hs2 1k
+vh2 hs2 0 0
+lh3 hv3 hs3 1k
+vh3 hs3 0 0
+lhd hvd hsd 1k
+vhd hsd 0 0
 
 * DC INTO IN FOR THE END SHARE
 ishare 0 in dc 0
@@ -106,17 +110,17 @@ foreach win 100 50
   set t3 = $b3
   set td = $bd
 .include $ROOT/benches/lib/hold.ctl
-  ac lin 1 3e6 3e6
-  let z1 = abs(v(out))
-  set z1 = $&z1
 
 * BRANCHES' SHARE AT THE END
-* 0.2 uA of DC into IN flows through the network alone (the source passes no DC)
-  op
+* 0.2 uA of DC into IN flows through the network alone (the source passes no DC); the first
+* operating point is the hold's
   let d0 = v(out) - v(in)
   set d0 = $&d0
   let rend = 10e-3/abs(i(vrend))
   set rend = $&rend
+  ac lin 1 3e6 3e6
+  let z1 = abs(v(out))
+  set z1 = $&z1
   alter ishare dc = 0.2e-6
   op
   let rnet = abs($d0 - (v(out) - v(in)))/0.2e-6

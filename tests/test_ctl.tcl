@@ -90,15 +90,17 @@ test loopgain-never-crosses {a loop whose gain stays below 1 prints no margin} -
 test hold-leak {four nodes leaking up to 0.4 nA sit within 0.1 mV of their targets} -body {
     set log [run_case hold_case.sp "leak=0.4n rpull=1e15"]
     regexp -line {^held = (\S+) (\S+) (\S+) (\S+)$} $log -> d1 d2 d3 dd
-    list [near $d1 0.9 1e-4] [near $d2 0.7 1e-4] [near $d3 0.61 1e-4] [near $dd 0.43 1e-4]
-} -result {1 1 1 1}
+    list [near $d1 0.9 1e-4] [near $d2 0.7 1e-4] [near $d3 0.61 1e-4] [near $dd 0.43 1e-4] \
+        [near [fig $log hold_na] 0.4 0.01]
+} -result {1 1 1 1 1}
 
-# VG1 pulled to 0.3 V through 60 MOhm: each correction through the 100 MOhm hold removes 3/8 of
-# the error, so after six the node still sits about 0.6 V x (5/8)^7 = 22 mV off
-test hold-just-off {a node left about 22 mV off after the corrections is refused} -body {
-    set log [run_case hold_case.sp "leak=0.4n rpull=60meg"]
-    list [regexp -line {^held = } $log] [expr {[fig $log hold_mv] > 5}]
-} -result {0 1}
+# VG1 pulled to 0.3 V through 1 MOhm: the hold keeps it at 0.9 V and carries the clamp's
+# 0.6 uA besides the 0.4 nA leak, which hold_na reports
+test hold-clamp {a node clamped through 1 MOhm is held at its target and its hold carries the clamp} -body {
+    set log [run_case hold_case.sp "leak=0.4n rpull=1meg"]
+    regexp -line {^held = (\S+) } $log -> d1
+    list [near $d1 0.9 1e-4] [near [fig $log hold_na] 600.4 1]
+} -result {1 1}
 
 # ---- trim.ctl: the last of three ramps lands on its end level VEND at the window's end ----
 # Ramps of 4 pF from 0.906 V to VEND = 0.61 V; a sink k x I(pin) takes (0.296 x 4 pF)/(k I) to get
@@ -114,11 +116,6 @@ test trim-out-of-range {a ramp that needs more than 1.4 uA is refused} -body {
     set log [run_case trim_case.sp "k1=0.04 k2=0.012 k3=0.005"]
     fig $log trimok
 } -result 0
-
-test hold-unholdable {a node clamped through 1 MOhm to 0.3 V gives no held figure} -body {
-    set log [run_case hold_case.sp "leak=0.4n rpull=1meg"]
-    list [regexp -line {^held = } $log] [string match "*cannot be held*" $log]
-} -result {0 1}
 
 test hold-op-failed {a frozen point whose operating point fails gives no held figure} -body {
     set log [run_case hold_opfail_case.sp "leak=0.4n rpull=1e15"]

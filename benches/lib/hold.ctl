@@ -15,10 +15,11 @@ alter vh3 dc = $t3
 alter vhd dc = $td
 set opbefore = $curplot
 op
+* strcmp gives 0 when the op left no plot of its own
 strcmp opnew $curplot $opbefore
 set emv = 1000
 set ihn = 0
-if $opnew = 1
+if $opnew ne 0
   let e1 = abs(v({$xp}.vg1) - $t1)
   let e2 = abs(v({$xp}.vg2) - $t2)
   let e3 = abs(v({$xp}.vg3) - $t3)

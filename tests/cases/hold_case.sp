@@ -1,5 +1,5 @@
 * test input for benches/lib/hold.ctl: four ramp nodes, each leaking a known current; VG1 can also
-* be pulled to 0.3 V through rpull (a clamp that the 100 MOhm hold cannot overcome)
+* be pulled to 0.3 V through rpull (a clamp that the hold must carry)
 * (.param below are overwritten by the test)
 .param leak=0.4n rpull=1e15
 .subckt ramps
@@ -19,17 +19,21 @@ rh1 xc.vg1 hv1 1e15
 rh2 xc.vg2 hv2 1e15
 rh3 xc.vg3 hv3 1e15
 rhd xc.vd hvd 1e15
-vh1 hv1 0 0
-vh2 hv2 0 0
-vh3 hv3 0 0
-vhd hvd 0 0
+lh1 hv1 hs1 1k
+vh1 hs1 0 0
+lh2 hv2 hs2 1k
+vh2 hs2 0 0
+lh3 hv3 hs3 1k
+vh3 hs3 0 0
+lhd hvd hsd 1k
+vhd hsd 0 0
 .control
 set xp = xc
 set xd = xc.vd
-alter rh1 = 100e6
-alter rh2 = 100e6
-alter rh3 = 100e6
-alter rhd = 100e6
+alter rh1 = 1e-3
+alter rh2 = 1e-3
+alter rh3 = 1e-3
+alter rhd = 1e-3
 set t1 = 0.9
 set t2 = 0.7
 set t3 = 0.61

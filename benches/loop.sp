@@ -1,5 +1,8 @@
-* LUZIA loop: main-loop phase margin, crossover and closed-loop bandwidth at nine frozen ramp points,
-* with the resistive source and then with the resonant transducer
+* LUZIA loop: main-loop phase margin, crossover and closed-loop bandwidth at frozen ramp points, with
+* the resistive source and with the resonant transducer. Run by benches/frozen.tcl: pass 0 trims the
+* ramp, runs it and writes every node's voltage at each point; pass 1 takes one point from them.
+.include header.spice
+.include cells.spice
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
@@ -36,6 +39,11 @@ vh3 hs3 0 0
 lhd hvd hsd 1k
 vhd hsd 0 0
 
+* NODESETS OF THE POINT
+* every node's voltage from the ramp at this point, written by benches/frozen.tcl (empty in pass 0);
+* from them each operating point converges in a few Newton steps and on the ramp's own solution
+.include ns.inc
+
 .control
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
@@ -47,14 +55,14 @@ set tw = 100e-6
 set win = 100
 let vs = @vvdd[dc]
 set vsup = $&vs
-
+if $pass = 0
+.include $ROOT/benches/lib/rampstops.ctl
+else
 let fres = 1/(2*pi*sqrt(127e-6*22.1e-12))
 let qm = 2*pi*fres*127e-6/1.2e3
 let k2 = 22.1/(22.1 + 22)
 echo "element: series resonance $&fres Hz, Q $&qm, k2 $&k2"
-
-set pcts = ( 0 12.5 25 37.5 50 62.5 75 87.5 100 )
-set sources = ( 0 1 )
-.include $ROOT/benches/lib/looppoints.ctl
+.include $ROOT/benches/lib/looppoint.ctl
+end
 .endc
 .end

@@ -5,76 +5,11 @@ source [file join $root benches lib lzmeas.tcl]
 source [file join $root model fit.tcl]
 source [file join $root scripts gainerr.tcl]
 
-proc fail {msg} {
-    puts "model: $msg"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
-}
-set dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set temp $env(SIGNOFF_TEMP)
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set bench model
+source [file join $root benches lib cmdbench.tcl]
 set osdi [file join $root build osdi luzia_tgc.osdi]
 if {![file exists $osdi]} { fail "$osdi is missing (make model)" }
-
-# RUN FOLDER
-# the decks include header.spice and cells.spice beside them; the kit's and the model's OSDI load
-# from .spiceinit there
-file copy -force $env(SIGNOFF_HEADER) [file join $dir header.spice]
-file copy -force $env(SIGNOFF_NETLIST) [file join $dir cells.spice]
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
-foreach lib {mosvar psp103 psp103_nqs r3_cmc} {
-    puts $f "osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi $lib.osdi]"
-}
-puts $f "osdi $osdi"
-close $f
-
-# a deck's control snippets (.include $ROOT/...ctl) are inlined, as signoff does for its decks
-proc inline {path} {
-    global root
-    set f [open $path]; set text [read $f]; close $f
-    set out {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.include\s+\$ROOT/(\S+)} $line -> rel]} {
-            if {[string match *.ctl $rel]} {
-                lappend out [inline [file join $root $rel]]
-                continue
-            }
-            set line ".include [file join $root $rel]"
-        }
-        lappend out $line
-    }
-    return [join $out \n]
-}
-
-proc ngspice {deck log args} {
-    global dir root
-    set f [open [file join $dir $deck] w]
-    puts $f [inline [file join $root benches $deck]]
-    close $f
-    # stderr apart, so that its notes do not break the printed lines
-    set cmd [list ngspice -b {*}$args $deck]
-    if {[catch {exec sh -c "cd [list $dir] && exec [join $cmd] > [list $log] 2> [list $log.err]"} msg]} {
-        fail "ngspice $deck failed: $msg (see $log and $log.err)"
-    }
-    set f [open [file join $dir $log]]; set text [read $f]; close $f
-    set f [open [file join $dir $log.err]]; set err [read $f]; close $f
-    foreach t [list $text $err] {
-        if {[regexp -line {^(Error|ERROR).*$} $t line]} { fail "ngspice $deck: $line" }
-    }
-    return $text
-}
-
-proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> v] || ![string is double -strict $v]} {
-        fail "no figure $name in the log"
-    }
-    return $v
-}
+run_folder $osdi
 
 proc wave {name} {
     global dir

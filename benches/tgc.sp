@@ -32,7 +32,8 @@ let videal = $iecho*0.5e3
 echo "ideal output envelope $&videal V"
 echo "$tstart $tw 3e6 $&videal" > tgc_window.txt
 * NOMINAL ITRIM
-tran 5n $tend 0 5n
+* 10 ns: 33 points a period, each peak read within 0.45 % (0.04 dB)
+tran 10n $tend 0 10n
 meas tran iavg avg i(vvdd) from=$tstart to=$tend
 let pw = -iavg*@vvdd[dc]*1e3
 let idd = -iavg*1e3
@@ -53,7 +54,7 @@ alter vecho dc = 0
 * TRIMMED ITRIM
 alter vecho dc = 1
 if $trimok = 1
-  tran 5n $tend 0 5n
+  tran 10n $tend 0 10n
   wrdata tgc_trimmed.txt v(out)
 end
 .endc

@@ -1,0 +1,45 @@
+* LUZIA ramp pass of the frozen points (control snippet; signoff and benches/frozen.tcl inline it).
+* Before: the deck's circuit with its ramp holds open, $tstart $tw $win $xp $xd, and $npts (the
+* points, spread evenly from the window's start to its end). The ramp is trimmed at the corner and run
+* again at its trim; the run pauses at each point (the first 10 ns after the START edge, so that the
+* switches sit as frozen) and wrnodev writes every node's voltage to ns_K.ic.
+* After: itrim<win>_ua printed by trim.ctl, 'frozen: trimok tranok itrim' and, per point K,
+* 'frozen K: pct vg1 vg2 vg3 vd' (the levels at the point's own instant).
+.include $ROOT/benches/lib/trim.ctl
+
+* TRIMMED RAMP, PAUSED AT EACH POINT
+let tend = $tstart + $tw
+let tstop = tend + 1e-6
+set tstopv = $&tstop
+let nseg = $npts - 1
+set k = 0
+while $k lt $npts
+  let tk = $tstart + $k*$tw/nseg
+  let tk = tk + 10e-9*(tk lt ($tstart + 10e-9))
+  stop when time = $&tk
+  let kk = $k + 1
+  set k = $&kk
+end
+tran $&tmax $&tstop
+set k = 0
+while $k lt $npts
+  let kk = $k + 1
+  set k = $&kk
+  wrnodev ns_$k.ic
+  resume
+end
+.include $ROOT/benches/lib/tranok.ctl
+let itrv = @iitrim[dc]
+echo "frozen: $trimok $tranok $&itrv"
+set k = 0
+while $k lt $npts
+  let tk = $tstart + $k*$tw/nseg
+  let pct = 100*$k/nseg
+  meas tran h1 find v({$xp}.vg1) at=$&tk
+  meas tran h2 find v({$xp}.vg2) at=$&tk
+  meas tran h3 find v({$xp}.vg3) at=$&tk
+  meas tran hd find v($xd) at=$&tk
+  let kk = $k + 1
+  set k = $&kk
+  echo "frozen $k: $&pct $&h1 $&h2 $&h3 $&hd"
+end

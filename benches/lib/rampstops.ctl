@@ -8,13 +8,18 @@
 .include $ROOT/benches/lib/trim.ctl
 
 * TRIMMED RAMP, PAUSED AT EACH POINT
+* reset takes the circuit back to time 0 (a pause must lie ahead of it) and drops every alter
+set itrv = $itr
+reset
+alter iitrim dc = $itrv
 let tend = $tstart + $tw
 let tstop = tend + 1e-6
 set tstopv = $&tstop
 let nseg = $npts - 1
+set nseg = $&nseg
 set k = 0
 while $k lt $npts
-  let tk = $tstart + $k*$tw/nseg
+  let tk = $tstart + $k*$tw/$nseg
   let tk = tk + 10e-9*(tk lt ($tstart + 10e-9))
   stop when time = $&tk
   let kk = $k + 1
@@ -25,21 +30,21 @@ set k = 0
 while $k lt $npts
   let kk = $k + 1
   set k = $&kk
-  wrnodev ns_$k.ic
+  wrnodev ns_{$k}.ic
   resume
 end
 .include $ROOT/benches/lib/tranok.ctl
-let itrv = @iitrim[dc]
-echo "frozen: $trimok $tranok $&itrv"
+echo "frozen: $trimok $tranok $itrv"
 set k = 0
 while $k lt $npts
-  let tk = $tstart + $k*$tw/nseg
-  let pct = 100*$k/nseg
+  let tk = $tstart + $k*$tw/$nseg
+  let pct = 100*$k/$nseg
+  set pctv = $&pct
   meas tran h1 find v({$xp}.vg1) at=$&tk
   meas tran h2 find v({$xp}.vg2) at=$&tk
   meas tran h3 find v({$xp}.vg3) at=$&tk
   meas tran hd find v($xd) at=$&tk
   let kk = $k + 1
   set k = $&kk
-  echo "frozen $k: $&pct $&h1 $&h2 $&h3 $&hd"
+  echo "frozen $k: $pctv $&h1 $&h2 $&h3 $&hd"
 end

@@ -1,20 +1,24 @@
-# usage: tclsh benches/frozen.tcl NPTS NSRC (a signoff command bench: SIGNOFF_DIR, _HEADER,
-# _NETLIST, _VDD and _TEMP set; started in the project's root)
-# The main loop at NPTS frozen points spread evenly over the trimmed 100 us window, with the
-# resistive source (NSRC 1) and then with the resonant element (NSRC 2): benches/loop.sp in two
-# passes. Pass 0 trims the ramp, runs it and writes every node's voltage at each point. Pass 1, once
-# a point, holds the ramp's nodes at the point's levels with those voltages as nodesets, so that its
-# operating points converge in a few Newton steps and on the ramp's own solution.
-# A source's figures are printed only when every point gave them; a point whose operating point
-# failed fails the run.
+# usage: tclsh benches/frozen.tcl loop NPTS NSRC | span (a signoff command bench: SIGNOFF_DIR,
+# _HEADER, _NETLIST, _VDD and _TEMP set, _SEED in a mismatch sample; started in the project's root)
+# Frozen ramp points in two passes of one deck. Pass 0 trims the ramp at the corner, runs it at its
+# trim and writes every node's voltage at each point. Pass 1, once a point, holds the ramp's nodes at
+# the point's levels with those voltages as nodesets, so that its operating points converge in a few
+# Newton steps and on the ramp's own solution.
+#   loop NPTS NSRC: benches/loop.sp at NPTS points spread evenly over the 100 us window, with the
+#   resistive source (NSRC 1) and then the resonant element (NSRC 2); a source's figures are printed
+#   only when every point gave them.
+#   span: benches/span.sp at the start and the end of the 100 us window and, but in a mismatch
+#   sample (whose row takes the 100 us window only), of the 50 us window.
+# A point whose operating point failed fails the run, after the figures that do not need it.
 set root [pwd]
 set bench frozen
 source [file join $root benches lib cmdbench.tcl]
 
-lassign $argv npts nsrc
-if {[llength $argv] != 2 || ![string is integer -strict $npts] || $npts < 2
-    || $nsrc ni {1 2}} {
-    fail "usage: tclsh benches/frozen.tcl NPTS NSRC (NPTS >= 2, NSRC 1 or 2)"
+set mode [lindex $argv 0]
+if {!($mode eq "span" && [llength $argv] == 1)
+    && !($mode eq "loop" && [llength $argv] == 3 && [string is integer -strict [lindex $argv 1]]
+         && [lindex $argv 1] >= 2 && [lindex $argv 2] in {1 2})} {
+    fail "usage: tclsh benches/frozen.tcl loop NPTS NSRC | span"
 }
 run_folder
 
@@ -24,88 +28,127 @@ proc write_file {name text} {
 }
 
 # RAMP PASS
-write_file ns.inc ""
-set text [ngspice loop.sp ramp.log -D pass=0 -D npts=$npts]
-foreach line [regexp -all -line -inline {^(itrim\S*_ua|hold_\S+) = \S+$} $text] { puts $line }
-if {![regexp -line {^frozen: (\S+) (\S+) (\S+)$} $text -> trimok tranok itr]} {
-    fail "the ramp pass printed no 'frozen:' line (see ramp.log)"
-}
-if {$trimok != 1 || $tranok != 1} {
-    fail "the ramp was not trimmed or its transient stopped short (trimok $trimok, tranok $tranok): no figure"
-}
-set points {}
-for {set k 1} {$k <= $npts} {incr k} {
-    if {![regexp -line "^frozen $k: (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text -> pct l1 l2 l3 ld]} {
-        fail "the ramp pass printed no levels of point $k"
+# returns the ITRIM trim and a list of {k pct vg1 vg2 vg3 vd}, one a point
+proc ramp_pass {deck tag npts args} {
+    write_file ns.inc ""
+    set text [ngspice $deck ramp$tag.log -D pass=0 -D npts=$npts {*}$args]
+    foreach line [regexp -all -line -inline {^itrim\S*_ua = \S+$} $text] { puts $line }
+    if {![regexp -line {^frozen: (\S+) (\S+) (\S+)$} $text -> trimok tranok itr]} {
+        fail "the ramp pass printed no 'frozen:' line (see ramp$tag.log)"
     }
-    lappend points [list $k $pct $l1 $l2 $l3 $ld]
+    if {$trimok != 1 || $tranok != 1} {
+        fail "the ramp was not trimmed or its transient stopped short (trimok $trimok, tranok $tranok, ramp$tag.log): no figure"
+    }
+    set points {}
+    for {set k 1} {$k <= $npts} {incr k} {
+        if {![regexp -line "^frozen $k: (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text -> pct l1 l2 l3 ld]} {
+            fail "the ramp pass printed no levels of point $k (ramp$tag.log)"
+        }
+        lappend points [list $k $pct $l1 $l2 $l3 $ld]
+    }
+    return [list $itr $points]
 }
 
-# POINT PASSES
+# POINT PASS
 # the ramp's node voltages at the point as nodesets, less the holds' own nodes (0 V while the ramp
-# runs) and device branches
-proc nodesets {k} {
+# runs) and device branches; returns what the pass printed, or "" where the point was not held
+proc point_pass {deck tag itr pt args} {
     global dir
+    lassign $pt k pct l1 l2 l3 ld
     set path [file join $dir ns_$k.ic]
     if {![file exists $path]} { fail "the ramp pass wrote no ns_$k.ic" }
     set f [open $path]; set lines [split [read $f] \n]; close $f
-    set out {}
+    set ns {}
     foreach line $lines {
         if {![regexp {^\.ic v\(([^)]+)\)\s*=\s*(\S+)$} $line -> node v]} continue
         if {[string match *#* $node] || [regexp {^h[vs][123d]$} $node]} continue
-        lappend out ".nodeset v($node)=$v"
+        lappend ns ".nodeset v($node)=$v"
     }
-    if {[llength $out] < 10} { fail "ns_$k.ic holds [llength $out] node voltages" }
-    return [join $out \n]\n
-}
-
-set sfxs [lrange {"" _bvd} 0 [expr {$nsrc - 1}]]
-set figs [dict create]
-set failed {}
-foreach pt $points {
-    lassign $pt k pct l1 l2 l3 ld
-    write_file ns.inc [nodesets $k]
-    set text [ngspice loop.sp point_$k.log -D pass=1 -D pct=$pct -D itr=$itr \
-        -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld -D nsrc=$nsrc]
+    if {[llength $ns] < 10} { fail "ns_$k.ic holds [llength $ns] node voltages" }
+    write_file ns.inc [join $ns \n]\n
+    set text [ngspice $deck point$tag\_$k.log -D pass=1 -D pct=$pct -D itr=$itr \
+        -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld {*}$args]
+    set hmv ?; set hna ?
     regexp -line {^hold_mv = (\S+)$} $text -> hmv
     regexp -line {^hold_na = (\S+)$} $text -> hna
-    puts "point $k ($pct %): held within [expr {[info exists hmv] ? $hmv : {?}}] mV, the holds carry [expr {[info exists hna] ? $hna : {?}}] nA"
-    unset -nocomplain hmv hna
-    if {[regexp -line {^point .*not held.*$} $text line]} {
-        puts $line
-        lappend failed $k
-        continue
-    }
+    puts "point $k ($pct %): held within $hmv mV, the holds carry $hna nA"
     foreach line [regexp -all -line -inline {^point .*$} $text] { puts $line }
-    foreach sfx $sfxs {
-        set got {}
-        foreach line [regexp -all -line -inline "^(ugf(_start)?${sfx}_mhz|pm${sfx}_deg|bw${sfx}_mhz) = \\S+\$" $text] {
-            if {![regexp {^(\S+) = (\S+)$} $line -> name v] || ![string is double -strict $v]} {
-                fail "point $k: the line '$line' is garbled"
+    if {[regexp -line {^hold: .*$} $text line]} {
+        puts $line
+        return ""
+    }
+    return $text
+}
+
+set failed {}
+
+# LOOP
+if {$mode eq "loop"} {
+    lassign [lrange $argv 1 2] npts nsrc
+    lassign [ramp_pass loop.sp "" $npts] itr points
+    set sfxs [lrange {"" _bvd} 0 [expr {$nsrc - 1}]]
+    set figs [dict create]
+    foreach pt $points {
+        set k [lindex $pt 0]
+        set text [point_pass loop.sp "" $itr $pt -D nsrc=$nsrc]
+        if {$text eq ""} { lappend failed $k; continue }
+        foreach sfx $sfxs {
+            set got {}
+            foreach line [regexp -all -line -inline "^(?:ugf(?:_start)?${sfx}_mhz|pm${sfx}_deg|bw${sfx}_mhz) = \\S+\$" $text] {
+                if {![regexp {^(\S+) = (\S+)$} $line -> name v] || ![string is double -strict $v]} {
+                    fail "point $k: the line '$line' is garbled"
+                }
+                lappend got $name $v
             }
-            lappend got $name $v
+            dict set figs $k $sfx $got
         }
-        dict set figs $k $sfx $got
+    }
+    foreach sfx $sfxs {
+        set all 1
+        foreach pt $points {
+            set k [lindex $pt 0]
+            if {![dict exists $figs $k $sfx] || [llength [dict get $figs $k $sfx]] != 6} { set all 0 }
+        }
+        if {$all} {
+            foreach pt $points {
+                foreach {name v} [dict get $figs [lindex $pt 0] $sfx] { puts "$name = $v" }
+            }
+        } else {
+            puts "frozen: a point or a figure of the [expr {$sfx eq {} ? {resistive} : {resonant}}] source is missing, so none of its figures is printed"
+        }
     }
 }
 
-# FIGURES
-foreach sfx $sfxs {
-    set all 1
-    foreach pt $points {
-        set k [lindex $pt 0]
-        if {[lsearch $failed $k] >= 0 || ![dict exists $figs $k $sfx] || [llength [dict get $figs $k $sfx]] != 6} {
-            set all 0
-        }
+# SPAN
+if {$mode eq "span"} {
+    set wins {100 50}
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        puts "span: mismatch sample $env(SIGNOFF_SEED): the 100 us window only"
+        set wins {100}
     }
-    if {$all} {
+    foreach win $wins {
+        lassign [ramp_pass span.sp $win 2 -D win=$win] itr points
+        set zt {}
         foreach pt $points {
-            foreach {name v} [dict get $figs [lindex $pt 0] $sfx] { puts "$name = $v" }
+            set text [point_pass span.sp $win $itr $pt -D win=$win]
+            if {$text eq ""} { lappend failed "[lindex $pt 0] ($win us)"; continue }
+            set z [figure $text zt_ohm]
+            lappend zt $z
+            if {[lindex $pt 1] == 100} {
+                set rend [figure $text rend_ohm]
+                set rnet [figure $text rnet_ohm]
+            }
         }
-    } else {
-        puts "frozen: a point or a figure of the source '[expr {$sfx eq {} ? {resistive} : {resonant}}]' is missing, so none of its figures is printed"
+        if {[llength $zt] != 2} continue
+        lassign $zt z0 z1
+        puts [format "end: network %.4f kOhm at DC, R_END alone %.4f kOhm" [expr {$rnet/1e3}] [expr {$rend/1e3}]]
+        puts "zt0_${win}_kohm = [expr {$z0/1e3}]"
+        puts "zt100_${win}_kohm = [expr {$z1/1e3}]"
+        puts "gend${win}_pct = [expr {100*($rend/$rnet - 1)}]"
+        puts "span${win}_db = [expr {20*log10($z1/$z0)}]"
     }
 }
+
 if {[llength $failed]} {
     fail "the operating point of point(s) [join $failed {, }] failed"
 }

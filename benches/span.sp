@@ -1,4 +1,8 @@
-* LUZIA span: transimpedance at 3 MHz from ramp start to window end, 100 us and 50 us
+* LUZIA span: transimpedance at 3 MHz at the ramp's start and at the window's end, 100 us and 50 us
+* windows. Run by benches/frozen.tcl: pass 0 trims the ramp, runs it and writes every node's voltage
+* at the window's start and end; pass 1 takes one of the two from them.
+.include header.spice
+.include cells.spice
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=1 itrim=1u spd=0 tstart=5u
@@ -44,6 +48,10 @@ x5 n4 b rend5
 .ends
 vrend rea 0 10m
 
+* NODESETS OF THE POINT
+* every node's voltage from the ramp at this point, written by benches/frozen.tcl (empty in pass 0)
+.include ns.inc
+
 .control
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
@@ -51,93 +59,40 @@ optran 1 1 1 1u 200u 0
 set xp = xdut.xl.xcore
 set xd = xdut.xl.vd
 set tstart = 5e-6
+set tw = {$win}e-6
 let vs = @vvdd[dc]
 set vsup = $&vs
-foreach win 100 50
-  set tw = {$win}e-6
-  if $win = 50
-    alter vspeed dc = $vsup
-  end
-  alter @vstart[pulse] = [ 0 $vsup $tstart 2n 2n 1 2 ]
-  alter iitrim dc = 1e-6
-  alter rh1 = 1e15
-  alter rh2 = 1e15
-  alter rh3 = 1e15
-  alter rhd = 1e15
-
-* TRIM AT THE CORNER
-.include $ROOT/benches/lib/trim.ctl
-
-* TRIMMED RAMP TO THE WINDOW'S END
-  let tend = $tstart + $tw
-  set tend = $&tend
-  let tstop = $tend + 1e-6
-  set tstopv = $&tstop
-  tran $&tmax $&tstop
-  .include $ROOT/benches/lib/tranok.ctl
-  meas tran a1 find v(xdut.xl.xcore.vg1) at=$tstart
-  meas tran a2 find v(xdut.xl.xcore.vg2) at=$tstart
-  meas tran a3 find v(xdut.xl.xcore.vg3) at=$tstart
-  meas tran ad find v(xdut.xl.vd) at=$tstart
-  meas tran b1 find v(xdut.xl.xcore.vg1) at=$tend
-  meas tran b2 find v(xdut.xl.xcore.vg2) at=$tend
-  meas tran b3 find v(xdut.xl.xcore.vg3) at=$tend
-  meas tran bd find v(xdut.xl.vd) at=$tend
-  set a1 = $&a1
-  set a2 = $&a2
-  set a3 = $&a3
-  set ad = $&ad
-  set b1 = $&b1
-  set b2 = $&b2
-  set b3 = $&b3
-  set bd = $&bd
-
-* FROZEN START
+* the 50 us window runs with SPEED high, set as a parameter so that it outlasts a reset
+if $win = 50
+  alterparam spd = $vsup
+  reset
+end
+if $pass = 0
+  set npts = 2
+.include $ROOT/benches/lib/rampstops.ctl
+else
+  alter iitrim dc = $itr
 .include $ROOT/benches/lib/freeze.ctl
-  set t1 = $a1
-  set t2 = $a2
-  set t3 = $a3
-  set td = $ad
 .include $ROOT/benches/lib/hold.ctl
-  set hold0 = $holdok
-  ac lin 1 3e6 3e6
-  let z0 = abs(v(out))
-  set z0 = $&z0
-
-* FROZEN END
-  set t1 = $b1
-  set t2 = $b2
-  set t3 = $b3
-  set td = $bd
-.include $ROOT/benches/lib/hold.ctl
-
+  if $holdok = 1
 * BRANCHES' SHARE AT THE END
 * 0.2 uA of DC into IN flows through the network alone (the source passes no DC); the first
 * operating point is the hold's
-  let d0 = v(out) - v(in)
-  set d0 = $&d0
-  let rend = 10e-3/abs(i(vrend))
-  set rend = $&rend
-  ac lin 1 3e6 3e6
-  let z1 = abs(v(out))
-  set z1 = $&z1
-  alter ishare dc = 0.2e-6
-  op
-  let rnet = abs($d0 - (v(out) - v(in)))/0.2e-6
-  alter ishare dc = 0
-  let share = 100*($rend/rnet - 1)
-  let rnk = rnet/1e3
-  let rek = $rend/1e3
-  echo "end: network $&rnk kOhm at DC, R_END alone $&rek kOhm"
-
-  let span = 20*log10($z1/$z0)
-  let z0k = $z0/1e3
-  let z1k = $z1/1e3
-  if ($trimok = 1) and ($tranok = 1) and ($hold0 = 1) and ($holdok = 1)
-    echo "zt0_{$win}_kohm = $&z0k"
-    echo "zt100_{$win}_kohm = $&z1k"
-    echo "gend{$win}_pct = $&share"
-    echo "span{$win}_db = $&span"
+    if $pct = 100
+      let d0 = v(out) - v(in)
+      set d0 = $&d0
+      let rend = 10e-3/abs(i(vrend))
+      echo "rend_ohm = $&rend"
+    end
+    ac lin 1 3e6 3e6
+    let zt = abs(v(out))
+    echo "zt_ohm = $&zt"
+    if $pct = 100
+      alter ishare dc = 0.2e-6
+      op
+      let rnet = abs($d0 - (v(out) - v(in)))/0.2e-6
+      echo "rnet_ohm = $&rnet"
+    end
   end
 end
 .endc

@@ -82,9 +82,8 @@ bench), the layout fault caught: SIGNOFF PASS. Area 0.203 mm2.
 
 The planted faults: the replica servo's Miller cap typed 8 um a side for 26 um
 (`tests/faults/replica_miller_small.patch`) is caught by `replica_loop_pm`
-(26.9 deg at ss_cold, whole run of the third pass); one stack of branch 2's sink left out (`tests/faults/model_sink_stack_missing.patch`)
-moves `gain_error_100` from 0.64 to 2.92 dB at tt (`signoff sim` of the patched copy), which signoff
-cannot count as a catch while that row is unmet elsewhere (`signoff/pending`); one replica unit's gate on VG3 in the layout
+(26.9 deg at ss_cold, whole run of the third pass); one stack of branch 2's sink left out (`tests/faults/ramp_sink_stack_missing.patch`)
+is caught by `function_typical` (7.0 dB against 3 at tt, `signoff sim` of the patched copy); one replica unit's gate on VG3 in the layout
 (`tests/faults/core_replica_gate_on_vg3.patch`) is caught by LVS.
 
 Frozen ramp points remain the weak spot: at ss_cold the channel's frozen operating point is not

@@ -1,4 +1,4 @@
-# usage: tclsh benches/frozen.tcl loop NPTS NSRC | span (a signoff command bench: SIGNOFF_DIR,
+# usage: tclsh benches/frozen.tcl loop NPTS NSRC | span | noise (a signoff command bench: SIGNOFF_DIR,
 # _HEADER, _NETLIST, _VDD and _TEMP set, _SEED in a mismatch sample; started in the project's root)
 # Frozen ramp points in two passes of one deck. Pass 0 trims the ramp at the corner, runs it at its
 # trim and writes every node's voltage at each point. Pass 1, once a point, holds the ramp's nodes at
@@ -9,16 +9,17 @@
 #   only when every point gave them.
 #   span: benches/span.sp at the start and the end of the 100 us window and, but in a mismatch
 #   sample (whose row takes the 100 us window only), of the 50 us window.
+#   noise: benches/noise.sp at the end of the 100 us window; its files are left for the post script.
 # A point whose operating point failed fails the run, after the figures that do not need it.
 set root [pwd]
 set bench frozen
 source [file join $root benches lib cmdbench.tcl]
 
 set mode [lindex $argv 0]
-if {!($mode eq "span" && [llength $argv] == 1)
+if {!($mode in {span noise} && [llength $argv] == 1)
     && !($mode eq "loop" && [llength $argv] == 3 && [string is integer -strict [lindex $argv 1]]
          && [lindex $argv 1] >= 2 && [lindex $argv 2] in {1 2})} {
-    fail "usage: tclsh benches/frozen.tcl loop NPTS NSRC | span"
+    fail "usage: tclsh benches/frozen.tcl loop NPTS NSRC | span | noise"
 }
 run_folder
 
@@ -146,6 +147,19 @@ if {$mode eq "span"} {
         puts "zt100_${win}_kohm = [expr {$z1/1e3}]"
         puts "gend${win}_pct = [expr {100*($rend/$rnet - 1)}]"
         puts "span${win}_db = [expr {20*log10($z1/$z0)}]"
+    }
+}
+
+# NOISE
+if {$mode eq "noise"} {
+    lassign [ramp_pass noise.sp "" 2] itr points
+    set text [point_pass noise.sp "" $itr [lindex $points 1]]
+    if {$text eq ""} {
+        lappend failed 2
+    } else {
+        foreach line [regexp -all -line -inline {^(?:zt_kohm = |in_pa = |noise taken at |spectrum: ).*$} $text] {
+            puts $line
+        }
     }
 }
 

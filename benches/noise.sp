@@ -1,4 +1,8 @@
-* LUZIA noise: input-referred current noise at 3 MHz, maximum gain
+* LUZIA noise: input-referred current noise at 3 MHz, maximum gain. Run by benches/frozen.tcl: pass 0
+* trims the ramp, runs it and writes every node's voltage at the window's end; pass 1 takes the end
+* point from them.
+.include header.spice
+.include cells.spice
 .include $ROOT/spice/luzia_channel.spice
 .include $ROOT/benches/lib/fixture.inc
 .param rsn=0 itrim=1u spd=0 tstart=5u
@@ -22,6 +26,11 @@ vh3 hs3 0 0
 lhd hvd hsd 1k
 vhd hsd 0 0
 
+* NODESETS OF THE POINT
+* every node's voltage from the ramp at the window's end, written by benches/frozen.tcl (empty in
+* pass 0)
+.include ns.inc
+
 .control
 set num_threads=1
 * a failed operating point falls back to 200 us of transient, long enough for the bias loops and V0
@@ -33,54 +42,37 @@ set tw = 100e-6
 set win = 100
 let vs = @vvdd[dc]
 set vsup = $&vs
-
-* TRIM AT THE CORNER
-.include $ROOT/benches/lib/trim.ctl
-
-* TRIMMED RAMP TO THE WINDOW'S END
-let tend = $tstart + $tw
-set tend = $&tend
-let tstop = $tend + 1e-6
-set tstopv = $&tstop
-tran $&tmax $&tstop
-.include $ROOT/benches/lib/tranok.ctl
-meas tran b1 find v(xdut.xl.xcore.vg1) at=$tend
-meas tran b2 find v(xdut.xl.xcore.vg2) at=$tend
-meas tran b3 find v(xdut.xl.xcore.vg3) at=$tend
-meas tran bd find v(xdut.xl.vd) at=$tend
-set t1 = $&b1
-set t2 = $&b2
-set t3 = $&b3
-set td = $&bd
-
-* FROZEN END
+if $pass = 0
+  set npts = 2
+.include $ROOT/benches/lib/rampstops.ctl
+else
+  alter iitrim dc = $itr
 .include $ROOT/benches/lib/freeze.ctl
 .include $ROOT/benches/lib/hold.ctl
-ac lin 1 3e6 3e6
-let zk = abs(v(out))/1e3
-echo "zt_kohm = $&zk"
+  if $holdok = 1
+    ac lin 1 3e6 3e6
+    let zk = abs(v(out))/1e3
+    echo "zt_kohm = $&zk"
 * one point per summary, so the spectrum plot holds each device's share
-noise v(out) iin lin 3 2.9e6 3.1e6 1
-setplot previous
-let inpa = inoise_spectrum[1]*1e12
-let fmid = frequency[1]
-echo "noise taken at $&fmid Hz"
-set filetype=ascii
-write noise_contrib.raw
-if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
-  echo "in_pa = $&inpa"
-end
+    noise v(out) iin lin 3 2.9e6 3.1e6 1
+    setplot previous
+    let inpa = inoise_spectrum[1]*1e12
+    let fmid = frequency[1]
+    echo "noise taken at $&fmid Hz"
+    set filetype=ascii
+    write noise_contrib.raw
+    echo "in_pa = $&inpa"
 
 * SPECTRUM FOR THE DATASHEET, after the figure
-noise v(out) iin dec 10 1e5 3.2e7 0
-setplot previous
-let fsp = frequency
-let nsp = length(fsp)
-let f0sp = fsp[0]
-let f1sp = fsp[nsp-1]
-echo "spectrum: $&nsp points, $&f0sp to $&f1sp Hz"
-if ($trimok = 1) and ($tranok = 1) and ($holdok = 1)
-  wrdata noise_spectrum.dat inoise_spectrum
+    noise v(out) iin dec 10 1e5 3.2e7 0
+    setplot previous
+    let fsp = frequency
+    let nsp = length(fsp)
+    let f0sp = fsp[0]
+    let f1sp = fsp[nsp-1]
+    echo "spectrum: $&nsp points, $&f0sp to $&f1sp Hz"
+    wrdata noise_spectrum.dat inoise_spectrum
+  end
 end
 .endc
 .end

@@ -8,10 +8,12 @@
 .include $ROOT/benches/lib/trim.ctl
 
 * TRIMMED RAMP, PAUSED AT EACH POINT
-* reset takes the circuit back to time 0 (a pause must lie ahead of it) and drops every alter
+* reset takes the circuit back to time 0 (a pause must lie ahead of it) and drops every alter and
+* the transient fallback of the operating point, which are set again
 set itrv = $itr
 reset
 alter iitrim dc = $itrv
+optran 1 1 1 1u 200u 0
 let tend = $tstart + $tw
 let tstop = tend + 1e-6
 set tstopv = $&tstop

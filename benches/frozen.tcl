@@ -9,7 +9,8 @@
 #   only when every point gave them.
 #   span: benches/span.sp at the start and the end of the 100 us window and, but in a mismatch
 #   sample (whose row takes the 100 us window only), of the 50 us window.
-#   noise: benches/noise.sp at the end of the 100 us window; its files are left for the post script.
+#   noise: benches/noise.sp at the end of the 100 us window, then benches/lib/noise_post.tcl on its
+#   files.
 # A point whose operating point failed fails the run, after the figures that do not need it.
 set root [pwd]
 set bench frozen
@@ -160,6 +161,11 @@ if {$mode eq "noise"} {
         foreach line [regexp -all -line -inline {^(?:zt_kohm = |in_pa = |noise taken at |spectrum: ).*$} $text] {
             puts $line
         }
+        # the noise's contributors, as a deck bench's post script would read them
+        if {[catch {exec tclsh [file join $root benches lib noise_post.tcl] $dir 2>@1} msg]} {
+            fail "benches/lib/noise_post.tcl: $msg"
+        }
+        puts $msg
     }
 }
 

@@ -24,70 +24,12 @@ if {!($mode in {span noise} && [llength $argv] == 1)
 }
 run_folder
 
-proc write_file {name text} {
-    global dir
-    set f [open [file join $dir $name] w]; puts -nonewline $f $text; close $f
-}
-
-# RAMP PASS
-# returns the ITRIM trim and a list of {k pct vg1 vg2 vg3 vd}, one a point
-proc ramp_pass {deck tag npts args} {
-    write_file ns.inc ""
-    set text [ngspice $deck ramp$tag.log -D pass=0 -D npts=$npts {*}$args]
-    foreach line [regexp -all -line -inline {^itrim\S*_ua = \S+$} $text] { puts $line }
-    if {![regexp -line {^frozen: (\S+) (\S+) (\S+)$} $text -> trimok tranok itr]} {
-        fail "the ramp pass printed no 'frozen:' line (see ramp$tag.log)"
-    }
-    if {$trimok != 1 || $tranok != 1} {
-        fail "the ramp was not trimmed or its transient stopped short (trimok $trimok, tranok $tranok, ramp$tag.log): no figure"
-    }
-    set points {}
-    for {set k 1} {$k <= $npts} {incr k} {
-        if {![regexp -line "^frozen $k: (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text -> pct l1 l2 l3 ld]} {
-            fail "the ramp pass printed no levels of point $k (ramp$tag.log)"
-        }
-        lappend points [list $k $pct $l1 $l2 $l3 $ld]
-    }
-    return [list $itr $points]
-}
-
-# POINT PASS
-# the ramp's node voltages at the point as nodesets, less the holds' own nodes (0 V while the ramp
-# runs) and device branches; returns what the pass printed, or "" where the point was not held
-proc point_pass {deck tag itr pt args} {
-    global dir
-    lassign $pt k pct l1 l2 l3 ld
-    set path [file join $dir ns_$k.ic]
-    if {![file exists $path]} { fail "the ramp pass wrote no ns_$k.ic" }
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set ns {}
-    foreach line $lines {
-        if {![regexp {^\.ic v\(([^)]+)\)\s*=\s*(\S+)$} $line -> node v]} continue
-        if {[string match *#* $node] || [regexp {^h[vs][123d]$} $node]} continue
-        lappend ns ".nodeset v($node)=$v"
-    }
-    if {[llength $ns] < 10} { fail "ns_$k.ic holds [llength $ns] node voltages" }
-    write_file ns.inc [join $ns \n]\n
-    set text [ngspice $deck point$tag\_$k.log -D pass=1 -D pct=$pct -D itr=$itr \
-        -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld {*}$args]
-    set hmv ?; set hna ?
-    regexp -line {^hold_mv = (\S+)$} $text -> hmv
-    regexp -line {^hold_na = (\S+)$} $text -> hna
-    puts "point $k ($pct %): held within $hmv mV, the holds carry $hna nA"
-    foreach line [regexp -all -line -inline {^point .*$} $text] { puts $line }
-    if {[regexp -line {^hold: .*$} $text line]} {
-        puts $line
-        return ""
-    }
-    return $text
-}
-
 set failed {}
 
 # LOOP
 if {$mode eq "loop"} {
     lassign [lrange $argv 1 2] npts nsrc
-    lassign [ramp_pass loop.sp "" $npts] itr points
+    lassign [ramp_pass loop.sp "" $npts] itr vpin points
     set sfxs [lrange {"" _bvd} 0 [expr {$nsrc - 1}]]
     set figs [dict create]
     foreach pt $points {
@@ -129,7 +71,7 @@ if {$mode eq "span"} {
         set wins {100}
     }
     foreach win $wins {
-        lassign [ramp_pass span.sp $win 2 -D win=$win] itr points
+        lassign [ramp_pass span.sp $win 2 -D win=$win] itr vpin points
         set zt {}
         foreach pt $points {
             set text [point_pass span.sp $win $itr $pt -D win=$win]
@@ -153,7 +95,7 @@ if {$mode eq "span"} {
 
 # NOISE
 if {$mode eq "noise"} {
-    lassign [ramp_pass noise.sp "" 2] itr points
+    lassign [ramp_pass noise.sp "" 2] itr vpin points
     set text [point_pass noise.sp "" $itr [lindex $points 1]]
     if {$text eq ""} {
         lappend failed 2

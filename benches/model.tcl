@@ -244,8 +244,16 @@ if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     puts "model: mismatch sample $env(SIGNOFF_SEED): the comparison with the channel (match_db) is taken at the corners only"
     exit 0
 }
-set text [ngspice model_points.sp model_points.log]
-set itrim_ch [expr {[figure $text model_itrim_ua]*1e-6}]
+# the deck in two passes: the trimmed ramp, then each point from the ramp's node voltages; the
+# model's ITRIM is what reaches the pin past the fixture's 10 MOhm
+lassign [ramp_pass model_points.sp "" 5] itr vpin points
+set itrim_ch [expr {$itr - $vpin/10e6}]
+puts "model_itrim_ua = [expr {$itrim_ch*1e6}]"
+set text ""
+foreach pt $points {
+    append text [point_pass model_points.sp "" $itr $pt] \n
+}
+write_file model_points.log $text
 set missing [lmap share {0 25 50 75 100} {
     if {[regexp -line "^zt_p${share}_kohm = " $text]} continue
     set share

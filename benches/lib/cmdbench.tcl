@@ -1,6 +1,7 @@
 # LUZIA command benches' common part (benches/model.tcl, benches/frozen.tcl): the run folder, the
-# inlining of control snippets as signoff does for its decks, and ngspice runs whose printed lines
-# are read back. The sourcing script sets root (the project's root) and bench (a tag for messages).
+# inlining of control snippets as signoff does for its decks, ngspice runs whose printed lines are
+# read back, and frozen ramp points in two passes. The sourcing script sets root (the project's
+# root) and bench (a tag for messages).
 
 proc fail {msg} {
     global bench
@@ -76,4 +77,64 @@ proc figure {text name} {
         fail "no figure $name in the log"
     }
     return $v
+}
+
+proc write_file {name text} {
+    global dir
+    set f [open [file join $dir $name] w]; puts -nonewline $f $text; close $f
+}
+
+# FROZEN POINTS IN TWO PASSES (decks with benches/lib/rampstops.ctl in pass 0)
+# RAMP PASS
+# returns the ITRIM trim, the pin's mean voltage during the trim and a list of
+# {k pct vg1 vg2 vg3 vd}, one a point
+proc ramp_pass {deck tag npts args} {
+    write_file ns.inc ""
+    set text [ngspice $deck ramp$tag.log -D pass=0 -D npts=$npts {*}$args]
+    foreach line [regexp -all -line -inline {^itrim\S*_ua = \S+$} $text] { puts $line }
+    if {![regexp -line {^frozen: (\S+) (\S+) (\S+) (\S+)$} $text -> trimok tranok itr vpin]} {
+        fail "the ramp pass printed no 'frozen:' line (see ramp$tag.log)"
+    }
+    if {$trimok != 1 || $tranok != 1} {
+        fail "the ramp was not trimmed or its transient stopped short (trimok $trimok, tranok $tranok, ramp$tag.log): no figure"
+    }
+    set points {}
+    for {set k 1} {$k <= $npts} {incr k} {
+        if {![regexp -line "^frozen $k: (\\S+) (\\S+) (\\S+) (\\S+) (\\S+)\$" $text -> pct l1 l2 l3 ld]} {
+            fail "the ramp pass printed no levels of point $k (ramp$tag.log)"
+        }
+        lappend points [list $k $pct $l1 $l2 $l3 $ld]
+    }
+    return [list $itr $vpin $points]
+}
+
+# POINT PASS
+# the ramp's node voltages at the point as nodesets, less the holds' own nodes (0 V while the ramp
+# runs) and device branches; returns what the pass printed, or "" where the point was not held
+proc point_pass {deck tag itr pt args} {
+    global dir
+    lassign $pt k pct l1 l2 l3 ld
+    set path [file join $dir ns_$k.ic]
+    if {![file exists $path]} { fail "the ramp pass wrote no ns_$k.ic" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set ns {}
+    foreach line $lines {
+        if {![regexp {^\.ic v\(([^)]+)\)\s*=\s*(\S+)$} $line -> node v]} continue
+        if {[string match *#* $node] || [regexp {^h[vs][123d]$} $node]} continue
+        lappend ns ".nodeset v($node)=$v"
+    }
+    if {[llength $ns] < 10} { fail "ns_$k.ic holds [llength $ns] node voltages" }
+    write_file ns.inc [join $ns \n]\n
+    set text [ngspice $deck point$tag\_$k.log -D pass=1 -D pct=$pct -D itr=$itr \
+        -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld {*}$args]
+    set hmv ?; set hna ?
+    regexp -line {^hold_mv = (\S+)$} $text -> hmv
+    regexp -line {^hold_na = (\S+)$} $text -> hna
+    puts "point $k ($pct %): held within $hmv mV, the holds carry $hna nA"
+    foreach line [regexp -all -line -inline {^point .*$} $text] { puts $line }
+    if {[regexp -line {^hold: .*$} $text line]} {
+        puts $line
+        return ""
+    }
+    return $text
 }

@@ -3,7 +3,8 @@
 * points, spread evenly from the window's start to its end). The ramp is trimmed at the corner and run
 * again at its trim; the run pauses at each point (the first 10 ns after the START edge, so that the
 * switches sit as frozen) and wrnodev writes every node's voltage to ns_K.ic.
-* After: itrim<win>_ua printed by trim.ctl, 'frozen: trimok tranok itrim' and, per point K,
+* After: itrim<win>_ua printed by trim.ctl, 'frozen: trimok tranok itrim vpin' (vpin: the pin's mean
+* voltage during the trim) and, per point K,
 * 'frozen K: pct vg1 vg2 vg3 vd' (the levels at the point's own instant).
 .include $ROOT/benches/lib/trim.ctl
 
@@ -11,6 +12,8 @@
 * reset takes the circuit back to time 0 (a pause must lie ahead of it) and drops every alter and
 * the transient fallback of the operating point, which are set again
 set itrv = $itr
+let vpinv = vpin
+set vpinv = $&vpinv
 reset
 alter iitrim dc = $itrv
 optran 1 1 1 1u 200u 0
@@ -36,7 +39,7 @@ while $k lt $npts
   resume
 end
 .include $ROOT/benches/lib/tranok.ctl
-echo "frozen: $trimok $tranok $itrv"
+echo "frozen: $trimok $tranok $itrv $vpinv"
 set k = 0
 while $k lt $npts
   let tk = $tstart + $k*$tw/$nseg

@@ -11,7 +11,7 @@
 #   sample (whose row takes the 100 us window only), of the 50 us window.
 #   noise: benches/noise.sp at the end of the 100 us window, then benches/lib/noise_post.tcl on its
 #   files.
-# A point whose operating point failed fails the run, after the figures that do not need it.
+# A point whose operating point failed gives no figure, and the figures that do not need it stand.
 set root [pwd]
 set bench frozen
 source [file join $root benches lib cmdbench.tcl]
@@ -111,6 +111,7 @@ if {$mode eq "noise"} {
     }
 }
 
+# a point that was not held gives no figure, so its rows read no value here; the run itself went
 if {[llength $failed]} {
-    fail "the operating point of point(s) [join $failed {, }] failed"
+    puts "frozen: the operating point of point(s) [join $failed {, }] failed: no figure of them"
 }

@@ -1,8 +1,9 @@
 * LUZIA ramp pass of the frozen points (control snippet; signoff and benches/frozen.tcl inline it).
 * Before: the deck's circuit with its ramp holds open, $tstart $tw $win $xp $xd, and $npts (the
 * points, spread evenly from the window's start to its end). The ramp is trimmed at the corner and run
-* again at its trim; the run pauses at each point (the first 10 ns after the START edge, so that the
-* switches sit as frozen) and wrnodev writes every node's voltage to ns_K.ic.
+* again at its trim; the run pauses at each point (the first 200 ns after the START edge, once the
+* switches and the release have settled; 10 ns after it left the start's operating point to gmin
+* stepping, which failed at ss_cold) and wrnodev writes every node's voltage to ns_K.ic.
 * After: itrim<win>_ua printed by trim.ctl, 'frozen: trimok tranok itrim vpin' (vpin: the pin's mean
 * voltage during the trim) and, per point K,
 * 'frozen K: pct vg1 vg2 vg3 vd' (the levels at the point's own instant).
@@ -25,7 +26,7 @@ set nseg = $&nseg
 set k = 0
 while $k lt $npts
   let tk = $tstart + $k*$tw/$nseg
-  let tk = tk + 10e-9*(tk lt ($tstart + 10e-9))
+  let tk = tk + 200e-9*(tk lt ($tstart + 200e-9))
   stop when time = $&tk
   let kk = $k + 1
   set k = $&kk

@@ -111,7 +111,7 @@ if {$mode eq "noise"} {
     }
 }
 
-# a point that was not held gives no figure, so its rows read no value here; the run itself went
+# a point that was not held gives no figure: its rows read no value at this corner
 if {[llength $failed]} {
     puts "frozen: the operating point of point(s) [join $failed {, }] failed: no figure of them"
 }

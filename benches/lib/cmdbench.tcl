@@ -86,17 +86,19 @@ proc write_file {name text} {
 
 # FROZEN POINTS IN TWO PASSES (decks with benches/lib/rampstops.ctl in pass 0)
 # RAMP PASS
-# returns the ITRIM trim, the pin's mean voltage during the trim and a list of
-# {k pct vg1 vg2 vg3 vd}, one a point
+# the trim, then the trimmed ramp paused at each point; returns the ITRIM trim, the pin's mean
+# voltage during the trim and a list of {k pct vg1 vg2 vg3 vd}, one a point
 proc ramp_pass {deck tag npts args} {
     write_file ns.inc ""
-    set text [ngspice $deck ramp$tag.log -D pass=0 -D npts=$npts {*}$args]
+    set text [ngspice $deck trim$tag.log -D pass=0 -D trimrun=1 {*}$args]
     foreach line [regexp -all -line -inline {^itrim\S*_ua = \S+$} $text] { puts $line }
-    if {![regexp -line {^frozen: (\S+) (\S+) (\S+) (\S+)$} $text -> trimok tranok itr vpin]} {
-        fail "the ramp pass printed no 'frozen:' line (see ramp$tag.log)"
+    if {![regexp -line {^ramp trim: (\S+) (\S+) (\S+)$} $text -> trimok itr vpin]} {
+        fail "the trim printed no 'ramp trim:' line (see trim$tag.log)"
     }
-    if {$trimok != 1 || $tranok != 1} {
-        fail "the ramp was not trimmed or its transient stopped short (trimok $trimok, tranok $tranok, ramp$tag.log): no figure"
+    if {$trimok != 1} { fail "the ramp was not trimmed (trim$tag.log): no figure" }
+    set text [ngspice $deck ramp$tag.log -D pass=0 -D trimrun=0 -D itr=$itr -D npts=$npts {*}$args]
+    if {![regexp -line {^ramp run: 1$} $text]} {
+        fail "the trimmed ramp's transient stopped short (ramp$tag.log): no figure"
     }
     set points {}
     for {set k 1} {$k <= $npts} {incr k} {

@@ -1,12 +1,12 @@
 * LUZIA ramp pass of the frozen points (control snippet; signoff and benches/frozen.tcl inline it),
-* in two ngspice runs. Before: the deck's circuit with its ramp holds open, $tstart $tw $win $xp $xd.
-* With $trimrun = 1: the ramp is trimmed at the corner (trim.ctl), and 'ramp trim: trimok itrim vpin'
-* printed (vpin: the pin's mean voltage during the trim). With $trimrun = 0, $itr and $npts (the points,
-* spread evenly from the window's start to its end): the ramp runs at its trim and pauses at each
-* point, where wrnodev writes every node's voltage to ns_K.ic; the first pauses 200 ns after the
-* START edge, once the switches and the release have settled (10 ns after it left the start's
-* operating point to gmin stepping, which failed at ss_cold). Then 'ramp run: tranok' and, per point
-* K, 'frozen K: pct vg1 vg2 vg3 vd' (the levels at the point's own instant) are printed.
+* in two ngspice runs. Before: the deck's circuit with its ramp holds open, $tstart $tw $win $xp
+* $xd. With $trimrun = 1: the ramp is trimmed at the corner (trim.ctl), and 'ramp trim: trimok
+* itrim vpin' printed (vpin: the pin's mean voltage during the trim). With $trimrun = 0, $itr and
+* $npts (the points, spread evenly from the window's start to its end): the ramp runs at its trim
+* and pauses at each point, where wrnodev writes every node's voltage to ns_K.ic; the first pauses
+* 200 ns after the START edge, once the switches and the release have settled (10 ns after it left
+* the start's operating point to gmin stepping, which failed at ss_cold). Then 'ramp run: tranok'
+* and, per point K, 'frozen K: pct vg1 vg2 vg3 vd' (the levels at the point's own instant).
 * The trim runs apart because a pause must lie ahead of the circuit's time, and a reset in between
 * left the operating point of the run at ss_cold to a transient that failed.
 if $trimrun = 1

@@ -400,3 +400,18 @@ Faults met while building
        operating point (755 mV off, with 1 MOhm holds too).
      - ``benches/blocks/lz_replica_dc.sp``; ``replica_loop_pm`` 60.2 deg at ss_cold; span at
        ss_cold and core_headroom in ``signoff/pending``.
+   * - F20
+     - CI of the third pass did not finish within 7200 s. Every operating point, of a hold and in
+       front of each AC and noise analysis, was solved from scratch: about 2000 Newton iterations
+       of dynamic gmin stepping, 14 to 21 s, some 120 of them a corner in the loop benches. The
+       same solutions landed elsewhere at ss_cold.
+     - CI; the ss_cold figures of noise, span and the loop rows
+     - This departs from the plan's frozen point (holds of 100 MOhm, corrected): each ramp node is
+       held through 1 mOhm and 1 kH (exact at DC, over 600 MOhm from 100 kHz), and the noise,
+       span, loop and model benches run in two passes (``benches/frozen.tcl``): the trimmed ramp,
+       paused at each point to write every node's voltage, then each point with those voltages as
+       nodesets. The span bench takes the 100 us window alone in mismatch samples; tgc runs at a
+       10 ns step (doc/notes/bench_op_from_scratch.md).
+     - ``signoff sim`` at tt equals the earlier figures (span_100 40.0016 dB, phase margin 71.67
+       deg worst); at ss_cold noise reads 1.553 pA/rtHz and span_100 39.38 dB; ``tests/test_ctl.tcl``
+       cases hold-leak and hold-clamp.

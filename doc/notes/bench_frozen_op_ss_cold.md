@@ -70,3 +70,11 @@ third pass), and a copy of the span bench with 1 MOhm holds reads the same 755 m
 not the cause. The core changed twice in this pass (the ITRIM diode of 25 units, the replica's
 follower sources); a run with the second one reverted was started and stopped for time, so the two
 are not separated. span_100 and span_50 lose their ss_cold figures (`signoff/pending`).
+
+Fix, fourth pass: exact holds (1 mOhm and 1 kH) and nodesets from the ramp (doc/notes/
+bench_op_from_scratch.md). The ramp's run pauses at each point and `wrnodev` writes every node's
+voltage; each point then runs in an ngspice of its own with them as nodesets. At ss_cold (signoff
+sim, extracted core) the noise bench's end point held and read 1.553 pA/rtHz, and the span bench's
+100 us window gave 39.38 dB (start 0.5296 kOhm, end 49.30 kOhm). In that span run the 50 us
+window's start, whose voltages were then taken 10 ns after the START edge, took gmin stepping and
+failed; they are now taken 200 ns after it.

@@ -106,21 +106,13 @@ foreach k {1 2 3} {
 # one state a run, off from the lowest VD up, then on from the highest down: each run starts from
 # the last one's operating point as nodesets (less the held nodes), so its op converges in a few
 # Newton steps
-set f [open [file join $dir ns.inc] w]; close $f
+write_file ns.inc ""
 set text ""
 foreach {state n} {0 0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 1 7 1 6 1 5 1 4 1 3 1 2 1 1 1 0} {
     file delete -force [file join $dir op_dump.txt]
     append text [ngspice model_loop.sp model_loop_$state$n.log {*}$defs -D n=$n -D state=$state] \n
     if {![file exists [file join $dir op_dump.txt]]} continue
-    set f [open [file join $dir op_dump.txt]]; set lines [split [read $f] \n]; close $f
-    set ns {}
-    foreach line $lines {
-        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> node v] && ![regexp {[#@(]} $node]
-            && ![regexp {^hv[123d]$|\.vg[123]$|\.vd$} $node] && [string is double -strict $v]} {
-            lappend ns ".nodeset v($node)=$v"
-        }
-    }
-    set f [open [file join $dir ns.inc] w]; puts $f [join $ns \n]; close $f
+    write_file ns.inc [nodesets_from_print op_dump.txt]
 }
 
 # 1/Zt = -(u G + w) at each VD from the network off and on, G from the law at the levels each state

@@ -84,18 +84,41 @@ proc write_file {name text} {
     set f [open [file join $dir $name] w]; puts -nonewline $f $text; close $f
 }
 
+# NODESETS FROM AN OPERATING POINT
+# the lines that ngspice's 'print all > FILE' wrote of an op plot, as .nodeset lines: node voltages
+# only (no branch, device or vector names), less the ramp holds' own nodes and the held nodes, whose
+# levels the holds set
+proc nodesets_from_print {name} {
+    global dir
+    set path [file join $dir $name]
+    if {![file exists $path]} { fail "no operating point was written to $name" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set ns {}
+    foreach line $lines {
+        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> node v] && ![regexp {[#@(]} $node]
+            && ![regexp {^h[vs][123d]$|\.vg[123]$|\.vd$} $node] && [string is double -strict $v]} {
+            lappend ns ".nodeset v($node)=$v"
+        }
+    }
+    if {[llength $ns] < 10} { fail "$name holds [llength $ns] node voltages" }
+    return [join $ns \n]\n
+}
+
 # FROZEN POINTS IN TWO PASSES (decks with benches/lib/rampstops.ctl in pass 0)
 # RAMP PASS
 # the trim, then the trimmed ramp paused at each point; returns the ITRIM trim, the pin's mean
 # voltage during the trim and a list of {k pct vg1 vg2 vg3 vd}, one a point
 proc ramp_pass {deck tag npts args} {
+    global dir
     write_file ns.inc ""
+    file delete -force [file join $dir op0.txt]
     set text [ngspice $deck trim$tag.log -D pass=0 -D trimrun=1 {*}$args]
     foreach line [regexp -all -line -inline {^itrim\S*_ua = \S+$} $text] { puts $line }
     if {![regexp -line {^ramp trim: (\S+) (\S+) (\S+)$} $text -> trimok itr vpin]} {
         fail "the trim printed no 'ramp trim:' line (see trim$tag.log)"
     }
     if {$trimok != 1} { fail "the ramp was not trimmed (trim$tag.log): no figure" }
+    if {[file exists [file join $dir op0.txt]]} { write_file ns.inc [nodesets_from_print op0.txt] }
     set text [ngspice $deck ramp$tag.log -D pass=0 -D trimrun=0 -D itr=$itr -D npts=$npts {*}$args]
     if {![regexp -line {^ramp run: 1$} $text]} {
         fail "the trimmed ramp's transient stopped short (ramp$tag.log): no figure"

@@ -8,11 +8,20 @@
 * the start's operating point to gmin stepping, which failed at ss_cold). Then 'ramp run: tranok'
 * and, per point K, 'frozen K: pct vg1 vg2 vg3 vd' (the levels at the point's own instant).
 * The trim runs apart because a pause must lie ahead of the circuit's time, and a reset in between
-* left the operating point of the run at ss_cold to a transient that failed.
+* left the operating point of the run at ss_cold to a transient that failed. The trim's run writes
+* the operating point at the trim (op0.txt), from which the paused run's own converges: a pause
+* ahead also stops the transient that stands in for a failed operating point.
 if $trimrun = 1
 .include $ROOT/benches/lib/trim.ctl
   let vpinv = vpin
   echo "ramp trim: $trimok $itr $&vpinv"
+* the operating point at the trim, START low, for the paused run's nodesets
+  set opbefore = $curplot
+  op
+  strcmp opnew $curplot $opbefore
+  if $opnew ne 0
+    print all > op0.txt
+  end
 else
   alter iitrim dc = $itr
   let tmax = $tw/400

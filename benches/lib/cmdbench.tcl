@@ -106,8 +106,8 @@ proc nodesets_from_print {name} {
 
 # FROZEN POINTS IN TWO PASSES (decks with benches/lib/rampstops.ctl in pass 0)
 # RAMP PASS
-# the trim, then the trimmed ramp paused at each point; returns the ITRIM trim, the pin's mean
-# voltage during the trim and a list of {k pct vg1 vg2 vg3 vd}, one a point
+# the trim, then the trimmed ramp; returns the ITRIM trim, the pin's mean voltage during the trim
+# and a list of {k pct vg1 vg2 vg3 vd}, one a point, and leaves each point's nodesets
 proc ramp_pass {deck tag npts args} {
     global dir
     write_file ns.inc ""
@@ -120,7 +120,7 @@ proc ramp_pass {deck tag npts args} {
     if {$trimok != 1} { fail "the ramp was not trimmed (trim$tag.log): no figure" }
     if {[file exists [file join $dir op0.txt]]} { write_file ns.inc [nodesets_from_print op0.txt] }
     set text [ngspice $deck ramp$tag.log -D pass=0 -D trimrun=0 -D itr=$itr -D npts=$npts {*}$args]
-    if {![regexp -line {^ramp run: 1$} $text]} {
+    if {![regexp -line {^ramp run: (\S+) (\S+) (\S+)$} $text -> tranok tstart tw] || $tranok != 1} {
         fail "the trimmed ramp's transient stopped short (ramp$tag.log): no figure"
     }
     set points {}
@@ -130,26 +130,62 @@ proc ramp_pass {deck tag npts args} {
         }
         lappend points [list $k $pct $l1 $l2 $l3 $ld]
     }
+    # every node's voltage at each point, the start's 200 ns after the START edge (once the
+    # switches and the release have settled; 10 ns after it, the start's operating point took gmin
+    # stepping, which failed at ss_cold)
+    set instants {}
+    for {set k 0} {$k < $npts} {incr k} {
+        lappend instants [expr {$k == 0 ? $tstart + 200e-9 : $tstart + $k*$tw/($npts - 1)}]
+    }
+    ramp_nodesets ramp_nodes.txt $instants
     return [list $itr $vpin $points]
 }
 
-# POINT PASS
-# the ramp's node voltages at the point as nodesets, less the holds' own nodes (0 V while the ramp
-# runs) and device branches; returns what the pass printed, or "" where the point was not held
-proc point_pass {deck tag itr pt args} {
-    global dir
-    lassign $pt k pct l1 l2 l3 ld
-    set path [file join $dir ns_$k.ic]
-    if {![file exists $path]} { fail "the ramp pass wrote no ns_$k.ic" }
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set ns {}
-    foreach line $lines {
-        if {![regexp {^\.ic v\(([^)]+)\)\s*=\s*(\S+)$} $line -> node v]} continue
-        if {[string match *#* $node] || [regexp {^h[vs][123d]$} $node]} continue
-        lappend ns ".nodeset v($node)=$v"
+# the node voltages of 'wrdata FILE all' (single time scale, names on the first line) at each of
+# INSTANTS, interpolated between steps, as .nodeset lines in nodesets(K), K from 1; device
+# branches and the ramp holds' own nodes (0 V while the ramp runs) are left out
+proc ramp_nodesets {name instants} {
+    global dir nodesets
+    set f [open [file join $dir $name]]
+    set names [regexp -all -inline {\S+} [gets $f]]
+    set keep {}
+    foreach n $names i [lsearch -all $names *] {
+        if {$i > 0 && $n ne "time" && ![string match *#* $n] && ![regexp {^h[vs][123d]$} $n]} {
+            lappend keep $i
+        }
     }
-    if {[llength $ns] < 10} { fail "ns_$k.ic holds [llength $ns] node voltages" }
-    write_file ns.inc [join $ns \n]\n
+    if {[lindex $names 0] ne "time" || [llength $keep] < 10} { fail "$name: no node voltages against time" }
+    array unset nodesets
+    set k 0
+    set prev {}
+    while {$k < [llength $instants] && [gets $f line] >= 0} {
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != [llength $names]} { fail "$name: a row of [llength $row] fields" }
+        while {$k < [llength $instants] && [lindex $row 0] >= [lindex $instants $k]} {
+            set tk [lindex $instants $k]
+            set a [expr {$prev eq "" ? 1.0 : ($tk - [lindex $prev 0])/([lindex $row 0] - [lindex $prev 0])}]
+            set ns {}
+            foreach i $keep {
+                set v1 [lindex $row $i]
+                set v [expr {$prev eq "" ? $v1 : [lindex $prev $i] + $a*($v1 - [lindex $prev $i])}]
+                lappend ns ".nodeset v([lindex $names $i])=$v"
+            }
+            set nodesets([incr k]) [join $ns \n]\n
+        }
+        set prev $row
+    }
+    close $f
+    if {$k < [llength $instants]} { fail "$name ends before [lindex $instants $k] s" }
+}
+
+# POINT PASS
+# the point held, from the ramp's node voltages there as nodesets; returns what the pass printed,
+# or "" where the point was not held
+proc point_pass {deck tag itr pt args} {
+    global nodesets
+    lassign $pt k pct l1 l2 l3 ld
+    if {![info exists nodesets($k)]} { fail "no node voltages of point $k" }
+    write_file ns.inc $nodesets($k)
     set text [ngspice $deck point$tag\_$k.log -D pass=1 -D pct=$pct -D itr=$itr \
         -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld {*}$args]
     set hmv ?; set hna ?

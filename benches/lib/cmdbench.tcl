@@ -138,6 +138,8 @@ proc ramp_pass {deck tag npts args} {
         lappend instants [expr {$k == 0 ? $tstart + 200e-9 : $tstart + $k*$tw/($npts - 1)}]
     }
     ramp_nodesets ramp_nodes.txt $instants
+    # 20 MB a run, read once
+    file delete [file join $dir ramp_nodes.txt]
     return [list $itr $vpin $points]
 }
 

@@ -30,11 +30,12 @@ else
   let nseg = $npts - 1
   set nseg = $&nseg
   tran $&tmax $&tstop
-.include $ROOT/benches/lib/tranok.ctl
-  echo "ramp run: $tranok $tstart $tw"
+* written before any vector of this script joins the plot
   set wr_singlescale
   set wr_vecnames
   wrdata ramp_nodes.txt all
+.include $ROOT/benches/lib/tranok.ctl
+  echo "ramp run: $tranok $tstart $tw"
   if $tranok = 1
     set k = 0
     while $k lt $npts

@@ -409,9 +409,10 @@ Faults met while building
      - This departs from the plan's frozen point (holds of 100 MOhm, corrected): each ramp node is
        held through 1 mOhm and 1 kH (exact at DC, over 600 MOhm from 100 kHz), and the noise,
        span, loop and model benches run in two passes (``benches/frozen.tcl``): the trimmed ramp,
-       paused at each point to write every node's voltage, then each point with those voltages as
+       which writes every node's voltage, then each point with those voltages at its instant as
        nodesets. The span bench takes the 100 us window alone in mismatch samples; tgc runs at a
        10 ns step (doc/notes/bench_op_from_scratch.md).
      - ``signoff sim`` at tt equals the earlier figures (span_100 40.0016 dB, phase margin 71.67
-       deg worst); at ss_cold noise reads 1.553 pA/rtHz and span_100 39.38 dB; ``tests/test_ctl.tcl``
-       cases hold-leak and hold-clamp.
+       deg worst); at ss_cold noise reads 1.553 pA/rtHz, span_100 39.38 dB and span_50 39.48 dB;
+       the loop's 12.5 % point at ss_cold still fails; ``tests/test_ctl.tcl`` cases hold-leak and
+       hold-clamp.

@@ -47,8 +47,7 @@ factor falls 30 dB.
   (exact at DC, over 600 MOhm from 100 kHz up); a point whose operating point fails or leaves a
   node more than 5 mV off prints no figure (`benches/lib/freeze.ctl`, `hold.ctl`). The point's
   operating point starts from every node's voltage in the trimmed transient at that instant, as
-  nodesets (`benches/frozen.tcl`: the ramp's run pauses at each point; the start's voltages are
-  taken 200 ns after the START edge). The loop rows
+  nodesets (`benches/frozen.tcl`; the start's voltages are taken 200 ns after the START edge). The loop rows
   take nine points (0 to 100 % of the 100 us window), their mismatch rows three (0, 50, 100 %),
   span and noise the window's ends, the model's comparison five (0, 25, 50, 75, 100 %).
 - The echo transient (`tgc`) runs the channel with a 3 MHz echo of 100 uA decaying 40 dB over the

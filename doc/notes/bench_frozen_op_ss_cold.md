@@ -72,9 +72,11 @@ follower sources); a run with the second one reverted was started and stopped fo
 are not separated. span_100 and span_50 lose their ss_cold figures (`signoff/pending`).
 
 Fix, fourth pass: exact holds (1 mOhm and 1 kH) and nodesets from the ramp (doc/notes/
-bench_op_from_scratch.md). The ramp's run pauses at each point and `wrnodev` writes every node's
-voltage; each point then runs in an ngspice of its own with them as nodesets. At ss_cold (signoff
-sim, extracted core) the noise bench's end point held and read 1.553 pA/rtHz, and the span bench's
-100 us window gave 39.38 dB (start 0.5296 kOhm, end 49.30 kOhm). In that span run the 50 us
-window's start, whose voltages were then taken 10 ns after the START edge, took gmin stepping and
-failed; they are now taken 200 ns after it.
+bench_op_from_scratch.md): each point runs in an ngspice of its own, from every node's voltage in
+the trimmed transient at its instant. At ss_cold (signoff sim, extracted core) the noise bench's
+end point held and read 1.553 pA/rtHz, and the span bench held all four points: 39.38 dB in the
+100 us window (0.5296 to 49.30 kOhm) and 39.48 dB in the 50 us one. The loop bench held its start
+and not its 12.5 % point: dynamic gmin, true gmin and source stepping failed there (a singular
+matrix at two nodes of the extracted core first), and the 1 ns transient that stands in for them
+ends with the inductive holds open, 711 mV off, which the 5 mV check refuses. Open: the loop rows
+at ss_cold (`signoff/pending`).

@@ -21,19 +21,30 @@ Fix:
   exact at DC, so one operating point holds a point (the resistive holds needed two to seven
   corrected ones), and over 600 MOhm from 100 kHz up. `hold.ctl` prints the largest current a
   hold carries (hold_na: 9 to 161 nA at tt).
-- `benches/frozen.tcl` runs the loop and span decks in two passes. Pass 0 trims the ramp, runs it
-  at the trim and pauses at each point, where `wrnodev` writes every node's voltage; pass 1, one
-  ngspice run a point, takes those voltages as nodesets. In a mismatch sample the span bench takes
+- `benches/frozen.tcl` (with `benches/lib/cmdbench.tcl` and `rampstops.ctl`) runs the noise,
+  span and loop decks in two passes, and `benches/model.tcl` its frozen points the same way. Pass
+  0 trims the ramp in one ngspice run, which also writes the operating point at the trim, and runs
+  the trimmed ramp in another that starts from it as nodesets and writes every node's voltage at
+  every step (`wrdata`). Pass 1, one ngspice run a point, takes the voltages at the point's
+  instant, interpolated between steps, as nodesets; the start's are taken 200 ns after the START
+  edge, once the switches and the release have settled. In a mismatch sample the span bench takes
   the 100 us window only, the one its row reads.
 - The model bench's loop at held VD levels runs one state a run, each with the last state's
   operating point as nodesets.
 - tgc at a 10 ns step (33 points a period): ripple_db 2.0204 against 2.0157 at 5 ns, at tt.
 
-Result (`signoff sim` at tt, extracted core, about 20 runs sharing the 8 cores): points from the
-ramp's own voltages converge in a few Newton steps, 8 s a point with both sources. The start (0 %)
-and, in this run, the 87.5 % point still took gmin stepping: their voltages are taken 10 ns after
-the START edge and at the paused step, while the held levels are the ramp's at the instant. The
-loop bench took about 5.5 minutes, the span bench 4.3 at the corner and 2.4 to 2.9 in the mismatch
-samples, the model's loop 2 minutes against 9. The figures equal the earlier ones: span_100
-40.0016 dB, span_50 40.0157 dB, phase margin 71.67 deg worst, crossover 7.22 to 17.24 MHz, 4.63 deg
-worst with the resonant element.
+Attempts on the way (single-corner runs): the ramp's run paused at each point (`stop when time`,
+`wrnodev`, `resume`) gave the same nodesets at tt, but at ss_cold the trimmed run's operating point
+failed with the pauses ahead (the transient that stands in for a failed operating point stopped at
+them), and once past that a resume ended the run at 67.5 us; the start's voltages taken 10 ns
+after the START edge left its operating point to gmin stepping (failed at ss_cold in the 50 us
+window).
+
+Result (`signoff sim` at tt, extracted core, up to 20 runs sharing the 8 cores): every point of
+the loop bench converged from its nodesets without gmin stepping, 8 s a point with both sources,
+2.6 minutes for the bench; the span bench took 1 minute a window, the model's loop 2 minutes
+against 9. The figures equal the earlier ones: span_100 40.0016 dB, span_50 40.0157 dB, noise
+1.6237 pA/rtHz, phase margin 71.67 deg worst, crossover 7.22 to 17.24 MHz, 4.63 deg worst with
+the resonant element. At ss_cold the span bench gives both windows (39.38 and 39.48 dB) and the
+noise bench 1.553 pA/rtHz, which had no figure there before; the loop bench's 12.5 % point still
+finds no operating point (doc/notes/bench_frozen_op_ss_cold.md).

@@ -33,9 +33,8 @@ fault met since; `doc/notes/` a note for each design failure.
 
 ## Results
 
-The figures below are from the whole sign-off run of the third pass (`signoff run` on both
-configurations in a clean clone of commit 056a494, with the model bench left out of that run) and,
-for the model's rows, from `signoff sim signoff/luzia.toml model` at each corner (commit 80e330e). The
+The figures below are from the whole sign-off run of the fourth pass (`.ci/run` on a clean clone
+of commit 25e0be9, both configurations, the model bench included). The
 corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
 85 C), ff_hot (1.32 V, 85 C), with 10 mismatch samples at tt where a row asks for them. The
 channel's benches simulate lz_bias, lz_input, lz_vga and lz_buffer as their xschem schematics (with
@@ -46,17 +45,17 @@ row at every corner. Nothing is signed off yet: see `signoff/pending`.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| noise | <= 2.0 pA/rtHz | 1.74 | ff_hot | sch+ext | pending: no figure at ss_cold |
-| span_100, span_50 | >= 38 dB | 39.89 | ss_hot | sch+ext | pending: no figure at ss_cold |
-| span_mismatch | >= 38 dB | 38.93 | tt, 10 samples | sch+ext | met |
-| phase_margin | >= 50 deg | 54.6 | ff_hot | sch+ext | pending: no figure at ss_cold |
-| bandwidth | >= 5 MHz | 8.6 | ss_hot | sch+ext | pending: no figure at ss_cold |
+| noise | <= 2.0 pA/rtHz | 1.74 | ff_hot | sch+ext | met (1.55 at ss_cold) |
+| span_100, span_50 | >= 38 dB | 39.38 | ss_cold | sch+ext | met |
+| span_mismatch | >= 38 dB | 38.92 | tt, 10 samples | sch+ext | met |
+| phase_margin | >= 50 deg | 54.5 | ff_hot | sch+ext | pending: no figure at ss_cold (3 of 9 points not held) |
+| bandwidth | >= 5 MHz | 8.65 | ss_hot | sch+ext | pending: no figure at ss_cold |
 | hd3 | <= -40 dBc | -52.2 | ss_cold | sch+ext | met (HD2 -30.3 dBc at tt) |
 | hd3_mismatch | <= -40 dBc | -53.9 | tt, 10 samples | sch+ext | met |
 | power | <= 2.5 mW | 1.58 | tt | sch+ext | met |
 | gain_error_100, _50 | within 1.5 dB | 1.71 | ff_hot | model | pending: tt 0.64 and 0.71, ss_hot 0.66 and 0.71; no figure at ss_cold |
-| gain_error_mismatch | within 1.5 dB | 79.6 | tt, sample 5 | model | pending: 0.55 to 1.00 dB in 8 samples, 2.06 in sample 7; sample 5 breaks the model (`.ci/run` of 1920e4f) |
-| model_match | <= 0.5 dB | 2.09 | ff_hot (100 % point) | model against sch+ext | pending: tt 0.24, ss_hot 0.37; no figure at ss_cold |
+| gain_error_mismatch | within 1.5 dB | 79.6 | tt, sample 5 | model | pending: 0.55 to 1.00 dB in 8 samples, 2.06 in sample 7; sample 5 breaks the model |
+| model_match | <= 0.5 dB | 2.08 | ff_hot (100 % point) | model against sch+ext | pending: tt 0.24, ss_hot 0.37; no figure at ss_cold |
 | function_typical | <= 3.0 dB | 2.02 | tt, nominal ITRIM | sch+ext | met |
 | function | <= 4.0 dB | 1.76 | ff_hot | sch+ext | met |
 | bias_loop_pm | >= 50 deg | 80.2 | ff_hot | sch+ext | met |
@@ -68,27 +67,27 @@ the crossover and the headroom.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (tt and ss_hot 4.6; ss_cold past 60 minutes) |
-| bandwidth_bvd | >= 5 MHz | 9.2 | ss_hot | pending (ss_cold past 60 minutes) |
+| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (tt and ss_hot 4.6; ss_cold no figure) |
+| bandwidth_bvd | >= 5 MHz | 9.24 | ss_hot | pending (ss_cold no figure) |
 | phase_margin_mismatch | >= 50 deg | 73.5 | tt, 10 samples x 3 points | met |
 | bandwidth_mismatch | >= 5 MHz | 8.6 | tt, 10 samples x 3 points | met |
-| crossover | 8 to 25 MHz | 6.4 / 26.2 | ss_hot / ff_hot | pending (tt 7.2 at the window's end; ss_cold no figure) |
-| crossover_start | 8 to 30 MHz | 17.8 to 23.6 | ss_hot, ff_hot | pending (ss_cold no figure) |
+| crossover | 8 to 25 MHz | 6.4 / 26.3 | ss_hot / ff_hot | pending (tt 7.2 at the window's end; ss_cold no figure) |
+| crossover_start | 8 to 30 MHz | 17.9 to 23.6 | ss_hot, ff_hot | pending (ss_cold no figure) |
 | headroom | >= 50 mV | 52.8 | ss_cold | met (lz_bias, lz_input, lz_vga, lz_buffer) |
 
-The drawn core (`signoff run signoff/luzia_core.toml`, extracted, before the frozen points' holds went
-to 100 kOhm): zero DRC errors, an LVS match, span_100 39.91 to 40.26 dB over the corners (core
-bench), the layout fault caught: SIGNOFF PASS. Area 0.203 mm2.
+The drawn core (`signoff run signoff/luzia_core.toml` in the same run, extracted): zero DRC errors,
+an LVS match, span_100 39.91 to 40.26 dB over the corners (core bench), the layout fault caught:
+SIGNOFF PASS. Area 0.203 mm2.
 
 The planted faults: the replica servo's Miller cap typed 8 um a side for 26 um
 (`tests/faults/replica_miller_small.patch`) is caught by `replica_loop_pm`
-(26.9 deg at ss_cold, whole run of the third pass); one stack of branch 2's sink left out (`tests/faults/ramp_sink_stack_missing.patch`)
-is caught by `function_typical` (7.0 dB against 3 at tt, `signoff sim` of the patched copy); one replica unit's gate on VG3 in the layout
+(26.9 deg at ss_cold); one stack of branch 2's sink left out (`tests/faults/ramp_sink_stack_missing.patch`)
+is caught by `function_typical` (7.05 dB against 3 at tt); one replica unit's gate on VG3 in the layout
 (`tests/faults/core_replica_gate_on_vg3.patch`) is caught by LVS.
 
-Frozen ramp points remain the weak spot: at ss_cold the channel's frozen operating point is not
-found or not held, so the loop, span, noise and model rows lose their ss_cold figures
-(`doc/notes/bench_frozen_op_ss_cold.md`). The measurement conventions are in `doc/datasheet.md`.
+Frozen ramp points remain the weak spot at ss_cold: span and noise now hold every point there, but
+three of the loop bench's nine points find no operating point, so the loop and model rows have no
+ss_cold figure (`doc/notes/bench_frozen_op_ss_cold.md`). The measurement conventions are in `doc/datasheet.md`.
 
 ### Crossings
 
@@ -132,8 +131,8 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-The whole run of the third pass (`signoff run` on both configurations, without the model bench)
-took 7049 s for the channel alone (117 minutes) while other simulations shared the machine; the
-second pass's `.ci/run` took 77 minutes. The bench with the resonant element at ss_cold runs into
-its 60 minutes, and the model bench adds a channel transient and 16 operating points a corner, so
-CI runs past its 30-minute aim (`signoff/pending`, ci_time).
+The `.ci/run` of the fourth pass took 47 minutes on 8 cores, the channel's rows 34.5 of them
+(the third pass's did not end within CI's 120). Each frozen point's operating point now starts from
+the ramp's own node voltages (`benches/frozen.tcl`, doc/notes/bench_op_from_scratch.md), where each
+had taken about 2000 Newton iterations of gmin stepping; CI still runs past its 30-minute aim
+(`signoff/pending`, ci_time).

@@ -72,62 +72,57 @@ over their frozen points). "sch+ext" is a bench on lz_bias, lz_input, lz_vga and
 schematics with estimated wire loads and lz_core as its extracted layout; "sch" the replica loop's
 bench on the leaf schematics; "model" the Verilog-A model with its parameters from sch+ext
 simulations of the same corner. "no figure" means the bench printed none there
-(`signoff/pending` gives why). The channel's figures come from the whole run of the third pass
-(`signoff run signoff/luzia.toml` in a clean clone of commit 056a494, the model bench left out of
-that run), the model's from `signoff sim signoff/luzia.toml model` at commit 80e330e, and the
-gain_error_mismatch samples from the model bench of `.ci/run` on a clean clone of 1920e4f (the same
-model code).
+(`signoff/pending` gives why). Every figure comes from the whole run of the fourth pass (`.ci/run`
+on a clean clone of commit 25e0be9, both configurations, the model bench included).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | samples | from |
 |---|---|---|---|---|---|---|---|---|
-| noise | <= 2.0 | pA/rtHz | 1.624 | no figure | 1.705 | 1.739 |  | sch+ext |
+| noise | <= 2.0 | pA/rtHz | 1.624 | 1.554 | 1.705 | 1.739 |  | sch+ext |
 | noise_stretch | <= 1.2 (stretch) | pA/rtHz | 1.624 |  |  |  |  | sch+ext |
-| span_100 | >= 38 | dB | 40.01 | no figure | 39.89 | 39.93 |  | sch+ext |
-| span_50 | >= 38 | dB | 40.02 | no figure | 39.9 | 39.95 |  | sch+ext |
-| span_mismatch | >= 38 | dB |  |  |  |  | 38.93 to 41.06 (10 of 10) | sch+ext |
-| phase_margin | >= 50 | deg | 71.68 to 86.09 | no figure | 69.88 to 87.75 | 54.58 to 78.67 |  | sch+ext |
-| bandwidth | >= 5 | MHz | 9.944 to 23.47 | no figure | 8.63 to 34.97 | 15.54 to 52.51 |  | sch+ext |
+| span_100 | >= 38 | dB | 40 | 39.38 | 39.88 | 39.92 |  | sch+ext |
+| span_50 | >= 38 | dB | 40.02 | 39.48 | 39.89 | 39.94 |  | sch+ext |
+| span_mismatch | >= 38 | dB |  |  |  |  | 38.92 to 41.05 (10 of 10) | sch+ext |
+| phase_margin | >= 50 | deg | 71.67 to 86.06 | no figure | 69.84 to 87.72 | 54.52 to 78.66 |  | sch+ext |
+| bandwidth | >= 5 | MHz | 9.968 to 23.5 | no figure | 8.652 to 35.13 | 15.59 to 52.67 |  | sch+ext |
 | hd3 | <= -40 | dBc | -56.45 | -52.19 | -59.46 | -57.74 |  | sch+ext |
 | hd3_mismatch | <= -40 | dBc |  |  |  |  | -58.15 to -53.94 (10 of 10) | sch+ext |
 | power | <= 2.5 | mW | 1.578 |  |  |  |  | sch+ext |
 | gain_error_100 | <= 1.5 | dB | 0.64 | no figure | 0.66 | 1.711 |  | model |
 | gain_error_50 | <= 1.5 | dB | 0.712 | no figure | 0.706 | 1.714 |  | model |
-| gain_error_mismatch | <= 1.5 | dB |  |  |  |  | 0.553 to 79.58 (10 of 10; `.ci/run` of 1920e4f) | model |
+| gain_error_mismatch | <= 1.5 | dB |  |  |  |  | 0.553 to 79.58 (10 of 10) | model |
 | gain_error_100_stretch | <= 0.75 (stretch) | dB | 0.64 | no figure | 0.66 | 1.711 |  | model |
 | gain_error_50_stretch | <= 0.75 (stretch) | dB | 0.712 | no figure | 0.706 | 1.714 |  | model |
-| model_match | <= 0.5 | dB | 0.244 | no figure | 0.367 | 2.093 |  | model |
-| function_typical | <= 3.0 | dB | 2.016 |  |  |  |  | sch+ext |
-| function | <= 4.0 | dB | 0.9951 | 1.09 | 1.383 | 1.763 |  | sch+ext |
+| model_match | <= 0.5 | dB | 0.235 | no figure | 0.374 | 2.08 |  | model |
+| function_typical | <= 3.0 | dB | 2.02 |  |  |  |  | sch+ext |
+| function | <= 4.0 | dB | 1.012 | 1.116 | 1.401 | 1.771 |  | sch+ext |
 | bias_loop_pm | >= 50 | deg | 82.24 | 83.36 | 82.56 | 80.23 |  | sch+ext |
 | replica_loop_pm | >= 50 | deg | 77.05 to 77.28 | 60.18 to 66.95 | 78.87 to 79.5 | 80.36 to 82.08 |  | sch |
 | startup | <= 100 | us | 24.06 to 35.43 | 43.73 to 52.48 | 27.27 to 54.95 | 21.57 to 37.94 |  | sch+ext |
-| phase_margin_bvd | >= 50 | deg | 4.626 to 43.22 | no figure | 4.589 to 48.16 | 1.629 to 39.82 |  | sch+ext |
-| bandwidth_bvd | >= 5 | MHz | 9.757 to 23.45 | no figure | 9.229 to 21 | 11.87 to 27.57 |  | sch+ext |
-| phase_margin_mismatch | >= 50 | deg |  |  |  |  | 73.49 to 88.62 (10 of 10) | sch+ext |
-| bandwidth_mismatch | >= 5 | MHz |  |  |  |  | 8.603 to 28.34 (10 of 10) | sch+ext |
-| crossover | >= 8, <= 25 | MHz | 7.2 to 17.22 | no figure | 6.385 to 18.27 | 10.56 to 26.23 |  | sch+ext |
-| crossover_start | >= 8, <= 30 | MHz | 19.61 | no figure | 17.84 | 23.57 |  | sch+ext |
+| phase_margin_bvd | >= 50 | deg | 4.625 to 43.21 | no figure | 4.599 to 48.16 | 1.638 to 39.81 |  | sch+ext |
+| bandwidth_bvd | >= 5 | MHz | 9.77 to 23.47 | no figure | 9.242 to 21.02 | 11.89 to 27.59 |  | sch+ext |
+| phase_margin_mismatch | >= 50 | deg |  |  |  |  | 73.48 to 88.61 (10 of 10) | sch+ext |
+| bandwidth_mismatch | >= 5 | MHz |  |  |  |  | 8.623 to 28.46 (10 of 10) | sch+ext |
+| crossover | >= 8, <= 25 | MHz | 7.22 to 17.24 | no figure | 6.404 to 18.32 | 10.59 to 26.29 |  | sch+ext |
+| crossover_start | >= 8, <= 30 | MHz | 19.63 | no figure | 17.87 | 23.59 |  | sch+ext |
 | headroom | >= 50 | mV | 56.52 | 52.77 | 53.99 | 60.08 |  | sch+ext |
 
-Written by tools/results_table.tcl from the whole run of the third pass (channel) and signoff sim model at commit 80e330e (model).
+Written by tools/results_table.tcl from the .ci/run of the fourth pass (commit 25e0be9).
 
-The drawn core alone (`signoff run signoff/luzia_core.toml`, extracted, at the commit of the
-replica's follower sources, before the frozen points' holds went to 100 kOhm): zero DRC errors, an
-LVS match (331 devices), the core's span_100 39.91 to 40.26 dB over the four corners, the layout
-fault caught: SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/luzia_core.toml` in the same run, extracted): zero DRC
+errors, an LVS match, the core's span_100 39.91 to 40.26 dB over the four corners, the layout fault
+caught: SIGNOFF PASS.
 
 ## Gain error before and after trim
 
 The model's gain error is its |Zt| at 3 MHz against the ideal line over the middle 90 % of each
-window, at nominal ITRIM (1 uA) and at the trim that its search finds (`signoff sim
-signoff/luzia.toml model` at commit 80e330e, one run per corner; the model's parameters from that
-run's sch+ext simulations):
+window, at nominal ITRIM (1 uA) and at the trim that its search finds (the .ci/run of the fourth
+pass, commit 25e0be9; the model's parameters from that run's sch+ext simulations):
 
 | corner | window | before trim (1 uA) | after trim | trim |
 |---|---|---|---|---|
 | tt | 100 us | 2.53 dB | 0.64 dB | 0.950 uA |
 | tt | 50 us | 3.38 dB | 0.71 dB | 0.930 uA |
-| ss_cold | 100 us, 50 us | no figure | no figure | the channel's loop at held levels lands on another operating point |
+| ss_cold | 100 us, 50 us | no figure | no figure | the channel's loop held both states at 5 of the 8 levels of VD |
 | ss_hot | 100 us | 7.39 dB | 0.66 dB | 1.256 uA |
 | ss_hot | 50 us | 6.91 dB | 0.71 dB | 1.243 uA |
 | ff_hot | 100 us | 4.12 dB | 1.71 dB | 1.169 uA |
@@ -141,15 +136,15 @@ figures are the least certain (doc/notes/model_first_comparison.md). Before trim
 is off by the sinks' and the caps' spread: at ss_hot the trim sits at 1.26 uA.
 
 The echo transient (`tgc`) measures the same on transistors, as the envelope's worst deviation from
-100 uA x the ideal line at the bench's own trim (VG3 at VEND at the window's end), whole run of the
-third pass, sch+ext:
+100 uA x the ideal line at the bench's own trim (VG3 at VEND at the window's end), the same run,
+sch+ext, 10 ns step:
 
 | corner | nominal ITRIM | trimmed | trim | envelope ripple, nominal / trimmed |
 |---|---|---|---|---|
-| tt | 1.66 dB | 0.52 dB | 0.975 uA | 2.02 / 1.00 dB |
-| ss_cold | 2.13 dB | 1.38 dB | 0.975 uA | 1.74 / 1.09 dB |
-| ss_hot | -8.63 dB | 0.71 dB | 1.302 uA | 8.58 / 1.38 dB |
-| ff_hot | -5.02 dB | -3.00 dB | 1.080 uA | 3.68 / 1.76 dB |
+| tt | 1.64 dB | 0.52 dB | 0.975 uA | 2.02 / 1.01 dB |
+| ss_cold | 2.13 dB | 1.38 dB | 0.975 uA | 1.76 / 1.12 dB |
+| ss_hot | -8.63 dB | 0.70 dB | 1.302 uA | 8.56 / 1.40 dB |
+| ff_hot | -5.04 dB | -3.02 dB | 1.080 uA | 3.69 / 1.77 dB |
 
 A part trimmed once at 27 C and run at 0 or 85 C moves its window by -10.6 % and +25 % (`make
 drift`, doc/drift.rst): the trim must be made at the operating temperature.

@@ -1,6 +1,6 @@
 # Main loop with a resonant element: phase margin far below 50 deg (open)
 
-Found in: the loop bench's resonant-element pass (now benches/loopbvd.sp), schematic, tt.
+Found in: the loop bench's resonant-element pass (a bench of its own until the fourth pass, benches/loopbvd.sp; now the loop bench's second source), schematic, tt.
 The first cut's element had 22.1 fF where 22.1 pF is meant: its series branch resonated at
 95 MHz and the pass measured a bare capacitance. With the element as meant (1.2 kOhm, 127 uH,
 22.1 pF in series: 3.00 MHz, Q = 2; C0 = 22 pF across, k2 = 0.50) the first cut read 54.2 deg at

@@ -127,6 +127,7 @@ unit:
 	tclsh tests/test_ctl.tcl
 	tclsh tests/test_scripts.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_cmdbench.tcl
 
 # Both configurations run whatever the first one gives; the make fails if either fails.
 signoff: netlists layout model

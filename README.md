@@ -82,7 +82,9 @@ SIGNOFF PASS. Area 0.203 mm2.
 The planted faults: the replica servo's Miller cap typed 8 um a side for 26 um
 (`tests/faults/replica_miller_small.patch`) is caught by `replica_loop_pm`
 (26.9 deg at ss_cold); one stack of branch 2's sink left out (`tests/faults/ramp_sink_stack_missing.patch`)
-is caught by `function_typical` (7.05 dB against 3 at tt); one replica unit's gate on VG3 in the layout
+is caught by `function_typical` (7.05 dB against 3 at tt), and the same slip run against
+`gain_error_100` moves the model's trimmed gain error from 0.64 to 2.92 dB at tt, which signoff
+cannot count while that row is unmet at ff_hot and ss_cold (`signoff/pending`); one replica unit's gate on VG3 in the layout
 (`tests/faults/core_replica_gate_on_vg3.patch`) is caught by LVS.
 
 Frozen ramp points remain the weak spot at ss_cold: span and noise now hold every point there, but

@@ -133,8 +133,9 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-The `.ci/run` of the fourth pass took 47 minutes on 8 cores, the channel's rows 34.5 of them
-(the third pass's did not end within CI's 120). Each frozen point's operating point now starts from
+The `.ci/run` of the fourth pass took 47 minutes on 8 cores (25e0be9), the channel's rows 34.5 of
+them, and 51 minutes once the sink-stack slip also ran against the model (578921c, the same figures);
+the third pass's did not end within CI's 120. Each frozen point's operating point now starts from
 the ramp's own node voltages (`benches/frozen.tcl`, doc/notes/bench_op_from_scratch.md), where each
 had taken about 2000 Newton iterations of gmin stepping; CI still runs past its 30-minute aim
 (`signoff/pending`, ci_time).

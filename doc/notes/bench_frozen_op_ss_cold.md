@@ -80,3 +80,12 @@ and not its 12.5 % point: dynamic gmin, true gmin and source stepping failed the
 matrix at two nodes of the extracted core first), and the 1 ns transient that stands in for them
 ends with the inductive holds open, 711 mV off, which the 5 mV check refuses. Open: the loop rows
 at ss_cold (`signoff/pending`).
+
+Attempt after the fourth pass's CI (scratch copies of the loop bench's point pass at ss_cold, the
+ramp's node voltages of a rerun of its ramp pass, not adopted): with KLU (`.option klu` before the
+nodesets) the 12.5 and 25 % points held (dynamic gmin stepping converged; 14.58 MHz, 76.3 deg,
+17.56 MHz at 12.5 %; 11.94 MHz, 75.6 deg, 14.73 MHz at 25 %), the 37.5 % point did not (630 mV off),
+nor with 1 TOhm shunts besides (567 mV) or nodesets from 0.5 us earlier; with nodesets from 0.5 us
+later it held (10.06 MHz, 80.0 deg, 12.01 MHz). At tt's 50 % point KLU gave the same figures as
+ngspice's own solver to 1e-4. Next: a point not held tried again with KLU, then with the voltages
+of a later instant, so that the loop rows get their ss_cold figures; it needs a whole run to land.

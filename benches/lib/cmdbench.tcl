@@ -133,9 +133,11 @@ proc ramp_pass {deck tag npts args} {
     # every node's voltage at each point, the start's 200 ns after the START edge (once the
     # switches and the release have settled; 10 ns after it, the start's operating point took gmin
     # stepping, which failed at ss_cold)
+    # and 0.5 us later, for a point that does not hold from its own
     set instants {}
     for {set k 0} {$k < $npts} {incr k} {
-        lappend instants [expr {$k == 0 ? $tstart + 200e-9 : $tstart + $k*$tw/($npts - 1)}]
+        set t [expr {$k == 0 ? $tstart + 200e-9 : $tstart + $k*$tw/($npts - 1)}]
+        lappend instants $t [expr {$t + 0.5e-6}]
     }
     ramp_nodesets ramp_nodes.txt $instants
     # 20 MB a run, read once
@@ -182,22 +184,27 @@ proc ramp_nodesets {name instants} {
 
 # POINT PASS
 # the point held, from the ramp's node voltages there as nodesets; returns what the pass printed,
-# or "" where the point was not held
+# or "" where the point was not held in any of its tries
 proc point_pass {deck tag itr pt args} {
     global nodesets
     lassign $pt k pct l1 l2 l3 ld
-    if {![info exists nodesets($k)]} { fail "no node voltages of point $k" }
-    write_file ns.inc $nodesets($k)
-    set text [ngspice $deck point$tag\_$k.log -D pass=1 -D pct=$pct -D itr=$itr \
-        -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld {*}$args]
-    set hmv ?; set hna ?
-    regexp -line {^hold_mv = (\S+)$} $text -> hmv
-    regexp -line {^hold_na = (\S+)$} $text -> hna
-    puts "point $k ($pct %): held within $hmv mV, the holds carry $hna nA"
-    foreach line [regexp -all -line -inline {^point .*$} $text] { puts $line }
-    if {[regexp -line {^hold: .*$} $text line]} {
+    if {![info exists nodesets([expr {2*$k}])]} { fail "no node voltages of point $k" }
+    # a point not held with ngspice's own solver is tried again with KLU, and then with KLU from
+    # the voltages 0.5 us later: at ss_cold the loop's 12.5 and 25 % points held with KLU, its
+    # 37.5 % point only from the later voltages (doc/notes/bench_frozen_op_ss_cold.md)
+    foreach {solver at} {sparse 0 klu 0 klu 1} {
+        set ns $nodesets([expr {2*$k - 1 + $at}])
+        write_file ns.inc [expr {$solver eq "klu" ? ".option klu\n" : ""}]$ns
+        set try [expr {$solver eq "sparse" ? "" : ($at ? "_klu_late" : "_klu")}]
+        set text [ngspice $deck point$tag\_$k$try.log -D pass=1 -D pct=$pct -D itr=$itr \
+            -D t1=$l1 -D t2=$l2 -D t3=$l3 -D td=$ld {*}$args]
+        set hmv ?; set hna ?
+        regexp -line {^hold_mv = (\S+)$} $text -> hmv
+        regexp -line {^hold_na = (\S+)$} $text -> hna
+        puts "point $k ($pct %, $solver[expr {$at ? ", voltages 0.5 us later" : ""}]): held within $hmv mV, the holds carry $hna nA"
+        foreach line [regexp -all -line -inline {^point .*$} $text] { puts $line }
+        if {![regexp -line {^hold: .*$} $text line]} { return $text }
         puts $line
-        return ""
     }
-    return $text
+    return ""
 }

@@ -413,6 +413,7 @@ Faults met while building
        nodesets. The span bench takes the 100 us window alone in mismatch samples; tgc runs at a
        10 ns step (doc/notes/bench_op_from_scratch.md).
      - ``signoff sim`` at tt equals the earlier figures (span_100 40.0016 dB, phase margin 71.67
-       deg worst); at ss_cold noise reads 1.553 pA/rtHz, span_100 39.38 dB and span_50 39.48 dB;
-       the loop's 12.5, 25 and 37.5 % points at ss_cold still fail (whole run of the fourth pass);
-       ``tests/test_ctl.tcl`` cases hold-leak and hold-clamp, ``tests/test_cmdbench.tcl``.
+       deg worst); at ss_cold noise reads 1.553 pA/rtHz, span_100 39.38 dB and span_50 39.48 dB,
+       and the loop holds all nine points once a point not held is tried again with KLU (phase
+       margin 75.6 deg worst; whole run of the fourth pass, 2de4b1d); ``tests/test_ctl.tcl`` cases
+       hold-leak and hold-clamp, ``tests/test_cmdbench.tcl``.

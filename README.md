@@ -34,7 +34,7 @@ fault met since; `doc/notes/` a note for each design failure.
 ## Results
 
 The figures below are from the whole sign-off run of the fourth pass (`.ci/run` on a clean clone
-of commit 25e0be9, both configurations, the model bench included). The
+of commit 2de4b1d, both configurations, the model bench included). The
 corners are those of the locked limits: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V,
 85 C), ff_hot (1.32 V, 85 C), with 10 mismatch samples at tt where a row asks for them. The
 channel's benches simulate lz_bias, lz_input, lz_vga and lz_buffer as their xschem schematics (with
@@ -48,8 +48,8 @@ row at every corner. Nothing is signed off yet: see `signoff/pending`.
 | noise | <= 2.0 pA/rtHz | 1.74 | ff_hot | sch+ext | met (1.55 at ss_cold) |
 | span_100, span_50 | >= 38 dB | 39.38 | ss_cold | sch+ext | met |
 | span_mismatch | >= 38 dB | 38.92 | tt, 10 samples | sch+ext | met |
-| phase_margin | >= 50 deg | 54.5 | ff_hot | sch+ext | pending: no figure at ss_cold (3 of 9 points not held) |
-| bandwidth | >= 5 MHz | 8.65 | ss_hot | sch+ext | pending: no figure at ss_cold |
+| phase_margin | >= 50 deg | 54.5 | ff_hot | sch+ext | met (75.6 at ss_cold) |
+| bandwidth | >= 5 MHz | 7.63 | ss_cold | sch+ext | met |
 | hd3 | <= -40 dBc | -52.2 | ss_cold | sch+ext | met (HD2 -30.3 dBc at tt) |
 | hd3_mismatch | <= -40 dBc | -53.9 | tt, 10 samples | sch+ext | met |
 | power | <= 2.5 mW | 1.58 | tt | sch+ext | met |
@@ -67,12 +67,12 @@ the crossover and the headroom.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (tt and ss_hot 4.6; ss_cold no figure) |
-| bandwidth_bvd | >= 5 MHz | 9.24 | ss_hot | pending (ss_cold no figure) |
+| phase_margin_bvd | >= 50 deg | 1.6 | ff_hot | pending (tt and ss_hot 4.6, ss_cold 11.3) |
+| bandwidth_bvd | >= 5 MHz | 8.71 | ss_cold | met |
 | phase_margin_mismatch | >= 50 deg | 73.5 | tt, 10 samples x 3 points | met |
 | bandwidth_mismatch | >= 5 MHz | 8.6 | tt, 10 samples x 3 points | met |
-| crossover | 8 to 25 MHz | 6.4 / 26.3 | ss_hot / ff_hot | pending (tt 7.2 at the window's end; ss_cold no figure) |
-| crossover_start | 8 to 30 MHz | 17.9 to 23.6 | ss_hot, ff_hot | pending (ss_cold no figure) |
+| crossover | 8 to 25 MHz | 5.3 / 26.3 | ss_cold / ff_hot | pending (tt 7.2, ss_hot 6.4 at the window's end) |
+| crossover_start | 8 to 30 MHz | 16.9 to 23.6 | ss_cold, ff_hot | met |
 | headroom | >= 50 mV | 52.8 | ss_cold | met (lz_bias, lz_input, lz_vga, lz_buffer) |
 
 The drawn core (`signoff run signoff/luzia_core.toml` in the same run, extracted): zero DRC errors,
@@ -87,9 +87,9 @@ is caught by `function_typical` (7.05 dB against 3 at tt), and the same slip run
 cannot count while that row is unmet at ff_hot and ss_cold (`signoff/pending`); one replica unit's gate on VG3 in the layout
 (`tests/faults/core_replica_gate_on_vg3.patch`) is caught by LVS.
 
-Frozen ramp points remain the weak spot at ss_cold: span and noise now hold every point there, but
-three of the loop bench's nine points find no operating point, so the loop and model rows have no
-ss_cold figure (`doc/notes/bench_frozen_op_ss_cold.md`). The measurement conventions are in `doc/datasheet.md`.
+Frozen ramp points hold at every corner in the noise, span and loop benches; the model's loop at
+held VD levels still holds only 5 of its 8 levels at ss_cold, so the model rows have no ss_cold
+figure (`doc/notes/bench_frozen_op_ss_cold.md`). The measurement conventions are in `doc/datasheet.md`.
 
 ### Crossings
 
@@ -133,9 +133,8 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-The `.ci/run` of the fourth pass took 47 minutes on 8 cores (25e0be9), the channel's rows 34.5 of
-them, and 51 minutes once the sink-stack slip also ran against the model (578921c, the same figures);
-the third pass's did not end within CI's 120. Each frozen point's operating point now starts from
+The `.ci/run` of the fourth pass took 54 minutes on 8 cores (2de4b1d): the channel's rows 36.4 of
+them, its three planted faults 15.9; the third pass's did not end within CI's 120. Each frozen point's operating point now starts from
 the ramp's own node voltages (`benches/frozen.tcl`, doc/notes/bench_op_from_scratch.md), where each
 had taken about 2000 Newton iterations of gmin stepping; CI still runs past its 30-minute aim
 (`signoff/pending`, ci_time).

@@ -73,7 +73,7 @@ schematics with estimated wire loads and lz_core as its extracted layout; "sch" 
 bench on the leaf schematics; "model" the Verilog-A model with its parameters from sch+ext
 simulations of the same corner. "no figure" means the bench printed none there
 (`signoff/pending` gives why). Every figure comes from the whole run of the fourth pass (`.ci/run`
-on a clean clone of commit 25e0be9, both configurations, the model bench included).
+on a clean clone of commit 2de4b1d, both configurations, the model bench included).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | samples | from |
 |---|---|---|---|---|---|---|---|---|
@@ -82,8 +82,8 @@ on a clean clone of commit 25e0be9, both configurations, the model bench include
 | span_100 | >= 38 | dB | 40 | 39.38 | 39.88 | 39.92 |  | sch+ext |
 | span_50 | >= 38 | dB | 40.02 | 39.48 | 39.89 | 39.94 |  | sch+ext |
 | span_mismatch | >= 38 | dB |  |  |  |  | 38.92 to 41.05 (10 of 10) | sch+ext |
-| phase_margin | >= 50 | deg | 71.67 to 86.06 | no figure | 69.84 to 87.72 | 54.52 to 78.66 |  | sch+ext |
-| bandwidth | >= 5 | MHz | 9.968 to 23.5 | no figure | 8.652 to 35.13 | 15.59 to 52.67 |  | sch+ext |
+| phase_margin | >= 50 | deg | 71.67 to 86.06 | 75.61 to 92.28 | 69.84 to 87.72 | 54.52 to 78.66 |  | sch+ext |
+| bandwidth | >= 5 | MHz | 9.968 to 23.5 | 7.635 to 18.89 | 8.652 to 35.13 | 15.59 to 52.67 |  | sch+ext |
 | hd3 | <= -40 | dBc | -56.45 | -52.19 | -59.46 | -57.74 |  | sch+ext |
 | hd3_mismatch | <= -40 | dBc |  |  |  |  | -58.15 to -53.94 (10 of 10) | sch+ext |
 | power | <= 2.5 | mW | 1.578 |  |  |  |  | sch+ext |
@@ -98,15 +98,15 @@ on a clean clone of commit 25e0be9, both configurations, the model bench include
 | bias_loop_pm | >= 50 | deg | 82.24 | 83.36 | 82.56 | 80.23 |  | sch+ext |
 | replica_loop_pm | >= 50 | deg | 77.05 to 77.28 | 60.18 to 66.95 | 78.87 to 79.5 | 80.36 to 82.08 |  | sch |
 | startup | <= 100 | us | 24.06 to 35.43 | 43.73 to 52.48 | 27.27 to 54.95 | 21.57 to 37.94 |  | sch+ext |
-| phase_margin_bvd | >= 50 | deg | 4.625 to 43.21 | no figure | 4.599 to 48.16 | 1.638 to 39.81 |  | sch+ext |
-| bandwidth_bvd | >= 5 | MHz | 9.77 to 23.47 | no figure | 9.242 to 21.02 | 11.89 to 27.59 |  | sch+ext |
+| phase_margin_bvd | >= 50 | deg | 4.625 to 43.21 | 11.27 to 53.73 | 4.599 to 48.16 | 1.638 to 39.81 |  | sch+ext |
+| bandwidth_bvd | >= 5 | MHz | 9.77 to 23.47 | 8.714 to 23 | 9.242 to 21.02 | 11.89 to 27.59 |  | sch+ext |
 | phase_margin_mismatch | >= 50 | deg |  |  |  |  | 73.48 to 88.61 (10 of 10) | sch+ext |
 | bandwidth_mismatch | >= 5 | MHz |  |  |  |  | 8.623 to 28.46 (10 of 10) | sch+ext |
-| crossover | >= 8, <= 25 | MHz | 7.22 to 17.24 | no figure | 6.404 to 18.32 | 10.59 to 26.29 |  | sch+ext |
-| crossover_start | >= 8, <= 30 | MHz | 19.63 | no figure | 17.87 | 23.59 |  | sch+ext |
+| crossover | >= 8, <= 25 | MHz | 7.22 to 17.24 | 5.334 to 14.58 | 6.404 to 18.32 | 10.59 to 26.29 |  | sch+ext |
+| crossover_start | >= 8, <= 30 | MHz | 19.63 | 16.93 | 17.87 | 23.59 |  | sch+ext |
 | headroom | >= 50 | mV | 56.52 | 52.77 | 53.99 | 60.08 |  | sch+ext |
 
-Written by tools/results_table.tcl from the .ci/run of the fourth pass (commit 25e0be9).
+Written by tools/results_table.tcl from the .ci/run of the fourth pass (commit 2de4b1d).
 
 The drawn core alone (`signoff run signoff/luzia_core.toml` in the same run, extracted): zero DRC
 errors, an LVS match, the core's span_100 39.91 to 40.26 dB over the four corners, the layout fault
@@ -116,7 +116,7 @@ caught: SIGNOFF PASS.
 
 The model's gain error is its |Zt| at 3 MHz against the ideal line over the middle 90 % of each
 window, at nominal ITRIM (1 uA) and at the trim that its search finds (the .ci/run of the fourth
-pass, commit 25e0be9; the model's parameters from that run's sch+ext simulations):
+pass, commit 2de4b1d; the model's parameters from that run's sch+ext simulations):
 
 | corner | window | before trim (1 uA) | after trim | trim |
 |---|---|---|---|---|

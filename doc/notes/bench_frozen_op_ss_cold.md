@@ -82,10 +82,15 @@ ends with the inductive holds open, 711 mV off, which the 5 mV check refuses. Op
 at ss_cold (`signoff/pending`).
 
 Attempt after the fourth pass's CI (scratch copies of the loop bench's point pass at ss_cold, the
-ramp's node voltages of a rerun of its ramp pass, not adopted): with KLU (`.option klu` before the
-nodesets) the 12.5 and 25 % points held (dynamic gmin stepping converged; 14.58 MHz, 76.3 deg,
-17.56 MHz at 12.5 %; 11.94 MHz, 75.6 deg, 14.73 MHz at 25 %), the 37.5 % point did not (630 mV off),
-nor with 1 TOhm shunts besides (567 mV) or nodesets from 0.5 us earlier; with nodesets from 0.5 us
-later it held (10.06 MHz, 80.0 deg, 12.01 MHz). At tt's 50 % point KLU gave the same figures as
-ngspice's own solver to 1e-4. Next: a point not held tried again with KLU, then with the voltages
-of a later instant, so that the loop rows get their ss_cold figures; it needs a whole run to land.
+ramp's node voltages of a rerun of its ramp pass): with KLU (`.option klu` before the nodesets) the
+25 % point held from its own voltages, the 12.5 % point from the voltages at 7.5 us (an instant
+typed 5 us early), the 37.5 % point from the voltages 0.5 us after its own and not from its own,
+nor with 1 TOhm shunts besides (567 mV off). At tt's 50 % point KLU gave the same figures as
+ngspice's own solver to 1e-4.
+
+Fix: `point_pass` (`benches/lib/cmdbench.tcl`) tries a point that does not hold again with KLU,
+then with KLU from the voltages 0.5 us later; the held levels stay the point's own. In the
+`.ci/run` of 2de4b1d the loop bench at ss_cold held all nine points: 12.5 % at the third try, 25 %
+at the second, 37.5 % at the third, the rest at the first, and the loop rows have ss_cold figures
+(phase margin 75.6 deg worst, bandwidth 7.63 MHz, crossover 5.33 to 14.58 MHz). The model's loop at
+held VD levels, which runs apart from these points, still held both states at 5 of its 8 levels.

@@ -46,5 +46,6 @@ the loop bench converged from its nodesets without gmin stepping, 8 s a point wi
 against 9. The figures equal the earlier ones: span_100 40.0016 dB, span_50 40.0157 dB, noise
 1.6237 pA/rtHz, phase margin 71.67 deg worst, crossover 7.22 to 17.24 MHz, 4.63 deg worst with
 the resonant element. At ss_cold the span bench gives both windows (39.38 and 39.48 dB) and the
-noise bench 1.553 pA/rtHz, which had no figure there before; the loop bench's 12.5 % point still
-finds no operating point (doc/notes/bench_frozen_op_ss_cold.md).
+noise bench 1.553 pA/rtHz, which had no figure there before; three of the loop bench's points
+there hold only when tried again with KLU, one of them from the voltages 0.5 us later
+(doc/notes/bench_frozen_op_ss_cold.md).

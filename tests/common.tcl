@@ -8,3 +8,13 @@ proc finish_tests {{after {}}} {
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
 }
+
+# A fresh temporary folder for a test file's runs (luzia_test_TAG_PID under TMPDIR or /tmp), made
+# tcltest's own; returns its path, for finish_tests to remove.
+proc test_tmpdir {tag} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set tmp [file join $base luzia_test_${tag}_[pid]]
+    file mkdir $tmp
+    ::tcltest::configure -tmpdir $tmp
+    return $tmp
+}

@@ -7,9 +7,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] luzia_test_cmdbench_[pid]]
-file mkdir $tmp
-configure -tmpdir $tmp
+set tmp [test_tmpdir cmdbench]
 
 # a table of ROWS (each a list: time, then one value a name) under NAMES in a fresh folder; the
 # child reads it at INSTANTS and prints each point's nodeset lines, or what made it stop

@@ -8,9 +8,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 # runs go to a fresh temporary folder, removed at the end
-set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] luzia_test_ctl_[pid]]
-file mkdir $tmp
-configure -tmpdir $tmp
+set tmp [test_tmpdir ctl]
 
 # Write CASE with its .param line replaced by PARAMS and every '.include $ROOT/X' line replaced by
 # the file X (as signoff does), run ngspice in a fresh folder and return what it printed.

@@ -417,3 +417,9 @@ Faults met while building
        and the loop holds all nine points once a point not held is tried again with KLU (phase
        margin 75.6 deg worst; whole run of the fourth pass, 2de4b1d); ``tests/test_ctl.tcl`` cases
        hold-leak and hold-clamp, ``tests/test_cmdbench.tcl``.
+   * - F21
+     - The datasheet omitted the start-up's supply ramp, the START-low time between windows and
+       the bandwidth's reference.
+     - datasheet
+     - Stated: a 10 us supply ramp, 20 us of START low, ``|Zt|`` at 3 MHz; circuit unchanged.
+     - Runs outside CI (sch+ext).

@@ -60,7 +60,7 @@ row at every corner. Nothing is signed off yet: see `signoff/pending`.
 | function | <= 4.0 dB | 1.76 | ff_hot | sch+ext | met |
 | bias_loop_pm | >= 50 deg | 80.2 | ff_hot | sch+ext | met |
 | replica_loop_pm | >= 50 deg | 60.2 | ss_cold | sch (leaf schematics) | met |
-| startup | <= 100 us | 55.0 | ss_hot | sch+ext | met |
+| startup | <= 100 us | 55.0 | ss_hot | sch+ext | met, timed from the start of a 10 us supply ramp |
 
 The project's own rows: a resonant transducer in the loop bench, mismatch samples on the loop,
 the crossover and the headroom.

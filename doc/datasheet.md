@@ -21,7 +21,7 @@ factor falls 30 dB.
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | IN | analog input | transducer current; the DC level is set by the loop (0.25 to 0.39 V over the corners) |
 | OUT | analog output | single-ended, DC at the input's level, 200 mVpp at minimum gain into 2 pF |
-| START | digital input | low: ramps precharged, gain held at its minimum; the rising edge starts the window |
+| START | digital input | low: ramps precharged, gain held at its minimum; hold low for at least 20 us between windows to precharge the ramps; 10 us is seen failing at ss_cold (sch+ext, runs outside CI); the rising edge starts the window |
 | SPEED | static digital input | low: 100 us window; high: 50 us (every sink doubled) |
 | ITRIM | static current input | 1.0 uA nominal, 0.7 to 1.4 uA; scales every sink and so the window's length |
 
@@ -30,6 +30,7 @@ factor falls 30 dB.
 | quantity | value |
 |---|---|
 | supply | 1.08 to 1.32 V |
+| supply ramp | 0 to VDD in 10 us (the start-up figures) |
 | temperature | 0 to 85 C |
 | source | a piezo element at resonance: 1.2 kOhm, AC-coupled (1 nF), 1 pF at IN |
 | load | 2 pF at OUT |
@@ -61,6 +62,9 @@ factor falls 30 dB.
   Butterworth-Van Dyke element (1.2 kOhm, 127 uH, 22.1 pF in series, 22 pF across).
 - Input noise is taken by .noise at the frozen end of the 100 us window, with the source's
   resistor noiseless.
+- The closed-loop -3 dB bandwidth is referred to |Zt| at 3 MHz.
+- Start-up is timed from the start of a 10 us supply ramp. A supply that ramps in 1 ms is seen
+  failing the 100 us start-up at tt and ss_cold (sch+ext, runs outside CI).
 
 ## Results
 

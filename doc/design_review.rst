@@ -240,8 +240,8 @@ Second round, after the first transistor cut
        drawn core's configuration joined it.
      - CI budget
      - Mismatch samples run only where a row asks for them; nothing else was shortened.
-     - The README's CI time: 4600 s of ``make test`` (77 minutes) at 04bd8e9; listed in
-       ``signoff/pending`` (ci_time).
+     - The README's CI time: 4600 s of ``make test`` (77 minutes) at 04bd8e9; 1290 s (21.5
+       minutes) in the ``.ci/run`` of 20522ff.
 
 Faults met while building
 -------------------------

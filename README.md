@@ -133,8 +133,8 @@ every row at every corner; the last line of each decides. Only SIGNOFF PASS is s
 OPEN means that everything that failed stands in `signoff/pending`, the list of what is not met or
 not built yet, which CI prints: LUZIA is not signed off while that list holds a row.
 
-The `.ci/run` of the fourth pass took 54 minutes on 8 cores (2de4b1d): the channel's rows 36.4 of
-them, its three planted faults 15.9; the third pass's did not end within CI's 120. Each frozen point's operating point now starts from
-the ramp's own node voltages (`benches/frozen.tcl`, doc/notes/bench_op_from_scratch.md), where each
-had taken about 2000 Newton iterations of gmin stepping; CI still runs past its 30-minute aim
-(`signoff/pending`, ci_time).
+`.ci/run` on a clean clone of 20522ff took 21.5 minutes on 8 cores (make test 1290 s: the
+channel's rows 859 s, its three planted faults 391 s), inside CI's 30-minute aim; the run of
+3417524 before it took 24.5. Each frozen point's operating point starts from the ramp's own node
+voltages (`benches/frozen.tcl`, doc/notes/bench_op_from_scratch.md). The fourth pass's run of
+2de4b1d, with the same benches, had taken 54 minutes; no cause of that difference was found.
